@@ -1,0 +1,119 @@
+necpix whole circuit: hits through power-down, wake-up and arming
+.include benches/whole.sp
+
+* volts of step for each femtocoulomb
+.param unit=0.2
+
+* threshold parked high until the baseline has settled
+vth th_source 0 1.1
+rthg th_source th_global 10k
+rthl th_source th_local 10k
+
+* 2.5 fC powered down, 2.5 fC waking, 1 fC for the gain, 2.5 fC 20 ns before
+* arming, then 0.05, 0.2, 1 and 2.5 fC armed; each step returned by a 1 us ramp
+vinj inj_source 0 pwl(0 0
++ 1u 0 1.0001u {-2.5*unit} 1.3u {-2.5*unit} 1.8u 0
++ 6u 0 6.0001u {-2.5*unit} 7u {-2.5*unit} 8u 0
++ {t_arm-3u} 0 {t_arm-3u+0.1n} {-1*unit} {t_arm-2.5u} {-1*unit} {t_arm-1.5u} 0
++ {t_arm-20n} 0 {t_arm-20n+0.1n} {-2.5*unit} {t_arm+0.98u} {-2.5*unit} {t_arm+1.98u} 0
++ {t_arm+2u} 0 {t_arm+2u+0.1n} {-0.05*unit} {t_arm+3u} {-0.05*unit} {t_arm+3.9u} 0
++ {t_arm+4u} 0 {t_arm+4u+0.1n} {-0.2*unit} {t_arm+5u} {-0.2*unit} {t_arm+5.9u} 0
++ {t_arm+6u} 0 {t_arm+6u+0.1n} {-1*unit} {t_arm+7u} {-1*unit} {t_arm+7.9u} 0
++ {t_arm+8u} 0 {t_arm+8u+0.1n} {-2.5*unit} {t_arm+9u} {-2.5*unit} {t_arm+9.9u} 0)
+
+.control
+save v(aout) v(hit) v(xdut.disc_out) v(xdut.armed) v(xdut.xanalog.pre_out) i(vcal)
+
+ac lin 1 1meg 1meg
+let cinj = abs(imag(i(vcal))) / (2 * pi * 1meg)
+let volts = 1f / cinj
+alterparam unit = $&volts
+reset
+
+* run to 1 us before arming, set the threshold 0.1 fC above the settled
+* baseline, then resume
+let t_set = t_arm - 1u
+let t_stop = t_arm + 10u
+stop when time = $&t_set
+tran 0.1n $&t_stop
+let t_gain = t_arm - 3u
+let t_gain_end = t_arm - 2.5u
+let t_base = t_arm - 3.2u
+let t_settled = t_set - 0.3u
+meas tran base_gain avg v(xdut.xanalog.pre_out) from=$&t_base to=$&t_gain
+meas tran peak_gain max v(xdut.xanalog.pre_out) from=$&t_gain to=$&t_gain_end
+meas tran baseline avg v(xdut.xanalog.pre_out) from=$&t_settled to=$&t_set
+let pre_mv_fc = (peak_gain - base_gain) * 1e3
+let threshold = baseline + 0.1 * pre_mv_fc * 1e-3
+alter vth dc = $&threshold
+resume
+
+meas tran supply avg v(vddd) from=0 to=1u
+let half = supply / 2
+let n = length(time)
+let hit_high = v(hit) gt half
+let disc_high = v(xdut.disc_out) gt half
+let hit_rise = (hit_high[1,n-1] - hit_high[0,n-2]) gt 0
+let disc_rise = (disc_high[1,n-1] - disc_high[0,n-2]) gt 0
+let later = time[1,n-1]
+let errors = 0
+
+* the sequencer arms on time
+meas tran armed_at when v(xdut.armed)=$&half rise=1
+let arm_error_ns = (armed_at - t_arm) * 1e9
+if abs(arm_error_ns) > 13
+  let errors = errors + 1
+end
+
+* no hit powered down, waking, or from the pulse 20 ns before arming
+let early = later lt (t_arm + 1.5u)
+let early_hits = mean(hit_rise * early) * (n - 1)
+let errors = errors + early_hits
+
+* armed pulses: 0.05 fC gives no hit, the others exactly one uncut hit
+let dt = time[1,n-1] - time[0,n-2]
+foreach pulse 2 4 6 8
+  let start = t_arm + $pulse * 1u
+  let window = (later gt start) and (later lt (start + 1.5u))
+  let hits = mean(hit_rise * window) * (n - 1)
+  let hit_ns = mean(hit_high[1,n-1] * window * dt) * (n - 1) * 1e9
+  let disc_ns = mean(disc_high[1,n-1] * window * dt) * (n - 1) * 1e9
+  if $pulse = 2
+    let errors = errors + hits
+  else
+    if hits ne 1
+      let errors = errors + 1
+    else
+      if abs(hit_ns - disc_ns) > 2
+        let errors = errors + 1
+      end
+    end
+  end
+  echo "hits_$pulse = $&hits hit_ns_$pulse = $&hit_ns disc_ns_$pulse = $&disc_ns"
+end
+
+* back to baseline within 5 mV 1 us after each pulse
+foreach start 0 2 4 6 8
+  let t_pulse = t_arm - 20n + $start * 1u
+  if $start > 0
+    let t_pulse = t_arm + $start * 1u
+  end
+  let t_before = t_pulse - 0.1u
+  let t_after = t_pulse + 0.97u
+  let before = 0
+  let after = 0
+  meas tran before avg v(aout) from=$&t_before to=$&t_pulse
+  meas tran after find v(aout) at=$&t_after
+  let return_mv = (after - before) * 1e3
+  if abs(return_mv) > 5
+    let errors = errors + 1
+  end
+  echo "return_mv_$start = $&return_mv"
+end
+
+let threshold_mv = (threshold - baseline) * 1e3
+print baseline pre_mv_fc threshold_mv arm_error_ns early_hits
+print errors
+rusage totaltime
+.endc
+.end

@@ -1,0 +1,129 @@
+necpix peak-amplitude linearity, 0.2 to 4 fC
+.include benches/frontend.sp
+
+* volts of step for each femtocoulomb
+.param unit=0.2
+
+* threshold parked high
+vth th_source 0 1.1
+rthg th_source th_global 10k
+rthl th_source th_local 10k
+
+* 0.2 0.5 1 1.5 2 2.5 3 4 fC, 2.5 us apart, each step returned by a 1 us ramp
+vinj inj_source 0 pwl(0 0
++ 1u 0 1.0001u {-0.2*unit} 2u {-0.2*unit} 3u 0
++ 3.5u 0 3.5001u {-0.5*unit} 4.5u {-0.5*unit} 5.5u 0
++ 6u 0 6.0001u {-1*unit} 7u {-1*unit} 8u 0
++ 8.5u 0 8.5001u {-1.5*unit} 9.5u {-1.5*unit} 10.5u 0
++ 11u 0 11.0001u {-2*unit} 12u {-2*unit} 13u 0
++ 13.5u 0 13.5001u {-2.5*unit} 14.5u {-2.5*unit} 15.5u 0
++ 16u 0 16.0001u {-3*unit} 17u {-3*unit} 18u 0
++ 18.5u 0 18.5001u {-4*unit} 19.5u {-4*unit} 20.5u 0)
+
+.control
+save v(aout) v(xdut.pre_out) i(vinj) i(vcal)
+
+ac lin 1 1meg 1meg
+let cinj = abs(imag(i(vcal))) / (2 * pi * 1meg)
+let volts = 1f / cinj
+alterparam unit = $&volts
+reset
+tran 0.1n 21u
+
+* charge and peak of each pulse
+let count = 8
+let charge = vector(count)
+let height = vector(count)
+let pre_height = vector(count)
+let pre_peak_time = vector(count)
+let k = 0
+while k < count
+  let start = 1u + 2.5u * k
+  let t_base = start - 0.2u
+  let t_end = start + 0.9u
+  let t_charge = start + 0.6u
+  let qinj = 0
+  let base = -1
+  let peak = -1
+  let base_pre = -1
+  let peak_pre = -1
+  meas tran qinj integ i(vinj) from=$&t_base to=$&t_charge
+  meas tran base avg v(aout) from=$&t_base to=$&start
+  meas tran peak max v(aout) from=$&start to=$&t_end
+  meas tran base_pre avg v(xdut.pre_out) from=$&t_base to=$&start
+  meas tran peak_pre max v(xdut.pre_out) from=$&start to=$&t_end
+  meas tran peak_time when v(xdut.pre_out)=$&peak_pre from=$&start to=$&t_end
+  let charge[k] = abs(qinj) * 1e15
+  let height[k] = (peak - base) * 1e3
+  let pre_height[k] = (peak_pre - base_pre) * 1e3
+  let pre_peak_time[k] = peak_time
+  let k = k + 1
+end
+print charge height pre_height
+
+* least-squares line over the first n pulses; deviation over the top output
+let n = 6
+while n <= 8
+  let sx = 0
+  let sy = 0
+  let sxx = 0
+  let sxy = 0
+  let k = 0
+  while k < n
+    let sx = sx + charge[k]
+    let sy = sy + height[k]
+    let sxx = sxx + charge[k] * charge[k]
+    let sxy = sxy + charge[k] * height[k]
+    let k = k + 1
+  end
+  let slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
+  let offset = (sy - slope * sx) / n
+  let worst = 0
+  let k = 0
+  while k < n
+    let deviation = abs(height[k] - slope * charge[k] - offset)
+    if deviation > worst
+      let worst = deviation
+    end
+    let k = k + 1
+  end
+  let top = slope * charge[n - 1] + offset
+  if n = 6
+    let inl_pct = 100 * worst / top
+    let slope_2p5 = slope
+  end
+  if n = 8
+    let inl4_pct = 100 * worst / top
+  end
+  let n = n + 2
+end
+
+* discharge slope at mid-fall and time over a threshold 0.1 fC above baseline
+* at pre_out, for 0.5, 1 and 2.5 fC
+let threshold_mv = 0.1 * pre_height[2] / charge[2]
+foreach k 1 2 5
+  let start = 1u + 2.5u * $k
+  let t_base = start - 0.2u
+  let t_end = start + 0.9u
+  let t_peak = pre_peak_time[$k]
+  let base_pre = -1
+  meas tran base_pre avg v(xdut.pre_out) from=$&t_base to=$&start
+  let mid = base_pre + pre_height[$k] * 0.5e-3
+  let level = base_pre + threshold_mv * 1e-3
+  let t_mid = -1
+  let slope_mid = 0
+  let tot = -1
+  meas tran t_mid when v(xdut.pre_out)=$&mid fall=1 from=$&t_peak to=$&t_end
+  meas tran slope_mid deriv v(xdut.pre_out) at=$&t_mid
+  meas tran tot trig v(xdut.pre_out) val=$&level rise=1 from=$&start targ v(xdut.pre_out) val=$&level fall=1 from=$&t_peak
+  let slope_mv_ns = slope_mid * 1e-6
+  let tot_ns = tot * 1e9
+  let q = charge[$k]
+  print q slope_mv_ns tot_ns
+end
+
+print slope_2p5 threshold_mv
+print inl_pct inl4_pct
+rusage totaltime
+.endc
+.end

@@ -1,0 +1,43 @@
+necpix wake-up: enable to a settled baseline and an armed discriminator
+.include benches/whole.sp
+
+* threshold parked high until the baseline has settled, then about 0.1 fC
+* (6 mV at pre_out) above it
+vth th_source 0 1.1
+rthg th_source th_global 10k
+rthl th_source th_local 10k
+vinj inj_source 0 0
+
+.control
+save v(aout) v(hit) v(xdut.armed) v(xdut.xanalog.pre_out)
+
+let t_set = t_arm - 1u
+let t_stop = t_arm + 8u
+stop when time = $&t_set
+tran 0.1n $&t_stop
+let t_settled = t_set - 0.3u
+meas tran baseline avg v(xdut.xanalog.pre_out) from=$&t_settled to=$&t_set
+let threshold = baseline + 6m
+alter vth dc = $&threshold
+resume
+
+meas tran supply avg v(vddd) from=0 to=1u
+let half = supply / 2
+let t_final = t_stop - 1u
+meas tran final avg v(aout) from=$&t_final to=$&t_stop
+meas tran armed_at when v(xdut.armed)=$&half rise=1
+meas tran hit_peak max v(hit) from=0 to=$&t_stop
+let away = abs(v(aout) - final) gt 5m
+let settled_at = vecmax(time * away)
+let settle_us = (settled_at - t_enable) * 1e6
+let armed_us = (armed_at - t_enable) * 1e6
+let wake_us = settle_us
+if armed_us > settle_us
+  let wake_us = armed_us
+end
+let hits = hit_peak gt half
+print final settle_us armed_us hits
+print wake_us
+rusage totaltime
+.endc
+.end

@@ -1,0 +1,12 @@
+.subckt necpix_analog vdda vss en enb sensor th_global th_local aout disc_out
+
+* bias and feedback current
+xbias vdda vss en enb vbp vbn ina necpix_bias
+xreplica vdda vss enb vbp vbn ina ifb replica_collector replica_collector necpix_replica
+
+* signal path
+xpreamp vdda vss enb vbp ifb sensor pre_out pre_out necpix_preamp
+xdriver vdda vss enb vbn pre_out aout necpix_driver
+xdisc vdda vss en enb vbn pre_out th_global th_local disc_out necpix_disc
+
+.ends

@@ -1,0 +1,40 @@
+.subckt necpix_bias vdda vss en enb vbp vbn ina
+* beta multiplier core
+xm1 vbn vbn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit nmos at 1 ua
+xm2 core_drain vbn core_source vss sg13_lv_nmos w=1u l=2u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 4 units for delta vgs
+xr1 core_source vss vss rppd w=0.5u l=136u ; 1 ua at tt
+xm3 vbp vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit pmos at 1 ua
+xm4 vbn vbp vdda vdda sg13_lv_pmos w=1.75u l=2u as=0.6p ad=0.6p ps=4.18u pd=4.18u ; narrowed to offset its higher vds
+
+* enable switches
+xm5 vbp enb core_drain vdda sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; keeps vdda off the m2 drain when off
+xm6 vbp en vdda vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm7 vbn enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; small gate, which leaks when off
+
+* start-up latch
+* kick is set by en low, or by c4 on a supply ramp with en tied to vdda, and is reset once two units on vbn
+* overcome the weak hold (near a quarter of the final current). Set or reset, the latch draws no current.
+* Gates at vdda when off leak about 3 na/um2 at ff 60 c, so the nmos that see it are kept small.
+xm8 kick en vdda vdda sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xc4 vdda kick cap_cmim w=4u l=4u
+xm9 kick kick_bar vdda vdda sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; weak hold, 0.5 ua
+xm10 kick_bar kick vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; weak, so kick leads on a ramp
+xm11 kick_bar kick vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xm12 sense vbn vss vss sg13_lv_nmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two units
+xm13 kick en sense vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u ; stacked with m12 against leakage when off
+
+* kick
+xm14 core_drain kick vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* ina, 1/333 of the unit current
+xm15 ina_mirror vbn vss vss sg13_lv_nmos w=0.3u l=20u as=0.1p ad=0.1p ps=1.28u pd=1.28u ; about 60 na
+xm16 ina_gate enb ina_mirror vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeps vdda off m15 when off
+xm17 ina_gate ina_gate vdda vdda sg13_lv_pmos w=0.3u l=10u m=10 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xm18 ina ina_gate vdda vdda sg13_lv_pmos w=0.3u l=20u as=0.1p ad=0.1p ps=1.28u pd=1.28u ; about 20:1 from m17
+xm19 ina_gate en vdda vdda sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* wire load estimate
+xc1 vbp vss cparasitic c=5f
+xc2 vbn vss cparasitic c=5f
+xc3 ina vss cparasitic c=2f
+.ends
