@@ -17,19 +17,19 @@ xinv enb level vdd vss sg13g2_inv_1
 .ends
 
 * static wake_count word, each bit through 1 kohm
-.subckt wake_word w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 vss word=1600 level=1.2
-vb11 s11 vss {level*(floor(word/2048)-2*floor(word/4096))}
-vb10 s10 vss {level*(floor(word/1024)-2*floor(word/2048))}
-vb9 s9 vss {level*(floor(word/512)-2*floor(word/1024))}
-vb8 s8 vss {level*(floor(word/256)-2*floor(word/512))}
-vb7 s7 vss {level*(floor(word/128)-2*floor(word/256))}
-vb6 s6 vss {level*(floor(word/64)-2*floor(word/128))}
-vb5 s5 vss {level*(floor(word/32)-2*floor(word/64))}
-vb4 s4 vss {level*(floor(word/16)-2*floor(word/32))}
-vb3 s3 vss {level*(floor(word/8)-2*floor(word/16))}
-vb2 s2 vss {level*(floor(word/4)-2*floor(word/8))}
-vb1 s1 vss {level*(floor(word/2)-2*floor(word/4))}
-vb0 s0 vss {level*(word-2*floor(word/2))}
+.subckt wake_word w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 vss params: word=1600 high=1.2
+vb11 s11 vss {high*(floor(word/2048)-2*floor(word/4096))}
+vb10 s10 vss {high*(floor(word/1024)-2*floor(word/2048))}
+vb9 s9 vss {high*(floor(word/512)-2*floor(word/1024))}
+vb8 s8 vss {high*(floor(word/256)-2*floor(word/512))}
+vb7 s7 vss {high*(floor(word/128)-2*floor(word/256))}
+vb6 s6 vss {high*(floor(word/64)-2*floor(word/128))}
+vb5 s5 vss {high*(floor(word/32)-2*floor(word/64))}
+vb4 s4 vss {high*(floor(word/16)-2*floor(word/32))}
+vb3 s3 vss {high*(floor(word/8)-2*floor(word/16))}
+vb2 s2 vss {high*(floor(word/4)-2*floor(word/8))}
+vb1 s1 vss {high*(floor(word/2)-2*floor(word/4))}
+vb0 s0 vss {high*(word-2*floor(word/2))}
 rb11 s11 w11 1k
 rb10 s10 w10 1k
 rb9 s9 w9 1k

@@ -35,7 +35,7 @@ reset
 let t_set = t_arm - 1u
 let t_stop = t_arm + 10u
 stop when time = $&t_set
-tran 0.1n $&t_stop
+tran 1n $&t_stop
 let t_gain = t_arm - 3u
 let t_gain_end = t_arm - 2.5u
 let t_base = t_arm - 3.2u

@@ -12,25 +12,28 @@ rthl th_source th_local 10k
 vinj inj_source 0 pwl(0 0 1u 0 1.0001u {-vstep})
 
 .control
-save v(aout) v(xdut.pre_out) i(vinj) i(vcal)
+save v(aout) v(xdut.pre_out) v(inj) v(sensor) i(vcal)
 
-* scale the step to this corner's injection capacitance
+* scale the step to this corner's injection capacitance; the charge printed is
+* that capacitance times the step across it, the integral of its current
 ac lin 1 1meg 1meg
 let cinj = abs(imag(i(vcal))) / (2 * pi * 1meg)
 let step = 1f / cinj
 alterparam vstep = $&step
 reset
 
-tran 0.1n 2.5u
-meas tran qinj integ i(vinj) from=0.9u to=1.6u
+tran 0.2n 2.5u
+let across = v(inj) - v(sensor)
+meas tran across_before find across at=0.99u
+meas tran across_after find across at=1.05u
 meas tran base_early avg v(aout) from=0.2u to=0.4u
 meas tran base_aout avg v(aout) from=0.8u to=0.99u
 meas tran base_pre avg v(xdut.pre_out) from=0.8u to=0.99u
 meas tran peak_aout max v(aout) from=1u to=2u
 meas tran peak_pre max v(xdut.pre_out) from=1u to=2u
 
-let cinj_ff = cinj * 1e15
-let q_fc = abs(qinj) * 1e15
+let cinj_ff = ac1.cinj * 1e15
+let q_fc = ac1.cinj * abs(across_after - across_before) * 1e15
 let drift_mv = (base_aout - base_early) * 1e3
 let pre_peak_mv = (peak_pre - base_pre) * 1e3
 let aout_peak_mv = (peak_aout - base_aout) * 1e3

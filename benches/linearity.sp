@@ -21,42 +21,44 @@ vinj inj_source 0 pwl(0 0
 + 18.5u 0 18.5001u {-4*unit} 19.5u {-4*unit} 20.5u 0)
 
 .control
-save v(aout) v(xdut.pre_out) i(vinj) i(vcal)
+save v(aout) v(xdut.pre_out) v(inj) v(sensor) i(vcal)
 
 ac lin 1 1meg 1meg
 let cinj = abs(imag(i(vcal))) / (2 * pi * 1meg)
 let volts = 1f / cinj
 alterparam unit = $&volts
 reset
-tran 0.1n 21u
+tran 0.2n 21u
+let across = v(inj) - v(sensor)
 
-* charge and peak of each pulse
+* charge and peak of each pulse; the charge is the calibrated capacitance
+* times the step across it, which is the integral of its current
 let count = 8
 let charge = vector(count)
 let height = vector(count)
 let pre_height = vector(count)
-let pre_peak_time = vector(count)
 let k = 0
 while k < count
   let start = 1u + 2.5u * k
   let t_base = start - 0.2u
   let t_end = start + 0.9u
-  let t_charge = start + 0.6u
-  let qinj = 0
+  let t_before = start - 10n
+  let t_after = start + 50n
+  let across_before = 0
+  let across_after = 0
   let base = -1
   let peak = -1
   let base_pre = -1
   let peak_pre = -1
-  meas tran qinj integ i(vinj) from=$&t_base to=$&t_charge
+  meas tran across_before find across at=$&t_before
+  meas tran across_after find across at=$&t_after
   meas tran base avg v(aout) from=$&t_base to=$&start
   meas tran peak max v(aout) from=$&start to=$&t_end
   meas tran base_pre avg v(xdut.pre_out) from=$&t_base to=$&start
   meas tran peak_pre max v(xdut.pre_out) from=$&start to=$&t_end
-  meas tran peak_time when v(xdut.pre_out)=$&peak_pre from=$&start to=$&t_end
-  let charge[k] = abs(qinj) * 1e15
+  let charge[k] = ac1.cinj * abs(across_after - across_before) * 1e15
   let height[k] = (peak - base) * 1e3
   let pre_height[k] = (peak_pre - base_pre) * 1e3
-  let pre_peak_time[k] = peak_time
   let k = k + 1
 end
 print charge height pre_height
@@ -105,7 +107,6 @@ foreach k 1 2 5
   let start = 1u + 2.5u * $k
   let t_base = start - 0.2u
   let t_end = start + 0.9u
-  let t_peak = pre_peak_time[$k]
   let base_pre = -1
   meas tran base_pre avg v(xdut.pre_out) from=$&t_base to=$&start
   let mid = base_pre + pre_height[$k] * 0.5e-3
@@ -113,13 +114,22 @@ foreach k 1 2 5
   let t_mid = -1
   let slope_mid = 0
   let tot = -1
-  meas tran t_mid when v(xdut.pre_out)=$&mid fall=1 from=$&t_peak to=$&t_end
+  meas tran t_mid when v(xdut.pre_out)=$&mid fall=1 from=$&start to=$&t_end
   meas tran slope_mid deriv v(xdut.pre_out) at=$&t_mid
-  meas tran tot trig v(xdut.pre_out) val=$&level rise=1 from=$&start targ v(xdut.pre_out) val=$&level fall=1 from=$&t_peak
+  meas tran tot trig v(xdut.pre_out) val=$&level rise=1 from=$&start targ v(xdut.pre_out) val=$&level fall=1 from=$&start
   let slope_mv_ns = slope_mid * 1e-6
   let tot_ns = tot * 1e9
-  let q = charge[$k]
-  print q slope_mv_ns tot_ns
+  if $k = 1
+    set label = 0p5fc
+  end
+  if $k = 2
+    set label = 1fc
+  end
+  if $k = 5
+    set label = 2p5fc
+  end
+  echo "slope_mv_ns_$label = $&slope_mv_ns"
+  echo "tot_ns_$label = $&tot_ns"
 end
 
 print slope_2p5 threshold_mv

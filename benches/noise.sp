@@ -12,7 +12,7 @@ rthl th_source th_local 10k
 vinj inj_source 0 pwl(0 0 1u 0 1.0001u {-vstep}) ac 1
 
 .control
-save v(aout) i(vinj) i(vcal)
+save v(aout) v(inj) v(sensor) i(vcal)
 
 * gain at aout from a transient, step scaled to the injection capacitance
 ac lin 1 1meg 1meg
@@ -20,11 +20,13 @@ let cinj = abs(imag(i(vcal))) / (2 * pi * 1meg)
 let step = 1f / cinj
 alterparam vstep = $&step
 reset
-tran 0.1n 2.5u
-meas tran qinj integ i(vinj) from=0.9u to=1.6u
+tran 0.2n 2.5u
+let across = v(inj) - v(sensor)
+meas tran across_before find across at=0.99u
+meas tran across_after find across at=1.05u
 meas tran base_aout avg v(aout) from=0.8u to=0.99u
 meas tran peak_aout max v(aout) from=1u to=2u
-let q_fc = abs(qinj) * 1e15
+let q_fc = ac1.cinj * abs(across_after - across_before) * 1e15
 let gain_mv_fc = (peak_aout - base_aout) * 1e3 / q_fc
 print q_fc gain_mv_fc
 set gain = $&gain_mv_fc

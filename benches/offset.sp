@@ -10,7 +10,7 @@ rthl th_source th_local 10k
 vinj inj_source 0 pwl(0 0 6u 0 6.0001u {-unit})
 
 .control
-save v(disc_out) v(th_global) v(xdut.pre_out) i(vinj) i(vcal)
+save v(disc_out) v(th_global) v(xdut.pre_out) v(inj) v(sensor) i(vcal)
 
 * start the ramp 20 mV above this sample's own baseline
 ac lin 1 1meg 1meg
@@ -22,18 +22,20 @@ alterparam start = $&base
 alterparam unit = $&volts
 reset
 
-tran 0.1n 7u
+tran 0.2n 7u
+let across = v(inj) - v(sensor)
 meas tran supply find v(vdda) at=0.1u
 let half = supply / 2
 meas tran baseline avg v(xdut.pre_out) from=0.3u to=0.5u
 meas tran trip_time when v(disc_out)=$&half rise=1 from=0.5u to=4.6u
 meas tran trip find v(th_global) at=$&trip_time
-meas tran qinj integ i(vinj) from=5.9u to=6.6u
+meas tran across_before find across at=5.99u
+meas tran across_after find across at=6.05u
 meas tran peak max v(xdut.pre_out) from=6u to=7u
 meas tran base_gain avg v(xdut.pre_out) from=5.7u to=6u
 
 * offset against a fixed 0.75 V reference, over this sample's gain at pre_out
-let q_fc = abs(qinj) * 1e15
+let q_fc = ac1.cinj * abs(across_after - across_before) * 1e15
 let pre_mv_fc = (peak - base_gain) * 1e3 / q_fc
 let disc_offset_mv = (trip - baseline) * 1e3
 let offset_fc = (trip - 0.75) * 1e3 / pre_mv_fc

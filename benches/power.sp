@@ -11,7 +11,7 @@ save i(vdda) v(vdda)
 
 * powered down from the start, enable rises at 2 us
 let t_stop = 22u
-tran 0.1n $&t_stop
+tran 1n $&t_stop
 meas tran supply avg v(vdda) from=0.5u to=1.9u
 meas tran off_current avg i(vdda) from=0.5u to=1.9u
 meas tran on_current avg i(vdda) from=20u to=22u

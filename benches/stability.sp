@@ -73,8 +73,8 @@ let replica_margin = 180 + phase_rep
 let replica_crossover_mhz = crossover_rep * 1e-6
 print dc_gain_db_rep replica_crossover_mhz replica_margin
 
-let phase_margin_deg = pre_margin
-if replica_margin < pre_margin
+let phase_margin_deg = ac2.pre_margin
+if replica_margin < ac2.pre_margin
   let phase_margin_deg = replica_margin
 end
 print phase_margin_deg

@@ -2,8 +2,9 @@ necpix bias start-up from enable and from a supply ramp
 .include spice/necpix_analog.sp
 .include benches/fixture.sp
 
-* ramp = 0: vdda up, enable at 1 us; ramp = 1: vdda ramps over 10 us with
-* enable tied to it
+* ramp = 0: vdda up, enable at 1 us; ramp = 1: vdda ramps from 1 us to 11 us
+* with enable tied to it. Start-up time counts from the enable edge or from the
+* end of the ramp.
 .param ramp=0
 vdda vdda 0 pwl(0 {vdd*(1-ramp)} 1u {vdd*(1-ramp)} 11u {vdd})
 ben level 0 v = {ramp} > 0.5 ? v(vdda) : (time > 1u ? {vdd} : 0)
@@ -34,7 +35,10 @@ foreach mode 0 1
   meas tran final_n avg i(vmon_n) from=35u to=40u
   meas tran final_p avg i(vmon_p) from=35u to=40u
   let away = (abs(i(vmon_n) - final_n) gt (0.05 * abs(final_n))) or (abs(i(vmon_p) - final_p) gt (0.05 * abs(final_p)))
-  let start = vecmax(time * away) - 1u
+  let start = vecmax(time * away) - 1u - 10u * $mode
+  if start < 0
+    let start = 0
+  end
   if start > worst
     let worst = start
   end

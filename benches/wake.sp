@@ -14,7 +14,7 @@ save v(aout) v(hit) v(xdut.armed) v(xdut.xanalog.pre_out)
 let t_set = t_arm - 1u
 let t_stop = t_arm + 8u
 stop when time = $&t_set
-tran 0.1n $&t_stop
+tran 1n $&t_stop
 let t_settled = t_set - 0.3u
 meas tran baseline avg v(xdut.xanalog.pre_out) from=$&t_settled to=$&t_set
 let threshold = baseline + 6m

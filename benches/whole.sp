@@ -7,7 +7,7 @@
 
 * wake_count below the clamp, so the sequencer arms WAKE_MIN cycles after
 * bias_en, which rises on the third clock edge after enable
-.param wake_min=1200 wake_word=0
+.param wake_min=1200 wake_count=0
 .param t_enable=2.007u
 .param t_arm={2.075u + wake_min * 25n}
 .csparam t_enable={t_enable}
@@ -20,7 +20,7 @@ vclk clk_source 0 pulse(0 {vdd} 0 0.5n 0.5n 12n 25n)
 rclk clk_source clk 100
 venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable + 0.5n} {vdd})
 renable enable_source enable 100
-xwake w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 0 wake_word word={wake_word} level={vdd}
+xwake w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 0 wake_word word={wake_count} high={vdd}
 
 xdut vdda vddd 0 sensor th_global th_local enable clk
 + w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 aout hit necpix

@@ -1,0 +1,59 @@
+.subckt necpix_preamp vdda vss enb vbp ifb sensor pre_out feedback
+* pre_out carries the amplifier side of the output node and feedback the network
+* returned to the base; the level above joins them, and the stability bench opens
+* the loop between them
+
+* sensor bias and coupling
+xrs vdda sensor vss rhigh w=0.5u l=340u ; 1 mohm, low parallel noise
+xcc base sensor cap_cmim w=31.6u l=31.6u ; 1.5 pf, top plate on the base node
+
+* input transistor
+* Q1 is four separate instances so that their area mismatch draws average out.
+xq1a pre_out base vss vss npn13G2
+xq1b pre_out base vss vss npn13G2
+xq1c pre_out base vss vss npn13G2
+xq1d pre_out base vss vss npn13G2
+
+* load, 15 unit pmos
+xmload pre_out vbp vdda vdda sg13_lv_pmos w=30u l=2u ng=15 as=9p ad=9p ps=64u pd=64u
+
+* feedback capacitor
+xcf base feedback cap_cmim w=1.4u l=1.4u ; 3 ff, 13 ff with cbc and junctions
+
+* feedback transistor and its reference
+* Both sit in an nwell tied to the output, so a pulse on pre_out does not move their threshold.
+* The reference is three parallel strings of three mfb fingers: the same w/l as one finger, nine times its area.
+xmrefa1 ifb ifb refa1 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefa2 refa1 ifb refa2 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefa3 refa2 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefb1 ifb ifb refb1 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefb2 refb1 ifb refb2 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefb3 refb2 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefc1 ifb ifb refc1 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefc2 refc1 ifb refc2 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefc3 refc2 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb0 base ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; small gate, its channel cap adds to cf at rest
+xmfb1 base ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb2 base ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb3 base ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb4 base ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb5 base ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb6 base ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb7 base ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb8 base ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb9 base ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xcref ifb feedback cap_cmim w=6.3u l=6.3u ; 60 ff, keeps mfb vsg within a few mv during a pulse
+
+* power-up charge
+* Conducts only while the output is well above vbp, that is while q1 is still off at power-up,
+* and charges the coupling capacitor far faster than mfb alone.
+xmstart base vbp feedback vdda sg13_lv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* power-down clamp
+xmclamp pre_out enb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* estimated wire loads
+xwout pre_out vss cparasitic c=3f
+xwbase base vss cparasitic c=3f
+xwifb ifb vss cparasitic c=2f
+.ends

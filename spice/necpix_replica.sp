@@ -1,0 +1,53 @@
+.subckt necpix_replica vdda vss enb vbp vbn ina ifb collector sense
+* collector and sense are joined by the level above; the stability bench opens
+* the loop between them
+
+* replica transistor, 1.25 ua
+xmir collector vbp vdda vdda sg13_lv_pmos w=2.5u l=2u as=0.75p ad=0.75p ps=5.6u pd=5.6u
+xqr collector qbase vss vss npn13G2
+xcm collector qbase cap_cmim w=9.7u l=9.7u ; 140 ff miller, loop crossover near 0.6 mhz
+
+* collector level sense
+* The tail current not taken by xmsense flows in the diode xmdiode, which xmb mirrors into the
+* replica base; the diode keeps the gate node low impedance, so the loop has one integrator.
+xmsense gate sense vdda vdda sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmtail1 gate vbn tail1 vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; four in series, 0.25 ua
+xmtail2 tail1 vbn tail2 vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmtail3 tail2 vbn tail3 vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmtail4 tail3 vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmdiode gate gate vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.4u pd=12.4u
+
+* base current source and its copy
+* The copy is 8/7 of the base current, not 6/5 as the 1.25 ua to 1.5 ua scaling implies,
+* because the replica's beta is about 5 % lower at its lower current density.
+xmb0 qbase gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmb1 qbase gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmb2 qbase gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmb3 qbase gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmb4 qbase gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmb5 qbase gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmb6 qbase gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmc0 ina gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmc1 ina gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmc2 ina gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmc3 ina gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmc4 ina gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmc5 ina gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmc6 ina gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmc7 ina gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+
+* summing node and cascoded ifb sink
+* The stacked diodes lift ina to 0.35 v at tt (0.17 v at ff 60 c) for the bias block output.
+xmlevel ina ina sum vss sg13_lv_nmos w=0.3u l=8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmsum sum sum vss vss sg13_lv_nmos w=0.3u l=8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmcascode ifb ina mirror vss sg13_lv_nmos w=0.3u l=8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmifb mirror sum vss vss sg13_lv_nmos w=0.3u l=8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
+* power-down
+* Off, the collector is lifted to about vdda - vt rather than grounded: the level sense then turns
+* full on at power-up, and the replica and ifb start at tens of nA instead of slewing on the miller cap.
+xmoff vdda enb collector vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* The base switch returns to vbn, not vss: on, its gate sits 0.3 v below its source and it leaks
+* picoamps instead of the nanoamps a grounded switch would take from the base at ff 60 c.
+xmbaseoff qbase enb vbn vss sg13_lv_nmos w=0.15u l=4u as=0.05p ad=0.05p ps=1u pd=1u
+.ends
