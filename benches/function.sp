@@ -1,41 +1,40 @@
 necpix whole circuit: hits through power-down, wake-up and arming
 .include benches/whole.sp
 
-* volts of step for each femtocoulomb
-.param unit=0.2
-
 * threshold parked high until the baseline has settled
 vth th_source 0 1.1
 rthg th_source th_global 10k
 rthl th_source th_local 10k
 
 * 2.5 fC powered down, 2.5 fC waking, 1 fC for the gain, 2.5 fC 20 ns before
-* arming, then 0.05, 0.2, 1 and 2.5 fC armed; each step returned by a 1 us ramp
-vinj inj_source 0 pwl(0 0
-+ 1u 0 1.0001u {-2.5*unit} 1.3u {-2.5*unit} 1.8u 0
-+ 6u 0 6.0001u {-2.5*unit} 7u {-2.5*unit} 8u 0
-+ {t_arm-3u} 0 {t_arm-3u+0.1n} {-1*unit} {t_arm-2.5u} {-1*unit} {t_arm-1.5u} 0
-+ {t_arm-20n} 0 {t_arm-20n+0.1n} {-2.5*unit} {t_arm+0.98u} {-2.5*unit} {t_arm+1.98u} 0
-+ {t_arm+2u} 0 {t_arm+2u+0.1n} {-0.05*unit} {t_arm+3u} {-0.05*unit} {t_arm+3.9u} 0
-+ {t_arm+4u} 0 {t_arm+4u+0.1n} {-0.2*unit} {t_arm+5u} {-0.2*unit} {t_arm+5.9u} 0
-+ {t_arm+6u} 0 {t_arm+6u+0.1n} {-1*unit} {t_arm+7u} {-1*unit} {t_arm+7.9u} 0
-+ {t_arm+8u} 0 {t_arm+8u+0.1n} {-2.5*unit} {t_arm+9u} {-2.5*unit} {t_arm+9.9u} 0)
+* arming, then 0.05, 0.2, 1 and 2.5 fC armed. Each step is returned by a slow
+* ramp that ends 0.4 us before the next pulse, so the baseline has recovered.
+vshape shape 0 pwl(0 0
++ 1u 0 1.0001u -2.5 1.3u -2.5 1.6u 0
++ 6u 0 6.0001u -2.5 7u -2.5 7.6u 0
++ {t_arm-3u} 0 {t_arm-3u+0.1n} -1 {t_arm-2.5u} -1 {t_arm-2u} 0
++ {t_arm-20n} 0 {t_arm-20n+0.1n} -2.5 {t_arm+0.98u} -2.5 {t_arm+1.6u} 0
++ {t_arm+2u} 0 {t_arm+2u+0.1n} -0.05 {t_arm+3u} -0.05 {t_arm+3.6u} 0
++ {t_arm+4u} 0 {t_arm+4u+0.1n} -0.2 {t_arm+5u} -0.2 {t_arm+5.6u} 0
++ {t_arm+6u} 0 {t_arm+6u+0.1n} -1 {t_arm+7u} -1 {t_arm+7.6u} 0
++ {t_arm+8u} 0 {t_arm+8u+0.1n} -2.5 {t_arm+9u} -2.5 {t_arm+9.6u} 0)
 
 .control
-save v(aout) v(hit) v(xdut.disc_out) v(xdut.armed) v(xdut.xanalog.pre_out) i(vcal)
+save v(aout) v(hit) v(vddd) v(xdut.disc_out) v(xdut.armed) v(xdut.xanalog.pre_out) i(vcal)
 
-ac lin 1 1meg 1meg
-let cinj = abs(imag(i(vcal))) / (2 * pi * 1meg)
-let volts = 1f / cinj
-alterparam unit = $&volts
-reset
-
-* run to 1 us before arming, set the threshold 0.1 fC above the settled
-* baseline, then resume
+* scale the injection to the capacitance measured on the calibration ramp;
+* at 1 us before arming set the threshold 0.1 fC above the settled baseline
 let t_set = t_arm - 1u
 let t_stop = t_arm + 10u
+stop when time = 0.45u
 stop when time = $&t_set
-tran 1n $&t_stop
+tran 5n $&t_stop
+meas tran ramp_current avg i(vcal) from=0.1u to=0.4u
+let cinj = abs(ramp_current) / 1e6
+let volts = 1f / cinj
+alter vunit dc = $&volts
+resume
+
 let t_gain = t_arm - 3u
 let t_gain_end = t_arm - 2.5u
 let t_base = t_arm - 3.2u
@@ -67,7 +66,7 @@ end
 
 * no hit powered down, waking, or from the pulse 20 ns before arming
 let early = later lt (t_arm + 1.5u)
-let early_hits = mean(hit_rise * early) * (n - 1)
+let early_hits = floor(mean(hit_rise * early) * (n - 1) + 0.5)
 let errors = errors + early_hits
 
 * armed pulses: 0.05 fC gives no hit, the others exactly one uncut hit
@@ -75,7 +74,7 @@ let dt = time[1,n-1] - time[0,n-2]
 foreach pulse 2 4 6 8
   let start = t_arm + $pulse * 1u
   let window = (later gt start) and (later lt (start + 1.5u))
-  let hits = mean(hit_rise * window) * (n - 1)
+  let hits = floor(mean(hit_rise * window) * (n - 1) + 0.5)
   let hit_ns = mean(hit_high[1,n-1] * window * dt) * (n - 1) * 1e9
   let disc_ns = mean(disc_high[1,n-1] * window * dt) * (n - 1) * 1e9
   if $pulse = 2
@@ -114,6 +113,5 @@ end
 let threshold_mv = (threshold - baseline) * 1e3
 print baseline pre_mv_fc threshold_mv arm_error_ns early_hits
 print errors
-rusage totaltime
 .endc
 .end

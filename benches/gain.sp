@@ -41,6 +41,5 @@ let pre_mv_fc = pre_peak_mv / q_fc
 let gain_mv_fc = aout_peak_mv / q_fc
 print cinj_ff q_fc drift_mv base_pre base_aout pre_peak_mv aout_peak_mv pre_mv_fc
 print gain_mv_fc
-rusage totaltime
 .endc
 .end

@@ -61,7 +61,16 @@ while k < count
   let pre_height[k] = (peak_pre - base_pre) * 1e3
   let k = k + 1
 end
-print charge height pre_height
+let k = 0
+while k < count
+  let q = charge[k]
+  let a = height[k]
+  let p = pre_height[k]
+  echo "charge_fc_$&k = $&q"
+  echo "aout_mv_$&k = $&a"
+  echo "pre_out_mv_$&k = $&p"
+  let k = k + 1
+end
 
 * least-squares line over the first n pulses; deviation over the top output
 let n = 6
@@ -112,21 +121,25 @@ foreach k 1 2 5
   let mid = base_pre + pre_height[$k] * 0.5e-3
   let level = base_pre + threshold_mv * 1e-3
   let t_mid = -1
-  let slope_mid = 0
+  let early_mid = 0
+  let late_mid = 0
   let tot = -1
   meas tran t_mid when v(xdut.pre_out)=$&mid fall=1 from=$&start to=$&t_end
-  meas tran slope_mid deriv v(xdut.pre_out) at=$&t_mid
+  let t_early = t_mid - 2n
+  let t_late = t_mid + 2n
+  meas tran early_mid find v(xdut.pre_out) at=$&t_early
+  meas tran late_mid find v(xdut.pre_out) at=$&t_late
   meas tran tot trig v(xdut.pre_out) val=$&level rise=1 from=$&start targ v(xdut.pre_out) val=$&level fall=1 from=$&start
-  let slope_mv_ns = slope_mid * 1e-6
+  let slope_mv_ns = (late_mid - early_mid) * 1e3 / 4
   let tot_ns = tot * 1e9
   if $k = 1
-    set label = 0p5fc
+    set label = q0p5
   end
   if $k = 2
-    set label = 1fc
+    set label = q1
   end
   if $k = 5
-    set label = 2p5fc
+    set label = q2p5
   end
   echo "slope_mv_ns_$label = $&slope_mv_ns"
   echo "tot_ns_$label = $&tot_ns"
@@ -134,6 +147,5 @@ end
 
 print slope_2p5 threshold_mv
 print inl_pct inl4_pct
-rusage totaltime
 .endc
 .end

@@ -40,6 +40,5 @@ let electron_fc = 1.602176634e-4
 let enc_e = onoise_total / ($gain * 1e-3 * electron_fc)
 print vnoise_uv
 print enc_e
-rusage totaltime
 .endc
 .end

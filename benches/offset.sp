@@ -16,10 +16,10 @@ save v(disc_out) v(th_global) v(xdut.pre_out) v(inj) v(sensor) i(vcal)
 ac lin 1 1meg 1meg
 let cinj = abs(imag(i(vcal))) / (2 * pi * 1meg)
 let volts = 1f / cinj
+alterparam unit = $&volts
 op
 let base = v(xdut.pre_out)
 alterparam start = $&base
-alterparam unit = $&volts
 reset
 
 tran 0.2n 7u
@@ -34,13 +34,13 @@ meas tran across_after find across at=6.05u
 meas tran peak max v(xdut.pre_out) from=6u to=7u
 meas tran base_gain avg v(xdut.pre_out) from=5.7u to=6u
 
-* offset against a fixed 0.75 V reference, over this sample's gain at pre_out
+* offset against a fixed reference, the typical corner's nominal baseline, over
+* this sample's gain at pre_out
 let q_fc = ac1.cinj * abs(across_after - across_before) * 1e15
 let pre_mv_fc = (peak - base_gain) * 1e3 / q_fc
 let disc_offset_mv = (trip - baseline) * 1e3
-let offset_fc = (trip - 0.75) * 1e3 / pre_mv_fc
+let offset_fc = (trip - 0.7177) * 1e3 / pre_mv_fc
 print baseline disc_offset_mv pre_mv_fc
 print offset_fc
-rusage totaltime
 .endc
 .end

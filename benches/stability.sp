@@ -78,6 +78,5 @@ if replica_margin < ac2.pre_margin
   let phase_margin_deg = replica_margin
 end
 print phase_margin_deg
-rusage totaltime
 .endc
 .end

@@ -51,6 +51,5 @@ foreach mode 0 1
 end
 let startup_us = worst * 1e6
 print startup_us
-rusage totaltime
 .endc
 .end

@@ -6,15 +6,15 @@ necpix wake-up: enable to a settled baseline and an armed discriminator
 vth th_source 0 1.1
 rthg th_source th_global 10k
 rthl th_source th_local 10k
-vinj inj_source 0 0
+vshape shape 0 0
 
 .control
-save v(aout) v(hit) v(xdut.armed) v(xdut.xanalog.pre_out)
+save v(aout) v(hit) v(vddd) v(xdut.armed) v(xdut.xanalog.pre_out)
 
 let t_set = t_arm - 1u
 let t_stop = t_arm + 8u
 stop when time = $&t_set
-tran 1n $&t_stop
+tran 5n $&t_stop
 let t_settled = t_set - 0.3u
 meas tran baseline avg v(xdut.xanalog.pre_out) from=$&t_settled to=$&t_set
 let threshold = baseline + 6m
@@ -38,6 +38,5 @@ end
 let hits = hit_peak gt half
 print final settle_us armed_us hits
 print wake_us
-rusage totaltime
 .endc
 .end

@@ -7,7 +7,7 @@
 
 * wake_count below the clamp, so the sequencer arms WAKE_MIN cycles after
 * bias_en, which rises on the third clock edge after enable
-.param wake_min=1200 wake_count=0
+.param wake_min=720 wake_count=0
 .param t_enable=2.007u
 .param t_arm={2.075u + wake_min * 25n}
 .csparam t_enable={t_enable}
@@ -28,6 +28,12 @@ xsensor sensor 0 sensor_diode
 caout aout 0 200f
 chit hit 0 5f
 
+* The injection is a shape in femtocoulombs times the volts per femtocoulomb
+* on node unit, which a deck alters once it has measured the injection
+* capacitance from the 1 V/us ramp on its copy. A reset would restart the
+* sequencer's simulation, which d_cosim cannot do.
+vunit unit 0 0.2
+binj inj_source 0 v = v(unit) * v(shape)
 rinj inj_source inj 50
-vcal cal 0 dc 0 ac 1
+vcal cal 0 pwl(0 0 0.4u 0.4)
 xinj inj sensor cal 0 injector

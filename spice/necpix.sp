@@ -4,7 +4,9 @@
 + aout hit
 
 * input buffers
-xin_clk clk_in clk vddd vss sg13g2_buf_1
+* The clock goes to the sequencer without a cell: a transistor-level buffer
+* on a 40 MHz clock takes most of the time steps of a whole-circuit run.
+xin_clk clk vss cparasitic c=3f ; pin and wire load
 xin_enable enable_in enable vddd vss sg13g2_buf_1
 xin_disc disc_in disc_out vddd vss sg13g2_buf_1
 xin_w11 wake_in_11 wake_count_11 vddd vss sg13g2_buf_1
@@ -26,7 +28,7 @@ xin_w0 wake_in_0 wake_count_0 vddd vss sg13g2_buf_1
 .model necpix_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/necpix_seq.vvp"]
 .model seq_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=20p fall_delay=20p
 .model seq_out dac_bridge out_low=0 out_high=1.2 t_rise=20p t_fall=20p
-aseq_in [clk_in enable_in wake_in_11 wake_in_10 wake_in_9 wake_in_8 wake_in_7 wake_in_6
+aseq_in [clk enable_in wake_in_11 wake_in_10 wake_in_9 wake_in_8 wake_in_7 wake_in_6
 + wake_in_5 wake_in_4 wake_in_3 wake_in_2 wake_in_1 wake_in_0 disc_in]
 + [d_clk d_enable d_w11 d_w10 d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_disc] seq_in
 aseq [d_clk d_enable d_w11 d_w10 d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_disc]

@@ -2,8 +2,6 @@
 
 module necpix_seq_short_tb;
 
-    localparam int WAKE_MIN = 1200;
-    localparam int WAKE_MAX = 3968;
     localparam real PERIOD = 25.0;
 
     logic        clk = 1'b0;
@@ -14,7 +12,7 @@ module necpix_seq_short_tb;
     int          failures = 0;
     int          checks = 0;
 
-    necpix_seq #(.WAKE_MIN(WAKE_MIN), .WAKE_MAX(WAKE_MAX)) dut (
+    necpix_seq dut (
         .clk, .enable, .wake_count, .disc_out, .bias_en, .armed, .hit
     );
 
@@ -24,9 +22,10 @@ module necpix_seq_short_tb;
     logic hit_seen;
     always @(posedge hit) hit_seen = 1'b1;
 
+    // the clamp limits are the sequencer's own parameters
     function automatic int clamped(input int count);
-        if (count < WAKE_MIN) return WAKE_MIN;
-        if (count > WAKE_MAX) return WAKE_MAX;
+        if (count < dut.WAKE_MIN) return dut.WAKE_MIN;
+        if (count > dut.WAKE_MAX) return dut.WAKE_MAX;
         return count;
     endfunction
 
@@ -57,7 +56,7 @@ module necpix_seq_short_tb;
                 @(posedge armed);
                 seen = $realtime;
             end
-            #((WAKE_MAX + 20) * PERIOD) seen = -1;
+            #((dut.WAKE_MAX + 20) * PERIOD) seen = -1;
         join_any
         disable fork;
         checks++;
@@ -114,7 +113,7 @@ module necpix_seq_short_tb;
     // a threshold below the baseline holds disc_out high: arming must not hang
     task automatic check_stuck_high;
         realtime enable_time, arm_time;
-        power_up(WAKE_MIN, enable_time, arm_time);
+        power_up(dut.WAKE_MIN, enable_time, arm_time);
         disc_out = 1'b1;
         #(arm_time - $realtime + 200);
         checks++;
@@ -128,10 +127,10 @@ module necpix_seq_short_tb;
     initial begin
         check_wake(0);
         check_wake(1);
-        check_wake(WAKE_MIN - 1);
-        check_wake(WAKE_MIN);
+        check_wake(dut.WAKE_MIN - 1);
+        check_wake(dut.WAKE_MIN);
         check_wake(1600);
-        check_wake(WAKE_MAX);
+        check_wake(dut.WAKE_MAX);
         check_wake(4095);
         check_early_pulse(5);
         check_early_pulse(20);

@@ -1,0 +1,135 @@
+Design failures
+===============
+
+Each entry is a failure met while designing the macro, with its cause and the
+fix taken. Figures are from schematic simulations at the typical corner unless
+a corner is named.
+
+Bias generator
+--------------
+
+PMOS mirror ratio
+   With equal widths in the beta multiplier's PMOS mirror, vbn ran 13% above
+   vbp, because the output device sees a larger drain-source voltage. The
+   output PMOS was narrowed to 1.75 um.
+
+Start-up detector leakage
+   A diode-chain detector between vbp and vbn drew 20 nA at ff once the core
+   ran, because vbp - vbn reaches 0.52 V there, and 3 nA when off through
+   thin-oxide gate leakage (about 3 nA/um2 at ff and 60 C). It was replaced by
+   a latch that is reset by the core current, and every NMOS gate that sits at
+   vdda when off was made minimum area.
+
+Start-up on a supply ramp
+   The first latch powered up released on a slow ramp at ss, because its
+   release PMOS, gated by vbp, turned on while vbp lagged vdda under its gate
+   load. The kick node is now set by a capacitor to vdda and the core current is
+   sensed on the NMOS side. A PMOS header in series with the sensing NMOS could
+   not pass a low level, so the latch never reset; it was replaced by an NMOS
+   on en stacked with the sensing device.
+
+Kick device leakage
+   A kick NMOS of 2 um length cut its leakage while running but raised its
+   gate leakage when off to 0.9 nA at ff. It is back at 0.5 um, and its 2 nA
+   leakage at ff while running is accepted.
+
+Preamplifier and replica
+------------------------
+
+Replica loop oscillation
+   A replica with a high-impedance gate node and an RC network had two
+   integrators and oscillated with a 30 us limit cycle (phase margin -5
+   degrees). The gate node is now diode-loaded and a 140 fF Miller capacitor on
+   the replica transistor sets one dominant pole (69 degrees).
+
+Replica start-up and off current
+   With the replica collector grounded when off, start-up slewed for 30 us on
+   the Miller capacitor. The collector is now lifted toward vdda - Vt when off.
+   That let the replica amplify the base-source leakage into 187 nA at ff, so a
+   base switch was added. Returned to vss, the switch leaked 1.4 nA into the
+   base at ff and 60 C, more than Ib/10, and ifb was 35% high. It now returns to
+   vbn and leaks picoamps.
+
+Coupling node charge-up
+   The baseline took about 35 us to settle after enable because only Mfb
+   charged the 1.5 pF coupling capacitor. A PMOS from the output to the base,
+   gated by vbp, conducts only while the output is far above vbp at power-up,
+   and cut the settling to 9 us. It carries under 0.1 nA in a 4 fC pulse.
+
+Feedback capacitance of Mfb
+   Mfb fingers of 0.5/4 um added 1.9 fF each of channel capacitance to the
+   feedback capacitance while in triode at rest, and the gain fell to 30 mV/fC.
+   Mfb is ten fingers of 0.3/0.6 um.
+
+Mref ratio
+   A single 0.9/1.8 um Mref set Idis to 14 nA because of the short-channel
+   threshold difference from the Mfb fingers. Mref is now three parallel strings
+   of three Mfb fingers, the same W/L as one finger, so the 10:1 ratio holds.
+
+Gate follow capacitor
+   With 10 fF from the Mref gate to the output, the gate followed the output
+   only 85% and the discharge current rose 1.8 times at 2.5 fC. It is 60 fF.
+
+Ballistic deficit
+   At an effective feedback capacitance of 16.5 fF the preamplifier gave
+   47 mV/fC at its output, not the 60 mV/fC planned, because at rest Mfb is a
+   resistor and the pulse decays with about 14 ns while it rises. The feedback
+   cap_cmim is 3 fF, which with the Q1 instances' Cbc and the Mfb junctions
+   gives an effective 13.7 fF and 59 mV/fC at the preamplifier output.
+
+Discharge slope below 80 mV
+   In weak inversion Mfb adds Idis (1 - exp(-v/Ut)) to its rest current for a
+   pulse of height v, so it reaches the full Idis only about 80 mV above the
+   baseline. The slope at mid-fall therefore grows with charge up to about
+   1.5 fC, and the time over threshold is monotonic but not linear below that.
+   This is a property of the chosen feedback, recorded in the review table.
+
+ina compliance
+   With one diode on the replica summing node, ina sat at 0.145 V, below the
+   bias output's 0.2 V compliance. Stacked diodes lift it to 0.35 V at tt but
+   only 0.17 V at ff and 60 C.
+
+Discriminator
+-------------
+
+First stage at the rail
+   With a plain mirror load the first stage rested at the rail, and a 12 mV
+   pulse never fired. One of the four output-side mirror fingers is
+   diode-connected, which holds the first-stage gain near five.
+
+Mirror size and speed
+   A 20 um2 mirror at 4 um length put about 100 fF on the first stage. The
+   PMOS run at a gm/Id of 9 to 11 /V, so 5 um2 at 1 um length meets the offset
+   budget.
+
+Second stage speed
+   At 0.5 uA the second stage was too slow to charge its output. It is two
+   mirror fingers at 1.25 uA.
+
+Hysteresis
+   A hysteresis switch gated by the second-stage output engaged early and
+   unevenly across corners (1.6 to 4.9 mV). Gated by disc_out it gives 2.6 to
+   3.2 mV. A hysteresis of 6 to 9 mV made the rest state bistable and came up
+   latched high at ff, so the hysteresis current is about 0.1 uA.
+
+False hit at enable
+   disc_out gave an 18 ns pulse at every enable while the mirror nodes caught
+   up with the supply. A blanking node discharged by a vbn current holds
+   disc_out low for 60 to 90 ns after enable. A MOS capacitor on that node
+   leaked 6 nA through its gate at ff when off; it is a cap_cmim now.
+
+Benches and whole circuit
+-------------------------
+
+Clock buffer cost
+   With the clock pin buffered by a transistor-level kit cell, a whole-circuit
+   run took 21 s of one core per simulated microsecond, because each clock edge
+   took about 22 time steps. The clock now reaches the sequencer's bridge from
+   its pin and a 3 fF load, and a run takes about 6 s per microsecond at
+   reltol 1e-4.
+
+Injected charge by integration
+   Integrating the injection source current over a 100 ps edge varied by 2%
+   with the time step. The charge is now the calibrated injection capacitance
+   times the voltage step across it, which is the same integral without the
+   sampling error.
