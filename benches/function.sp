@@ -7,17 +7,18 @@ rthg th_source th_global 10k
 rthl th_source th_local 10k
 
 * 2.5 fC powered down, 2.5 fC waking, 1 fC for the gain, 2.5 fC 20 ns before
-* arming, then 0.05, 0.2, 1 and 2.5 fC armed. Each step is returned by a slow
-* ramp that ends 0.4 us before the next pulse, so the baseline has recovered.
+* arming, then 0.05, 0.2, 1 and 2.5 fC armed. The steps accumulate: a slow
+* return would inject the opposite charge, which the sensor bias takes
+* microseconds to absorb and which moves the baseline under the threshold.
 vshape shape 0 pwl(0 0
-+ 1u 0 1.0001u -2.5 1.3u -2.5 1.6u 0
-+ 6u 0 6.0001u -2.5 7u -2.5 7.6u 0
-+ {t_arm-3u} 0 {t_arm-3u+0.1n} -1 {t_arm-2.5u} -1 {t_arm-2u} 0
-+ {t_arm-20n} 0 {t_arm-20n+0.1n} -2.5 {t_arm+0.98u} -2.5 {t_arm+1.6u} 0
-+ {t_arm+2u} 0 {t_arm+2u+0.1n} -0.05 {t_arm+3u} -0.05 {t_arm+3.6u} 0
-+ {t_arm+4u} 0 {t_arm+4u+0.1n} -0.2 {t_arm+5u} -0.2 {t_arm+5.6u} 0
-+ {t_arm+6u} 0 {t_arm+6u+0.1n} -1 {t_arm+7u} -1 {t_arm+7.6u} 0
-+ {t_arm+8u} 0 {t_arm+8u+0.1n} -2.5 {t_arm+9u} -2.5 {t_arm+9.6u} 0)
++ 1u 0 1.0001u -2.5
++ 6u -2.5 6.0001u -5
++ {t_arm-3u} -5 {t_arm-3u+0.1n} -6
++ {t_arm-20n} -6 {t_arm-20n+0.1n} -8.5
++ {t_arm+2u} -8.5 {t_arm+2u+0.1n} -8.55
++ {t_arm+4u} -8.55 {t_arm+4u+0.1n} -8.75
++ {t_arm+6u} -8.75 {t_arm+6u+0.1n} -9.75
++ {t_arm+8u} -9.75 {t_arm+8u+0.1n} -12.25)
 
 .control
 save v(aout) v(hit) v(vddd) v(xdut.disc_out) v(xdut.armed) v(xdut.xanalog.pre_out) i(vcal)

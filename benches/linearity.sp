@@ -9,16 +9,17 @@ vth th_source 0 1.1
 rthg th_source th_global 10k
 rthl th_source th_local 10k
 
-* 0.2 0.5 1 1.5 2 2.5 3 4 fC, 2.5 us apart, each step returned by a 1 us ramp
+* 0.2 0.5 1 1.5 2 2.5 3 4 fC, 2.5 us apart; the steps accumulate, because a
+* slow return would inject the opposite charge into the sensor bias
 vinj inj_source 0 pwl(0 0
-+ 1u 0 1.0001u {-0.2*unit} 2u {-0.2*unit} 3u 0
-+ 3.5u 0 3.5001u {-0.5*unit} 4.5u {-0.5*unit} 5.5u 0
-+ 6u 0 6.0001u {-1*unit} 7u {-1*unit} 8u 0
-+ 8.5u 0 8.5001u {-1.5*unit} 9.5u {-1.5*unit} 10.5u 0
-+ 11u 0 11.0001u {-2*unit} 12u {-2*unit} 13u 0
-+ 13.5u 0 13.5001u {-2.5*unit} 14.5u {-2.5*unit} 15.5u 0
-+ 16u 0 16.0001u {-3*unit} 17u {-3*unit} 18u 0
-+ 18.5u 0 18.5001u {-4*unit} 19.5u {-4*unit} 20.5u 0)
++ 1u 0 1.0001u {-0.2*unit}
++ 3.5u {-0.2*unit} 3.5001u {-0.7*unit}
++ 6u {-0.7*unit} 6.0001u {-1.7*unit}
++ 8.5u {-1.7*unit} 8.5001u {-3.2*unit}
++ 11u {-3.2*unit} 11.0001u {-5.2*unit}
++ 13.5u {-5.2*unit} 13.5001u {-7.7*unit}
++ 16u {-7.7*unit} 16.0001u {-10.7*unit}
++ 18.5u {-10.7*unit} 18.5001u {-14.7*unit})
 
 .control
 save v(aout) v(xdut.pre_out) v(inj) v(sensor) i(vcal)

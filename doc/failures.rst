@@ -133,3 +133,25 @@ Injected charge by integration
    with the time step. The charge is now the calibrated injection capacitance
    times the voltage step across it, which is the same integral without the
    sampling error.
+
+0.2 fC missed at tt
+   With Idis at 30 nA the first whole-circuit run gave no hit for 0.2 fC with
+   the threshold 0.1 fC above the baseline. At rest Mfb is a resistor of
+   Ut/Idis, so a small pulse decays with Cf Ut/Idis, about 12 ns, and 0.2 fC
+   stayed only about 12 ns above the threshold, less than the discriminator's
+   delay at 5 mV of overdrive. Idis was halved to 15 nA (ina of 1.5 nA): small
+   pulses decay with about 24 ns, 0.2 fC gives a 64 ns hit, the gain at the
+   preamplifier output rose from 59 to 63 mV/fC, and 2.5 fC returns in about
+   180 ns.
+
+Pass counts from sampled waveforms
+   The function bench counted hit edges as the mean of a 0/1 vector times its
+   length, and a count of 0.99999 failed the test for exactly one hit. Counts
+   are rounded to the nearest integer.
+
+Reset with the sequencer in the run
+   A deck that scaled the injection with alterparam and reset stopped with
+   'This VVP simulation has already run and can not be reused', because reset
+   restarts the d_cosim instance. The whole-circuit decks scale the injection
+   through a source that they alter after measuring the injection capacitor on
+   a ramp, and resume.
