@@ -1,0 +1,87 @@
+# necpix
+
+necpix is a power-pulsed charge front-end hard macro for one pixel of a monolithic SiGe pixel detector chip in IHP SG13G2. An npn13G2 common-emitter preamplifier integrates the electrons collected by the sensor on a small feedback capacitor. Its feedback resistor is a PMOS biased at a few nanoamps through a diode-connected reference on the output, so the same device carries the input transistor's base current and removes each pulse at a bounded current, and the pulse returns to baseline in a time that grows with its charge. A source follower drives the analog output, an NMOS-pair discriminator compares the preamplifier output with a threshold, and a switched bias generator with its own start-up feeds every block. A synchronous sequencer written in SystemVerilog powers the analog blocks up and down between spills and masks hits until a programmed wake count has expired.
+
+```
+  vdda ── Rs ──┐
+               sensor ── Cc ──┐
+                              │   ┌───────────────────┐  pre_out  ┌─────────────┐  disc_out
+                              └──►│ necpix_preamp     ├─────┬────►│ necpix_disc ├──────────┐
+                                  │ Q1 (4 npn13G2),   │     │     └──────▲──────┘          │
+                                  │ Cf, Mfb, Mref     │     │            │ th_global,      │
+                                  └─────────▲─────────┘     │            │ th_local        │
+                                            │ ifb           │                              │
+                                  ┌─────────┴─────────┐  ┌──▼────────────┐                 │
+                                  │ necpix_replica    │  │ necpix_driver ├──► aout         │
+                                  └─────────▲─────────┘  └──────▲────────┘    (200 fF)     │
+                                            │ ina               │ vbn                      │
+                                  ┌─────────┴───────────────────┴──────┐   en, enb  ┌─────▼────────┐
+                                  │ necpix_bias (switched, start-up)   │◄───────────┤ necpix_seq   ├──► hit
+                                  └────────────────────────────────────┘            └─────▲────────┘
+                                                                          enable, wake_count, clk
+```
+
+## Results
+
+Every figure is from ngspice on the hand-written schematics with junction areas and estimated wire loads (no block is drawn yet), at the corners of the specification: tt (1.20 V, 25 C), ss (1.14 V, 0 C, resistors, capacitors and HBT at their worst case) and ff (1.26 V, 60 C, best case). Run A is `signoff run signoff/necpix.toml` on commit RUN_A_COMMIT (report in build/signoff/necpix/report.json). A row marked open is listed in signoff/pending with its reason.
+
+RESULTS_TABLE
+
+The sequencer's short Icarus test (`make test`) passes its CHECKS_COUNT checks on the same commit.
+
+## Use
+
+The main job runs the whole circuit at the typical corner, with the sequencer's RTL in the loop, and prints its figures:
+
+    make function
+
+The tests build the sequencer, run its Icarus test, then run the sign-off whole and print the open items:
+
+    make check
+
+The sign-off command `signoff` must be on the PATH, with ngspice 45, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Until every part of the specification is built, `signoff run` ends SIGNOFF OPEN, with every open item in signoff/pending.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| spice/ | One subcircuit a file: necpix_bias, necpix_replica, necpix_preamp, necpix_driver, necpix_disc, and the levels above, necpix_analog and necpix |
+| rtl/ | The sequencer, necpix_seq.sv, and the wrapper that ngspice's d_cosim loads |
+| benches/ | ngspice decks, one for each bench of signoff/necpix.toml, with the shared fixtures |
+| tests/ | The sequencer's short Icarus test and its list of known misses |
+| signoff/ | The locked limits, the configuration and the pending list |
+| doc/ | The design review table and the design failures met |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| sensor | in | Sensor cathode, biased to vdda through a 1 Mohm rhigh inside the macro |
+| th_global | in | Global threshold, 0.6 to 1.1 V, absolute |
+| th_local | in | Local threshold, th_global +-50 mV, 1/9 weight |
+| enable | in | 1 powers up; 0 powers down and clears the sequencer at once |
+| wake_count_11 to wake_count_0 | in | Clock cycles from the bias turning on to arming, clamped to 720 and 3968; static from 100 ns before enable rises until armed |
+| clk | in | 40 MHz |
+| aout | out | Pulse proportional to charge, into 200 fF |
+| hit | out | Discriminator output, masked until armed |
+| vdda, vddd, vss | supply | 1.14 to 1.26 V analog and logic supplies, common ground |
+
+## Sequencer
+
+bias_en rises on the third clock edge after enable, through a two-stage synchroniser. wake_count is sampled on the same edge and clamped to WAKE_MIN (720 cycles, the slowest corner's settling of 14.4 us plus 25%) and 3968 cycles, and armed rises when the count expires, whatever the discriminator is doing. A latch passes armed only while disc_out is low, and hit is disc_out and the latch, so a pulse that is under way at arming is dropped whole and a threshold below the baseline cannot stop the macro from arming. A falling enable clears bias_en, armed and the latch at once. The recommended wake_count is 1600 (40 us).
+
+In ngspice the sequencer runs as its RTL in Icarus through d_cosim. Its outputs are buffered by kit standard cells at transistor level, so every analog switch sees a real CMOS edge. The clock reaches the sequencer's bridge from its pin with a 3 fF load and no cell, because a transistor-level clock buffer took most of the time steps of a whole-circuit run.
+
+## Benches
+
+| Bench | What it runs | CPU at tt |
+|---|---|---|
+CPU_TABLE
+
+The CPU times are user time of one core for `signoff sim signoff/necpix.toml BENCH --corner tt`, measured with /usr/bin/time on this machine (run B, commit RUN_B_COMMIT).
+
+Charge is injected through a 5 fF cap_cmim from a 50 ohm source with 100 ps edges. Each deck measures that capacitor at its corner on a copy of it and scales the step to it, and the charge it prints is that capacitance times the step across the injection capacitor. Steps accumulate instead of returning, because a slow return would inject the opposite charge into the sensor bias network. The threshold is set in the same pass: a deck stops 1 us before arming, sets th_global 0.1 fC above the settled baseline, and resumes. ENC is an estimate from the small-signal noise at the operating point, because devices are silent in an ngspice transient. Loop gains are measured by Middlebrook's double injection between two ports that necpix_analog joins (pre_out and feedback on the preamplifier, collector and sense on the replica). The beta-multiplier bias has no amplifier, so it has no loop of its own beyond its start-up.
+
+## Tools
+
+The project needs `signoff`, the tested sign-off command of this machine (`signoff help`), ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, GNU make and Python 3, and the IHP SG13G2 kit under PDK_ROOT. CI installs make and Python from Debian's packages.
