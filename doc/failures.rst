@@ -139,10 +139,32 @@ Injected charge by integration
    the threshold 0.1 fC above the baseline. At rest Mfb is a resistor of
    Ut/Idis, so a small pulse decays with Cf Ut/Idis, about 12 ns, and 0.2 fC
    stayed only about 12 ns above the threshold, less than the discriminator's
-   delay at 5 mV of overdrive. Idis was halved to 15 nA (ina of 1.5 nA): small
-   pulses decay with about 24 ns, 0.2 fC gives a 64 ns hit, the gain at the
-   preamplifier output rose from 59 to 63 mV/fC, and 2.5 fC returns in about
-   180 ns.
+   delay at 5 mV of overdrive. Idis was halved to 15 nA, which gave a 64 ns hit
+   for 0.2 fC, and then set to 20 nA for the threshold offset (next entry),
+   which still gives a 47 ns hit.
+
+Threshold offset from the feedback
+   The first 30-sample offset run gave 0.143 fC against 0.06 fC, with a
+   baseline sigma of 8.1 mV. At rest Mfb's drain-source voltage is
+   Ut ln((Ib + Idis)/Idis), so an error in its saturation current moves the
+   baseline by Ut Ib/Idis for each unit of relative error, 35 mV at Idis of
+   15 nA. Three attempts followed, each a 30-sample run at tt.
+   Mref as 36 fingers, and the replica's base-current copy and summing mirror
+   at four times their area, gave 0.068 fC (baseline 4.0 mV). The bias
+   block's ina mirror at four times its area and the discriminator pair at 1.5
+   times gave 0.066 fC (discriminator 1.8 mV, baseline unchanged). Idis at
+   20 nA, which lowers the sensitivity to 26 mV, gave 0.058 fC. The remaining
+   baseline spread comes from the ten small Mfb fingers, which cannot grow
+   without adding channel capacitance to the feedback capacitance, and from
+   the replica's single npn13G2.
+
+0.2 fC missed at ss
+   At ss the whole-circuit run still gives no hit for 0.2 fC. There the
+   discriminator's static offset is -1.3 mV and 0.2 fC peaks 11 mV above the
+   baseline, so the overdrive is about 4 mV. Raising the discriminator's
+   currents 1.6 and 2 times changed nothing, and letting the injection steps
+   accumulate (so that no slow return moves the baseline) changed nothing. The
+   row stays open.
 
 Pass counts from sampled waveforms
    The function bench counted hit edges as the mean of a 0/1 vector times its

@@ -26,11 +26,11 @@ xm13 kick en sense vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1
 * kick
 xm14 core_drain kick vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
-* ina, 1.5 nA for an idis of 15 nA
-xm15 ina_mirror vbn vss vss sg13_lv_nmos w=0.3u l=20u as=0.1p ad=0.1p ps=1.28u pd=1.28u ; about 60 na
+* ina, 2 nA for an idis of 20 nA
+xm15 ina_mirror vbn vss vss sg13_lv_nmos w=0.6u l=40u as=0.2p ad=0.2p ps=2.56u pd=2.56u ; about 60 na
 xm16 ina_gate enb ina_mirror vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeps vdda off m15 when off
-xm17 ina_gate ina_gate vdda vdda sg13_lv_pmos w=0.3u l=10u m=10 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xm18 ina ina_gate vdda vdda sg13_lv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u ; about 40:1 from m17
+xm17 ina_gate ina_gate vdda vdda sg13_lv_pmos w=0.6u l=20u m=10 as=0.2p ad=0.2p ps=2.56u pd=2.56u
+xm18 ina ina_gate vdda vdda sg13_lv_pmos w=0.6u l=60u as=0.2p ad=0.2p ps=2.56u pd=2.56u ; about 30:1 from m17, large for matching
 xm19 ina_gate en vdda vdda sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * wire load estimate

@@ -4,9 +4,9 @@ xheader supply enb vdda vdda sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u
 xdischarge supply enb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * input pair
-xinput first pre_out tail vss sg13_lv_nmos w=7.2u l=2u ng=9 as=1.488p ad=1.488p ps=11.72u pd=11.72u ; 14 um2 for 1 mV offset per side
-xglobal mirror th_global tail vss sg13_lv_nmos w=6.4u l=2u ng=8 as=1.456p ad=1.216p ps=11.64u pd=9.44u ; 8 of 9 fingers
-xlocal mirror th_local tail vss sg13_lv_nmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 1 of 9 fingers
+xinput first pre_out tail vss sg13_lv_nmos w=10.8u l=2u ng=9 as=2.232p ad=2.232p ps=17.58u pd=17.58u ; 22 um2, about 0.9 mV offset per side
+xglobal mirror th_global tail vss sg13_lv_nmos w=9.6u l=2u ng=8 as=2.184p ad=1.824p ps=17.46u pd=14.16u ; 8 of 9 fingers
+xlocal mirror th_local tail vss sg13_lv_nmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.42u pd=3.42u ; 1 of 9 fingers
 xtail tail vbn vss vss sg13_lv_nmos w=5u l=2u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u ; five units, 5 uA
 
 * mirror load

@@ -22,16 +22,44 @@ xcf base feedback cap_cmim w=1.4u l=1.4u ; 3 ff, 13 ff with cbc and junctions
 
 * feedback transistor and its reference
 * Both sit in an nwell tied to the output, so a pulse on pre_out does not move their threshold.
-* The reference is three parallel strings of three mfb fingers: the same w/l as one finger, nine times its area.
+* The reference is six parallel strings of six mfb fingers: the same w/l as one finger and
+* 36 times its area, so that its mismatch adds little to that of mfb.
 xmrefa1 ifb ifb refa1 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xmrefa2 refa1 ifb refa2 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmrefa3 refa2 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefa3 refa2 ifb refa3 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefa4 refa3 ifb refa4 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefa5 refa4 ifb refa5 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefa6 refa5 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xmrefb1 ifb ifb refb1 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xmrefb2 refb1 ifb refb2 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmrefb3 refb2 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefb3 refb2 ifb refb3 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefb4 refb3 ifb refb4 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefb5 refb4 ifb refb5 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefb6 refb5 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xmrefc1 ifb ifb refc1 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xmrefc2 refc1 ifb refc2 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmrefc3 refc2 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefc3 refc2 ifb refc3 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefc4 refc3 ifb refc4 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefc5 refc4 ifb refc5 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefc6 refc5 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefd1 ifb ifb refd1 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefd2 refd1 ifb refd2 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefd3 refd2 ifb refd3 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefd4 refd3 ifb refd4 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefd5 refd4 ifb refd5 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefd6 refd5 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefe1 ifb ifb refe1 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefe2 refe1 ifb refe2 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefe3 refe2 ifb refe3 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefe4 refe3 ifb refe4 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefe5 refe4 ifb refe5 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmrefe6 refe5 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmreff1 ifb ifb reff1 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmreff2 reff1 ifb reff2 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmreff3 reff2 ifb reff3 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmreff4 reff3 ifb reff4 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmreff5 reff4 ifb reff5 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmreff6 reff5 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xmfb0 base ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; small gate, its channel cap adds to cf at rest
 xmfb1 base ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xmfb2 base ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u

@@ -20,28 +20,28 @@ xmdiode gate gate vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2 as=1.8p ad=1.8p ps=12
 * base current source and its copy
 * The copy is 8/7 of the base current, not 6/5 as the 1.25 ua to 1.5 ua scaling implies,
 * because the replica's beta is about 5 % lower at its lower current density.
-xmb0 qbase gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmb1 qbase gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmb2 qbase gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmb3 qbase gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmb4 qbase gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmb5 qbase gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmb6 qbase gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmc0 ina gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmc1 ina gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmc2 ina gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmc3 ina gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmc4 ina gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmc5 ina gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmc6 ina gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xmc7 ina gate vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmb0 qbase gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u ; large fingers: an ifb error moves the baseline
+xmb1 qbase gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmb2 qbase gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmb3 qbase gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmb4 qbase gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmb5 qbase gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmb6 qbase gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmc0 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmc1 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmc2 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmc3 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmc4 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmc5 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmc6 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmc7 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
 
 * summing node and cascoded ifb sink
 * The stacked diodes lift ina to 0.35 v at tt (0.17 v at ff 60 c) for the bias block output.
-xmlevel ina ina sum vss sg13_lv_nmos w=0.3u l=8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmsum sum sum vss vss sg13_lv_nmos w=0.3u l=8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmcascode ifb ina mirror vss sg13_lv_nmos w=0.3u l=8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmifb mirror sum vss vss sg13_lv_nmos w=0.3u l=8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmlevel ina ina sum vss sg13_lv_nmos w=0.6u l=16u as=0.18p ad=0.18p ps=2.4u pd=2.4u
+xmsum sum sum vss vss sg13_lv_nmos w=0.6u l=16u as=0.18p ad=0.18p ps=2.4u pd=2.4u ; long and wide for matching
+xmcascode ifb ina mirror vss sg13_lv_nmos w=0.6u l=16u as=0.18p ad=0.18p ps=2.4u pd=2.4u
+xmifb mirror sum vss vss sg13_lv_nmos w=0.6u l=16u as=0.18p ad=0.18p ps=2.4u pd=2.4u
 
 * power-down
 * Off, the collector is lifted to about vdda - vt rather than grounded: the level sense then turns
