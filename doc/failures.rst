@@ -177,3 +177,8 @@ Reset with the sequencer in the run
    restarts the d_cosim instance. The whole-circuit decks scale the injection
    through a source that they alter after measuring the injection capacitor on
    a ramp, and resume.
+
+Wake-up at ss
+   With the larger replica, ina and Mref devices the baseline at ss settled
+   within 5 mV 17.1 us after enable instead of 14.4 us, so the sequencer's
+   WAKE_MIN went from 720 to 860 cycles (21.5 us, the settling plus 25%).
