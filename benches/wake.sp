@@ -2,8 +2,11 @@ necpix wake-up: enable to a settled baseline and an armed discriminator
 .include benches/whole.sp
 
 * threshold parked high until the baseline has settled, then about 0.1 fC
-* (6 mV at pre_out) above it
-vth th_source 0 1.1
+* (6 mV at pre_out) above it. The threshold moves through a 0.3 us filter, so
+* that the input pair's kickback does not show on aout as a settling error.
+vth th_filter_in 0 1.1
+rfilter th_filter_in th_source 10k
+cfilter th_source 0 30p
 rthg th_source th_global 10k
 rthl th_source th_local 10k
 vshape shape 0 0
@@ -11,7 +14,7 @@ vshape shape 0 0
 .control
 save v(aout) v(hit) v(vddd) v(xdut.armed) v(xdut.xanalog.pre_out)
 
-let t_set = t_arm - 1u
+let t_set = t_arm - 3u
 let t_stop = t_arm + 8u
 stop when time = $&t_set
 tran 5n $&t_stop

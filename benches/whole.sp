@@ -7,7 +7,7 @@
 
 * wake_count below the clamp, so the sequencer arms WAKE_MIN cycles after
 * bias_en, which rises on the third clock edge after enable
-.param wake_min=860 wake_count=0
+.param wake_min=640 wake_count=0
 .param t_enable=2.007u
 .param t_arm={2.075u + wake_min * 25n}
 .csparam t_enable={t_enable}

@@ -178,7 +178,17 @@ Reset with the sequencer in the run
    through a source that they alter after measuring the injection capacitor on
    a ramp, and resume.
 
-Wake-up at ss
-   With the larger replica, ina and Mref devices the baseline at ss settled
-   within 5 mV 17.1 us after enable instead of 14.4 us, so the sequencer's
-   WAKE_MIN went from 720 to 860 cycles (21.5 us, the settling plus 25%).
+Threshold kickback in the wake bench
+   The wake bench first stepped th_global from its parked 1.1 V to the
+   threshold through 10 kohm. The input pair's gate capacitance kicked that
+   step into the preamplifier output, and the settling time it reported (14.4,
+   then 17.1 us at ss) was the time of the step, not of the baseline. The
+   threshold now moves through a 0.3 us filter 3 us before arming, and the
+   baseline at ss settles within 5 mV 12.4 us after enable (tt 8.4 us). WAKE_MIN
+   went back to 640 cycles (16 us, the settling plus 25%) after rising to 720
+   and 860 on the wrong figure.
+
+Replica phase margin
+   The larger replica mirrors added capacitance on the mirror's diode node
+   and lowered the replica loop's phase margin at tt from 69 to 50 degrees. The
+   Miller capacitor went from 140 to 260 fF, which gives 64 degrees at tt.

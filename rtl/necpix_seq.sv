@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module necpix_seq #(
-    parameter logic [11:0] WAKE_MIN = 12'd860,  // slowest settling (ss, 17.1 us) plus 25%
+    parameter logic [11:0] WAKE_MIN = 12'd640,  // slowest settling (ss, 12.4 us) plus 25%
     parameter logic [11:0] WAKE_MAX = 12'd3968
 ) (
     input  logic        clk,

@@ -60,7 +60,7 @@ The sign-off command `signoff` must be on the PATH, with ngspice 45, Icarus Veri
 | th_global | in | Global threshold, 0.6 to 1.1 V, absolute |
 | th_local | in | Local threshold, th_global +-50 mV, 1/9 weight |
 | enable | in | 1 powers up; 0 powers down and clears the sequencer at once |
-| wake_count_11 to wake_count_0 | in | Clock cycles from the bias turning on to arming, clamped to 860 and 3968; static from 100 ns before enable rises until armed |
+| wake_count_11 to wake_count_0 | in | Clock cycles from the bias turning on to arming, clamped to 640 and 3968; static from 100 ns before enable rises until armed |
 | clk | in | 40 MHz |
 | aout | out | Pulse proportional to charge, into 200 fF |
 | hit | out | Discriminator output, masked until armed |
@@ -68,7 +68,7 @@ The sign-off command `signoff` must be on the PATH, with ngspice 45, Icarus Veri
 
 ## Sequencer
 
-bias_en rises on the third clock edge after enable, through a two-stage synchroniser. wake_count is sampled on the same edge and clamped to WAKE_MIN (860 cycles, the slowest corner's settling of 17.1 us plus 25%) and 3968 cycles, and armed rises when the count expires, whatever the discriminator is doing. A latch passes armed only while disc_out is low, and hit is disc_out and the latch, so a pulse that is under way at arming is dropped whole and a threshold below the baseline cannot stop the macro from arming. A falling enable clears bias_en, armed and the latch at once. The recommended wake_count is 1600 (40 us).
+bias_en rises on the third clock edge after enable, through a two-stage synchroniser. wake_count is sampled on the same edge and clamped to WAKE_MIN (640 cycles, the slowest corner's settling of 12.4 us plus 25%) and 3968 cycles, and armed rises when the count expires, whatever the discriminator is doing. A latch passes armed only while disc_out is low, and hit is disc_out and the latch, so a pulse that is under way at arming is dropped whole and a threshold below the baseline cannot stop the macro from arming. A falling enable clears bias_en, armed and the latch at once. The recommended wake_count is 1600 (40 us).
 
 In ngspice the sequencer runs as its RTL in Icarus through d_cosim. Its outputs are buffered by kit standard cells at transistor level, so every analog switch sees a real CMOS edge. The clock reaches the sequencer's bridge from its pin with a 3 fF load and no cell, because a transistor-level clock buffer took most of the time steps of a whole-circuit run.
 
