@@ -4,8 +4,8 @@ Design review
 The plan of the macro was reviewed before any circuit was designed. Each
 finding below was shown with a failing case, and the plan was fixed before the
 first cut. The table gives the case, its severity, the fix taken, and the test
-or run that covers it. Where a run is listed at one corner only, the other
-corners follow with the corner work and are open in ``signoff/pending``.
+or run that covers it. Run A is the CI run of commit c4d59d1 on the
+schematics; run B is the timing of each bench at tt on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +26,10 @@ corners follow with the corner work and are open in ``signoff/pending``.
        the preamplifier output and which carries ifb = (Ib + Idis)/10 from the
        replica, with a small capacitor from gate to output. Mfb saturates at
        Ib + Idis during a pulse.
-     - linearity bench: discharge slope at mid-fall and time over threshold
-       at 0.5, 1 and 2.5 fC
+     - linearity bench, every corner. Run A: the discharge is bounded, but
+       the slope at mid-fall still grows with charge (0.65, 1.07 and
+       1.70 mV/ns at tt for 0.5, 1 and 2.5 fC) because Mfb is in weak
+       inversion below about 80 mV of pulse height
    * - R2
      - A plain inverter after the input mirror trips at 0.56 to 0.60 V while
        the mirror diode moves from 0.60 V (ss) to 0.83 V (ff), so disc_out
@@ -36,8 +38,8 @@ corners follow with the corner work and are open in ``signoff/pending``.
      - The second stage is a PMOS matched to the mirror diode with an NMOS
        current-sink load, so its trip tracks the mirror, followed by a small
        hysteresis and a logic inverter.
-     - function bench: no hit at rest and at 0.05 fC, a hit at 0.2 fC, with
-       the threshold 0.1 fC above the settled baseline
+     - function bench, every corner. Run A: met at tt and ff; at ss 0.2 fC
+       gives no hit, open in ``signoff/pending``
    * - R3
      - At ff and 60 C an off NMOS leaks about 5 nA/um, so an unheaded
        follower, the discriminator tail and a base held at VBE draw about
@@ -46,7 +48,7 @@ corners follow with the corner work and are open in ``signoff/pending``.
      - PMOS headers on the follower and the discriminator, the preamplifier
        output clamped to vss, the coupling node left floating below VBE, no
        floating gate.
-     - power bench at ff, powered down
+     - power bench at ff, powered down, block by block. Run A: 5.2 nA
    * - R4
      - Arming on the synchronised disc_out cuts a hit that began up to 50 ns
        before arming, and a threshold below the baseline holds disc_out high
@@ -56,7 +58,8 @@ corners follow with the corner work and are open in ``signoff/pending``.
        armed only while disc_out is low and hit is disc_out and the latch, so
        a pulse under way at arming is dropped whole.
      - sequencer test (disc_out rising 5 to 60 ns before arming, disc_out
-       stuck high); function bench (2.5 fC 20 ns before arming)
+       stuck high), 46 checks passed; function bench (2.5 fC 20 ns before
+       arming), no hit at any corner in run A
    * - R5
      - A wake count of 0 arms about 100 ns after enable while the baseline
        is still moving, 4095 cycles wake later than 100 us, and a count that
@@ -66,7 +69,8 @@ corners follow with the corner work and are open in ``signoff/pending``.
        WAKE_MIN and 3968 cycles. wake_count must be static from 100 ns before
        enable rises until armed.
      - sequencer test (counts 0, 1, WAKE_MIN - 1, WAKE_MIN, 1600, 3968,
-       4095); wake bench with wake_count 0
+       4095); wake bench with wake_count 0, every corner. Run A: armed at
+       16.1 us, baseline settled at 12.4 us at ss, no hit
    * - R6
      - The kit draws a 10% area mismatch for each npn13G2 instance. One
        instance gives 2.8 mV of VBE sigma and 0.064 to 0.071 fC of threshold
@@ -74,8 +78,9 @@ corners follow with the corner work and are open in ``signoff/pending``.
      - serious
      - Q1 is four separate instances, with their collector-base capacitance
        counted in the feedback capacitance.
-     - offset bench, 30 samples, printing the baseline and the
-       discriminator's own offset
+     - offset bench, 30 samples at tt, printing the baseline and the
+       discriminator's own offset. Run A: 0.058 fC, after the three attempts
+       under Threshold offset from the feedback in Design failures
    * - R7
      - The discriminator pair adds about 90 fF on the preamplifier output,
        so the gain at ss falls to 34.8 mV/fC with a 22 fF feedback capacitor.
@@ -83,7 +88,7 @@ corners follow with the corner work and are open in ``signoff/pending``.
      - Effective feedback capacitance near 16 fF, every load on the output
        counted, the follower gain budgeted at the pulse peak.
      - gain bench at every corner, with the discriminator and wire loads,
-       printing the preamplifier and output peaks
+       printing the preamplifier and output peaks. Run A: 46.8 mV/fC at ss
    * - R8
      - The 1/9 weight of th_local holds only near th_local = th_global.
      - minor
@@ -98,11 +103,12 @@ corners follow with the corner work and are open in ``signoff/pending``.
      - minor
      - The threshold is set in the same pass (stop, alter, resume), and the
        longest bench is budgeted at 7 minutes of one core.
-     - CPU time of each bench at tt in the README
+     - CPU time of each bench at tt in the README (run B): at most 154 s
    * - R10
      - A fixed 0.2 V step on the 5 fF injection capacitor gives 1.099 fC at
        ss and 0.910 fC at ff.
      - minor
      - The step is scaled at each corner by the injection capacitance
        measured in the same deck, and the injected charge is printed.
-     - gain and linearity benches at every corner, printing the charge
+     - gain and linearity benches at every corner, printing the charge.
+       Run A: 0.997 fC at every corner for 1 fC

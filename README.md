@@ -23,11 +23,39 @@ necpix is a power-pulsed charge front-end hard macro for one pixel of a monolith
 
 ## Results
 
-Every figure is from ngspice on the hand-written schematics with junction areas and estimated wire loads (no block is drawn yet), at the corners of the specification: tt (1.20 V, 25 C), ss (1.14 V, 0 C, resistors, capacitors and HBT at their worst case) and ff (1.26 V, 60 C, best case). Run A is `signoff run signoff/necpix.toml` on commit RUN_A_COMMIT (report in build/signoff/necpix/report.json). A row marked open is listed in signoff/pending with its reason.
+Every figure is from ngspice on the hand-written schematics with junction areas and estimated wire loads (no block is drawn yet), at the corners of the specification: tt (1.20 V, 25 C), ss (1.14 V, 0 C, resistors, capacitors and HBT at their worst case) and ff (1.26 V, 60 C, best case). Run A is `bash .ci/run` on a clean clone of commit c4d59d1, which ends in `signoff run signoff/necpix.toml` (SIGNOFF OPEN, report in build/signoff/necpix/report.json). A row marked open is listed in signoff/pending with its reason.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| Charge gain at 1 fC, aout into 200 fF | at least 35 mV/fC | 51.1 | 46.8 | 55.3 | schematic, run A | met |
+| ENC, 1 kHz to 10 GHz (estimate from .noise) | at most 200 e- | 131 | 132 | 132 | schematic, run A | met |
+| ENC, stretch | at most 130 e- | 131 | 132 | 132 | schematic, run A | missed (stretch, gates nothing) |
+| Peak-amplitude INL, 0.2 to 2.5 fC | at most 3% | 0.59 | 0.59 | 0.61 | schematic, run A | met |
+| Peak-amplitude INL, 0.2 to 4 fC, stretch | at most 3% | 0.39 | 0.45 | 0.49 | schematic, run A | met |
+| Threshold offset sigma before trim, 30 samples | at most 0.06 fC | 0.058 | | | schematic, run A | met |
+| Wake-up, enable to settled baseline and armed | at most 100 us | 16.1 | 16.1 | 16.1 | schematic, run A | met |
+| Analog active power | at most 70 uW at tt | 39.3 | | | schematic, run A | met |
+| Analog power-down current | at most 100 nA at ff | | | 5.2 | schematic, run A | met |
+| Whole circuit at tt: wrong or missing hits, baseline faults | 0 | 0 | | | schematic, run A | met |
+| Whole circuit at every corner | 0 | 0 | 1 | 0 | schematic, run A | open: 0.2 fC gives no hit at ss |
+| Least loop phase margin | at least 45 deg | 63.9 | 70.2 | 89.0 | schematic, run A | met |
+| Bias start-up to within 5% | at most 10 us | 1.6 | 2.7 | 0.9 | schematic, run A | met |
+| Model gain against the transistors | at most 5% | | | | | open: no model yet |
+| Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack 0 ns or more, 0 violations | | | | | open: not built yet |
 
-The sequencer's short Icarus test (`make test`) passes its CHECKS_COUNT checks on the same commit.
+The wake-up figure is the arming time, because the baseline settles earlier (8.4 us at tt, 12.4 us at ss, 6.4 us at ff after enable). Other figures the benches print in run A:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Gain at pre_out, 1 fC (mV/fC) | 60.3 | 55.2 | 65.5 |
+| Injection capacitance (fF) and injected charge (fC) | 5.04, 0.997 | 5.51, 0.997 | 4.56, 0.997 |
+| Slope at mid-fall for 0.5, 1, 2.5 fC (mV/ns) | 0.65, 1.07, 1.70 | 0.58, 0.97, 1.53 | 0.77, 1.29, 2.07 |
+| Time over a 0.1 fC threshold at pre_out for 0.5, 1, 2.5 fC (ns) | 41, 64, 112 | 42, 66, 116 | 37, 57, 99 |
+| Off current: bias, replica, preamplifier, driver, discriminator, rest (nA) | 0.17, 0.06, 0.03, 0.01, 0.03, 1.08 | | 1.16, 1.10, 0.84, 0.19, 0.61, 1.32 |
+
+The rest of the off current is the sensor's 1 nA of leakage, which flows through Rs, and junction leakage. The discharge slope grows with charge below about 80 mV of pulse height, because Mfb in weak inversion adds Idis (1 - exp(-v/Ut)) to its rest current; the Design failures document gives the detail under Discharge slope below 80 mV.
+
+The sequencer's short Icarus test (`make test`) passes its 46 checks on the same commit.
 
 ## Use
 
@@ -76,9 +104,17 @@ In ngspice the sequencer runs as its RTL in Icarus through d_cosim. Its outputs 
 
 | Bench | What it runs | CPU at tt |
 |---|---|---|
-CPU_TABLE
+| gain | 1 fC into the sensor at 1 us; charge, baseline and peaks at pre_out and aout | 19 s |
+| noise | The gain transient, then .noise at aout from 1 kHz to 10 GHz | 20 s |
+| linearity | Eight charges from 0.2 to 4 fC, 2.5 us apart; least-squares INL to 2.5 and 4 fC; slope at mid-fall and time over a 0.1 fC threshold at 0.5, 1 and 2.5 fC | 154 s |
+| offset | One mismatch sample: th_global falls at 10 mV/us through the trip, then 1 fC for the sample's gain at pre_out; 30 samples at tt | 50 s a sample |
+| wake | Whole circuit with wake_count 0, enable at 2 us, threshold set 3 us before arming | 137 s |
+| power | Whole circuit, powered down to 2 us, then on; vdda current averaged over 1.4 us off and 2 us on, and every block's share | 114 s |
+| function | Whole circuit: 2.5 fC powered down and waking, 2.5 fC 20 ns before arming, then 0.05, 0.2, 1 and 2.5 fC armed | 152 s |
+| stability | Loop gain of the preamplifier and the replica by double injection, 1 kHz to 10 GHz | 3.5 s |
+| startup | Bias rails from enable and from a 10 us vdda ramp, to within 5% | 116 s |
 
-The CPU times are user time of one core for `signoff sim signoff/necpix.toml BENCH --corner tt`, measured with /usr/bin/time on this machine (run B, commit RUN_B_COMMIT).
+The CPU times are user time of one core for `signoff sim signoff/necpix.toml BENCH --corner tt`, measured with /usr/bin/time on this machine (run B, commit c4d59d1).
 
 Charge is injected through a 5 fF cap_cmim from a 50 ohm source with 100 ps edges. Each deck measures that capacitor at its corner on a copy of it and scales the step to it, and the charge it prints is that capacitance times the step across the injection capacitor. Steps accumulate instead of returning, because a slow return would inject the opposite charge into the sensor bias network. The threshold is set in the same pass: a deck stops 1 us before arming, sets th_global 0.1 fC above the settled baseline, and resumes. ENC is an estimate from the small-signal noise at the operating point, because devices are silent in an ngspice transient. Loop gains are measured by Middlebrook's double injection between two ports that necpix_analog joins (pre_out and feedback on the preamplifier, collector and sense on the replica). The beta-multiplier bias has no amplifier, so it has no loop of its own beyond its start-up.
 
