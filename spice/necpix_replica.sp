@@ -37,7 +37,7 @@ xmc6 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
 xmc7 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
 
 * summing node and cascoded ifb sink
-* The stacked diodes lift ina off the ground so that the bias block's output pmos stays saturated.
+* The stacked diodes set the gate of the ifb sink's cascode.
 xmlevel ina ina sum vss sg13_lv_nmos w=0.6u l=16u as=0.18p ad=0.18p ps=2.4u pd=2.4u
 xmsum sum sum vss vss sg13_lv_nmos w=0.6u l=16u as=0.18p ad=0.18p ps=2.4u pd=2.4u ; long and wide for matching
 xmcascode ifb ina mirror vss sg13_lv_nmos w=0.6u l=16u as=0.18p ad=0.18p ps=2.4u pd=2.4u
