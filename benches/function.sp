@@ -54,7 +54,6 @@ let n = length(time)
 let hit_high = v(hit) gt half
 let disc_high = v(xdut.disc_out) gt half
 let hit_rise = (hit_high[1,n-1] - hit_high[0,n-2]) gt 0
-let disc_rise = (disc_high[1,n-1] - disc_high[0,n-2]) gt 0
 let later = time[1,n-1]
 let errors = 0
 
@@ -89,7 +88,9 @@ foreach pulse 2 4 6 8
       end
     end
   end
-  echo "hits_$pulse = $&hits hit_ns_$pulse = $&hit_ns disc_ns_$pulse = $&disc_ns"
+  echo "hits_$pulse = $&hits"
+  echo "hit_ns_$pulse = $&hit_ns"
+  echo "disc_ns_$pulse = $&disc_ns"
 end
 
 * back to baseline within 5 mV 1 us after each pulse
