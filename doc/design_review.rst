@@ -86,7 +86,10 @@ schematics; run B is the timing of each bench at tt on the same commit.
        so the gain at ss falls to 34.8 mV/fC with a 22 fF feedback capacitor.
      - serious
      - Effective feedback capacitance near 16 fF, every load on the output
-       counted, the follower gain budgeted at the pulse peak.
+       counted, the follower gain budgeted at the pulse peak. The first cut
+       went further, to 13.7 fF (a 3 fF cap_cmim with the Q1 instances' Cbc
+       and the Mfb junctions), because at rest Mfb is a resistor and the
+       pulse loses part of its height while it rises.
      - gain bench at every corner, with the discriminator and wire loads,
        printing the preamplifier and output peaks. Run A: 46.8 mV/fC at ss
    * - R8
