@@ -4,8 +4,9 @@ Design review
 The plan of the macro was reviewed before any circuit was designed. Each
 finding below was shown with a failing case, and the plan was fixed before the
 first cut. The table gives the case, its severity, the fix taken, and the test
-or run that covers it. Run A is the CI run of commit c4d59d1 on the
-schematics; run B is the timing of each bench at tt on the same commit.
+or run that covers it. Run A is the CI run of commit 0dfaded on the
+schematics; run B is the timing of each bench at tt on commit c4d59d1,
+whose circuits are the same.
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,7 @@ necpix is a power-pulsed charge front-end hard macro for one pixel of a monolith
 
 ## Results
 
-Every figure is from ngspice on the hand-written schematics with junction areas and estimated wire loads (no block is drawn yet), at the corners of the specification: tt (1.20 V, 25 C), ss (1.14 V, 0 C, resistors, capacitors and HBT at their worst case) and ff (1.26 V, 60 C, best case). Run A is `bash .ci/run` on a clean clone of commit c4d59d1, which ends in `signoff run signoff/necpix.toml` (SIGNOFF OPEN, report in build/signoff/necpix/report.json). A row marked open is listed in signoff/pending with its reason.
+Every figure is from ngspice on the hand-written schematics with junction areas and estimated wire loads (no block is drawn yet), at the corners of the specification: tt (1.20 V, 25 C), ss (1.14 V, 0 C, resistors, capacitors and HBT at their worst case) and ff (1.26 V, 60 C, best case). Run A is `bash .ci/run` on a clean clone of commit 0dfaded, which ends in `signoff run signoff/necpix.toml` (SIGNOFF OPEN, report in build/signoff/necpix/report.json). A row marked open is listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
