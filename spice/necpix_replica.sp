@@ -18,8 +18,9 @@ xmtail4 tail3 vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmdiode gate gate vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.4u pd=12.4u
 
 * base current source and its copy
-* The copy is 8/7 of the base current, not 6/5 as the 1.25 ua to 1.5 ua scaling implies,
-* because the replica's beta is about 5 % lower at its lower current density.
+* The copy is 16/7 of the replica's base current for a fifth of q1's, not the 12/5 that the
+* 1.25 ua to 15 ua ratio implies, because the replica's beta is about 5 % lower at its lower
+* current density.
 xmb0 qbase gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u ; large fingers: an ifb error moves the baseline
 xmb1 qbase gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
 xmb2 qbase gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
@@ -35,13 +36,21 @@ xmc4 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
 xmc5 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
 xmc6 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
 xmc7 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmc8 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmc9 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmc10 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmc11 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmc12 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmc13 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmc14 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
+xmc15 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
 
 * summing node and cascoded ifb sink
 * The stacked diodes set the gate of the ifb sink's cascode.
 xmlevel ina ina sum vss sg13_lv_nmos w=0.6u l=16u as=0.18p ad=0.18p ps=2.4u pd=2.4u
-xmsum sum sum vss vss sg13_lv_nmos w=0.6u l=16u as=0.18p ad=0.18p ps=2.4u pd=2.4u ; long and wide for matching
+xmsum sum sum vss vss sg13_lv_nmos w=2.4u l=16u as=0.72p ad=0.72p ps=5.4u pd=5.4u ; 38 um2, its mismatch moves the baseline
 xmcascode ifb ina mirror vss sg13_lv_nmos w=0.6u l=16u as=0.18p ad=0.18p ps=2.4u pd=2.4u
-xmifb mirror sum vss vss sg13_lv_nmos w=0.6u l=16u as=0.18p ad=0.18p ps=2.4u pd=2.4u
+xmifb mirror sum vss vss sg13_lv_nmos w=2.4u l=16u as=0.72p ad=0.72p ps=5.4u pd=5.4u
 
 * power-down
 * Off, the collector is lifted to about vdda - vt rather than grounded: the level sense then turns
