@@ -2,6 +2,8 @@ SHELL := /bin/bash
 BUILD := build
 CONFIG := signoff/necpix.toml
 
+PYTHON_EXE ?= python3
+
 RTL := rtl/necpix_seq.sv
 COSIM := rtl/necpix_seq_cosim.sv
 
@@ -15,6 +17,14 @@ rtl: $(BUILD)/necpix_seq.vvp
 $(BUILD)/necpix_seq.vvp: $(RTL) $(COSIM)
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $(RTL) $(COSIM)
+
+# preamplifier layout and its picture in doc/
+.PHONY: layout
+layout: $(BUILD)/necpix_preamp.gds
+
+$(BUILD)/necpix_preamp.gds: layout/necpix_preamp.py
+	@mkdir -p $(BUILD) doc
+	$(PYTHON_EXE) layout/necpix_preamp.py
 
 $(BUILD)/necpix_seq_short_tb.vvp: $(RTL) tests/necpix_seq_short_tb.sv
 	@mkdir -p $(BUILD)

@@ -1,0 +1,338 @@
+import os
+import sys
+
+kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [kit, kit + "/pycell4klayout-api/source/python"]
+
+import klayout.db as db
+import klayout.lay as lay
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+Q1_COUNT = 4
+MFB_FINGERS = 10
+MREF_STRINGS = 6
+MREF_SERIES = 6
+LOAD_FINGERS = 15
+LOAD_ROWS = 2
+RS_LENGTH = 340.0
+RS_BENDS = 9
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build", "necpix_preamp.gds")
+PNG = os.path.join(ROOT, "doc", "necpix_preamp_layout.png")
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("necpix_preamp")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "psd": (14, 0), "nwell": (31, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0),
+    "topmetal1": (126, 0),
+}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+pin_layer = {name: layout.layer(number, 2) for name, (number, _) in LAYERS.items() if name.startswith(("metal", "topmetal"))}
+
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
+VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
+VIA_SIZE = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42}
+VIA_SPACE = {"via1": 0.22, "via2": 0.22, "via3": 0.22, "via4": 0.22, "topvia1": 0.42}
+VIA_ENCLOSURE = {"via1": (0.05, 0.05), "via2": (0.05, 0.05), "via3": (0.05, 0.05), "via4": (0.05, 0.05), "topvia1": (0.1, 0.42)}
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def wire(name, points, width):
+    top.shapes(layer[name]).insert(db.DPath([db.DPoint(x, y) for x, y in points], width, width / 2, width / 2))
+
+
+def pin(name, net, x1, y1, x2, y2):
+    box(name, x1, y1, x2, y2)
+    top.shapes(pin_layer[name]).insert(db.DBox(x1, y1, x2, y2))
+    top.shapes(pin_layer[name]).insert(db.DText(net, (x1 + x2) / 2, (y1 + y2) / 2))
+
+
+def vias(via, x, y, columns=1, rows=1):
+    size, space = VIA_SIZE[via], VIA_SPACE[via]
+    pitch = size + space
+    x0 = x - (columns * pitch - space) / 2
+    y0 = y - (rows * pitch - space) / 2
+    for i in range(columns):
+        for j in range(rows):
+            box(via, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+    return columns * pitch - space, rows * pitch - space
+
+
+def stack(x, y, lower, upper, columns=1, rows=1):
+    # vias from metal lower to metal upper (indices into METALS) with a pad on each metal
+    low, high = METALS.index(lower), METALS.index(upper)
+    for level in range(low, high):
+        via = VIAS[level]
+        width, height = vias(via, x, y, columns, rows)
+        below, above = VIA_ENCLOSURE[via]
+        for metal, margin in ((METALS[level], below), (METALS[level + 1], above)):
+            half_x = max(width / 2 + margin, 0.2)
+            half_y = max(height / 2 + margin, 0.2)
+            box(metal, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def contact(x, y, under):
+    # one contact from poly or active to metal1
+    box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box(under, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    box("metal1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
+
+
+def place(device, params, x, y, rotation=0):
+    cell = layout.create_cell(device, "SG13_dev", {key: str(value) for key, value in params.items()})
+    transform = db.DCplxTrans(1, rotation, False, x, y)
+    top.insert(db.DCellInstArray(cell.cell_index(), transform))
+    return cell, transform
+
+
+def boxes(placed, name):
+    cell, transform = placed
+    region = db.Region(cell.begin_shapes_rec(layer[name])).merged()
+    found = [polygon.bbox().to_dtype(layout.dbu).transformed(transform) for polygon in region.each()]
+    return sorted(found, key=lambda one: (round(one.left, 3), round(one.bottom, 3)))
+
+
+def um(value):
+    return f"{value:.3f}u"
+
+
+def fingers_per_row():
+    return [LOAD_FINGERS // LOAD_ROWS + (1 if row < LOAD_FINGERS % LOAD_ROWS else 0) for row in range(LOAD_ROWS)]
+
+
+# sensor bias resistor, both terminals at the top
+# The kit's model counts 0.68 um of body for each bend and the extraction 1.18 um. The segments
+# take the mean, so that either length is within 0.7% of RS_LENGTH.
+model_bend = 2 / 1.85 * 0.46 + 0.18
+extracted_bend = 1.18
+rs_segment = (RS_LENGTH - RS_BENDS * (model_bend + extracted_bend) / 2) / (RS_BENDS + 1)
+rs_segment = round(rs_segment / 0.005) * 0.005
+rs = place("rhigh", {"w": "0.5u", "l": um(rs_segment), "b": RS_BENDS}, 7.8, 36.8, 180)
+rs_vdda, rs_sensor = boxes(rs, "metal1")
+
+# coupling capacitor, top plate on the base
+cc = place("cmim", {"w": "31.6u", "l": "31.6u"}, 10.0, 3.4)
+
+# feedback capacitor under the base strap
+cf = place("cmim", {"w": "1.4u", "l": "1.4u"}, 44.0, 14.2)
+
+# input transistors side by side, sharing their substrate rings
+q1_pitch = 5.8
+q1_x = [50.5 + i * q1_pitch for i in range(Q1_COUNT)]
+q1_y = 18.6
+q1 = [place("npn13G2", {}, x, q1_y) for x in q1_x]
+q1_right = q1_x[-1] + 3.15
+ring_ties = [place("ptap1", {"w": "1u", "l": "1u"}, x, q1_y - 0.5) for x in (q1_x[0] - 3.65, q1_right - 0.5)]
+for tie in ring_ties:
+    outline = boxes(tie, "activ")[0].enlarged(0.2, 0.2)
+    box("psd", outline.left, outline.bottom, outline.right, outline.top)
+
+# feedback transistor
+mfb_x, mfb_y = 48.5, 13.3
+finger = 0.98
+place("pmos", {"w": um(0.3 * MFB_FINGERS), "l": "0.6u", "ng": MFB_FINGERS}, mfb_x, mfb_y)
+
+# reference strings, abutted so that each inner node is one shared diffusion
+mref_pitch = 1.3
+mref_y = [10.6 - row * mref_pitch for row in range(MREF_STRINGS)]
+for y in mref_y:
+    for j in range(MREF_SERIES):
+        place("pmos", {"w": "0.3u", "l": "0.6u", "ng": 1}, mfb_x + j * finger, y)
+feedback_well_tap = place("ntap1", {"w": "1u", "l": "1u"}, 55.9, 5.0)
+
+# reference capacitor
+cref = place("cmim", {"w": "6.3u", "l": "6.3u"}, 61.0, 4.0)
+
+# start-up transistor
+mstart = place("pmos", {"w": "0.5u", "l": "2u", "ng": 1}, 43.4, 20.0)
+
+# load rows
+load_pitch = 2.38
+load_x = 48.0
+load_y = [24.2 + row * 4.2 for row in range(LOAD_ROWS)]
+load_fingers = fingers_per_row()
+for y, count in zip(load_y, load_fingers):
+    place("pmos", {"w": um(2.0 * count), "l": "2u", "ng": count}, load_x, y)
+supply_well_taps = [place("ntap1", {"w": "1u", "l": "1u"}, x, y) for x, y in ((44.0, 27.0), (66.5, 28.8))]
+
+# power-down clamp
+mclamp = place("nmos", {"w": "0.5u", "l": "0.5u", "ng": 1}, 72.8, 23.0)
+clamp_tie = place("ptap1", {"w": "1u", "l": "1u"}, 72.8, 21.6)
+
+# substrate ties under the ground rail
+for x in (2.0, 20.0, 38.0, 58.0, 68.0):
+    place("ptap1", {"w": "4u", "l": "0.6u"}, x, 0.4)
+
+# wells
+box("nwell", 47.3, 3.3, 59.2, 14.0)
+box("nwell", 43.0, 23.4, 68.1, 31.0)
+box("nwell", 43.0, 19.6, 46.5, 24.0)
+
+# rails
+right, height = 75.5, 39.0
+wire("metal2", [(0.6, 38.2), (right, 38.2)], 0.8)
+wire("metal1", [(0.6, 0.7), (right, 0.7)], 0.8)
+pin("metal2", "vdda", 0.6, 37.8, 1.2, 38.6)
+pin("metal1", "vss", 0.6, 0.3, 1.2, 1.1)
+vss_x = 74.3
+stack(vss_x, 0.7, "metal1", "metal3")
+wire("metal3", [(vss_x, 0.7), (vss_x, 23.25)], 0.4)
+
+# sensor bias
+x = rs_vdda.center().x
+wire("metal1", [(x, rs_vdda.center().y), (x, 38.2)], 0.3)
+stack(x, 38.2, "metal1", "metal2")
+sensor_y = rs_sensor.center().y
+wire("metal1", [(rs_sensor.center().x, sensor_y), (9.1, sensor_y), (9.1, 36.2)], 0.26)
+stack(9.1, 36.2, "metal1", "metal5")
+box("metal5", 8.9, 35.3, 9.8, 36.4)
+wire("metal3", [(9.1, 36.2), (9.1, height)], 0.4)
+pin("metal3", "sensor", 8.9, height - 0.4, 9.3, height)
+
+# base: strap from the coupling capacitor over the feedback capacitor, down to metal1
+box("topmetal1", 41.0, 16.6, 45.45, 18.3)
+box("topmetal1", 43.75, 13.95, 45.45, 18.3)
+base_x, base_y = 43.35, 17.46
+box("metal5", 43.0, 17.05, 43.7, 17.85)
+vias("topvia1", base_x, base_y)
+stack(base_x, base_y, "metal1", "metal5")
+base_bar = boxes(q1[-1], "metal1")[0]
+wire("metal1", [(base_x, base_y), (base_bar.right, base_y)], 0.24)
+
+# start-up drain on the base, gate to vbp, source to feedback over metal4
+wire("metal1", [(43.55, 20.25), (43.55, base_y)], 0.2)
+box("poly", 44.6, 20.6, 44.9, 21.25)
+contact(44.75, 21.05, "poly")
+stack(44.75, 21.05, "metal1", "metal2")
+feedback_x, feedback_y = 44.6, 12.3
+box("metal5", 44.2, 12.0, 45.0, 13.7)
+stack(feedback_x, feedback_y, "metal1", "metal5")
+stack(45.93, 20.25, "metal1", "metal4")
+wire("metal4", [(feedback_x, feedback_y), (45.93, feedback_y), (45.93, 20.25)], 0.3)
+
+# feedback transistor: sources down to feedback, drains up to the base, gates strapped to ifb
+ifb_x = 47.7
+wire("metal2", [(feedback_x, feedback_y), (48.6, feedback_y)], 0.3)
+stack(48.6, feedback_y, "metal1", "metal2")
+last = mfb_x + 0.15 + MFB_FINGERS * finger
+wire("metal1", [(48.45, feedback_y), (last + 0.1, feedback_y)], 0.24)
+drain_y = 14.4
+wire("metal1", [(47.0, drain_y), (mfb_x + 0.15 + (MFB_FINGERS - 1) * finger + 0.08, drain_y)], 0.24)
+wire("metal1", [(47.0, drain_y), (47.0, base_y)], 0.24)
+for k in range(MFB_FINGERS + 1):
+    x = mfb_x + 0.15 + k * finger
+    wire("metal1", [(x, mfb_y + 0.15), (x, feedback_y if k % 2 == 0 else drain_y)], 0.16)
+box("poly", 47.85, mfb_y - 0.48, mfb_x + 0.34 + (MFB_FINGERS - 1) * finger + 0.6, mfb_y - 0.18)
+contact(48.05, mfb_y - 0.33, "poly")
+wire("metal1", [(ifb_x, mfb_y - 0.33), (48.05, mfb_y - 0.33)], 0.26)
+
+# reference strings: drain and gates to ifb on the left, source to feedback on the right
+feedback_bus = 55.35
+for y in mref_y:
+    box("poly", mfb_x, y + 0.48, mfb_x + 0.34 + (MREF_SERIES - 1) * finger + 0.6, y + 0.78)
+    contact(mfb_x + 0.15, y + 0.63, "poly")
+    box("metal1", mfb_x + 0.07, y, mfb_x + 0.23, y + 0.76)
+    wire("metal1", [(ifb_x, y + 0.63), (mfb_x + 0.15, y + 0.63)], 0.26)
+    wire("metal1", [(mfb_x + 0.15 + MREF_SERIES * finger, y + 0.15), (feedback_bus, y + 0.15)], 0.3)
+    for j in range(1, MREF_SERIES):
+        x = mfb_x + 0.15 + j * finger
+        box("metal1", x - 0.13, y - 0.05, x + 0.13, y + 0.35)
+wire("metal1", [(ifb_x, 2.3), (ifb_x, mfb_y - 0.2)], 0.3)
+wire("metal1", [(feedback_bus, 3.1), (feedback_bus, feedback_y)], 0.3)
+wire("metal1", [(feedback_bus, 5.5), (59.9, 5.5)], 0.4)
+
+# reference capacitor: bottom plate to feedback, top plate to ifb
+box("metal5", 59.6, 5.2, 60.5, 5.8)
+stack(59.9, 5.5, "metal1", "metal5")
+box("topmetal1", 62.5, 1.7, 64.14, 4.1)
+box("metal5", 63.0, 2.2, 63.62, 2.82)
+vias("topvia1", 63.31, 2.51)
+stack(63.31, 2.51, "metal2", "metal5")
+wire("metal2", [(ifb_x, 2.51), (63.31, 2.51)], 0.3)
+stack(ifb_x, 2.51, "metal1", "metal2")
+wire("metal2", [(ifb_x, 0.0), (ifb_x, 2.51)], 0.3)
+pin("metal2", "ifb", ifb_x - 0.15, 0.0, ifb_x + 0.15, 0.4)
+stack(feedback_bus, 3.3, "metal1", "metal3")
+wire("metal3", [(feedback_bus, 0.0), (feedback_bus, 3.3)], 0.4)
+pin("metal3", "feedback", feedback_bus - 0.2, 0.0, feedback_bus + 0.2, 0.4)
+
+# input transistors: emitters and ring ties to ground, collectors to pre_out
+pre_out_x = 72.2
+wire("metal2", [(q1_x[0] - 3.15, q1_y), (vss_x, q1_y)], 0.6)
+stack(vss_x, q1_y, "metal2", "metal3")
+for tie in ring_ties:
+    center = boxes(tie, "metal1")[0].center()
+    stack(center.x, q1_y, "metal1", "metal2")
+collector_y = boxes(q1[0], "metal1")[1].center().y
+wire("metal1", [(q1_x[0] - 0.925, collector_y), (pre_out_x, collector_y)], 0.24)
+stack(pre_out_x, collector_y, "metal1", "metal2")
+wire("metal2", [(pre_out_x, collector_y), (pre_out_x, load_y[-1] + 1.5)], 0.4)
+wire("metal2", [(pre_out_x, 21.0), (right, 21.0)], 0.4)
+pin("metal2", "pre_out", right - 0.4, 20.8, right, 21.2)
+
+# loads: sources to vdda and drains to pre_out over the rows, gates strapped to vbp
+vbp_x = 69.5
+supply_x = 47.0
+for y, count in zip(load_y, load_fingers):
+    end = load_x + count * load_pitch + 0.3
+    for k in range(count + 1):
+        x = load_x + 0.15 + k * load_pitch
+        line = y + (0.5 if k % 2 == 0 else 1.5)
+        box("metal1", x - 0.145, line - 0.2, x + 0.145, line + 0.2)
+        vias("via1", x, line)
+    sources = [load_x + 0.15 + k * load_pitch for k in range(0, count + 1, 2)]
+    drains = [load_x + 0.15 + k * load_pitch for k in range(1, count + 1, 2)]
+    wire("metal2", [(supply_x, y + 0.5), (max(sources[-1], 67.0), y + 0.5)], 0.4)
+    wire("metal2", [(drains[0], y + 1.5), (pre_out_x, y + 1.5)], 0.4)
+    box("poly", 47.45, y - 0.48, end + 0.45, y - 0.18)
+    if y == load_y[0]:
+        contact(47.6, y - 0.33, "poly")
+    contact(end + 0.3, y - 0.33, "poly")
+    wire("metal1", [(end + 0.3, y - 0.33), (vbp_x, y - 0.33)], 0.26)
+    stack(vbp_x, y - 0.33, "metal1", "metal3")
+wire("metal2", [(supply_x, load_y[0] + 0.5), (supply_x, 38.2)], 0.4)
+stack(supply_x, 27.5, "metal1", "metal2")
+wire("metal1", [(44.5, 27.5), (supply_x, 27.5)], 0.4)
+stack(67.0, load_y[-1] + 0.5, "metal1", "metal2")
+vbp_y = 32.5
+wire("metal3", [(vbp_x, load_y[0] - 0.33), (vbp_x, vbp_y), (right, vbp_y)], 0.4)
+pin("metal3", "vbp", right - 0.4, vbp_y - 0.2, right, vbp_y + 0.2)
+stack(47.6, load_y[0] - 0.33, "metal1", "metal2")
+wire("metal2", [(47.6, load_y[0] - 0.33), (47.6, 21.05), (44.75, 21.05)], 0.3)
+
+# clamp: drain to pre_out, source to ground, gate to enb at the right edge
+wire("metal1", [(pre_out_x, 23.25), (72.95, 23.25)], 0.26)
+stack(pre_out_x, 23.25, "metal1", "metal2")
+wire("metal1", [(73.83, 23.25), (vss_x, 23.25)], 0.26)
+stack(vss_x, 23.25, "metal1", "metal3")
+wire("metal1", [(73.3, 22.1), (vss_x, 22.1)], 0.4)
+stack(vss_x, 22.1, "metal1", "metal3")
+box("poly", 73.24, 23.6, 73.54, 24.4)
+contact(73.39, 24.2, "poly")
+stack(73.39, 24.2, "metal1", "metal2")
+wire("metal2", [(73.39, 24.2), (right, 24.2)], 0.3)
+pin("metal2", "enb", right - 0.4, 24.05, right, 24.35)
+
+# ground shield over the base wiring, tied to the emitter line
+box("metal3", 46.7, 13.9, 69.6, q1_y + 0.3)
+for x in (48.0, 54.0, 60.0, 66.0):
+    vias("via2", x, q1_y, 2, 1)
+
+layout.write(GDS)
+
+# doc/necpix_preamp_layout.png is generated here
+view = lay.LayoutView()
+view.show_layout(layout, False)
+view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+view.max_hier()
+view.zoom_fit()
+view.save_image(PNG, 960, 500)
