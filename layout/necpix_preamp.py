@@ -116,129 +116,154 @@ model_bend = 2 / 1.85 * 0.46 + 0.18
 extracted_bend = 1.18
 rs_segment = (RS_LENGTH - RS_BENDS * (model_bend + extracted_bend) / 2) / (RS_BENDS + 1)
 rs_segment = round(rs_segment / 0.005) * 0.005
-rs = place("rhigh", {"w": "0.5u", "l": um(rs_segment), "b": RS_BENDS}, 7.8, 36.8, 180)
+rs_y = max(36.8, rs_segment + 3.3)
+rs = place("rhigh", {"w": "0.5u", "l": um(rs_segment), "b": RS_BENDS}, 7.8, rs_y, 180)
 rs_vdda, rs_sensor = boxes(rs, "metal1")
 
 # coupling capacitor, top plate on the base
 cc = place("cmim", {"w": "31.6u", "l": "31.6u"}, 10.0, 3.4)
+cc_plate = boxes(cc, "metal5")[0]
 
-# feedback capacitor under the base strap
-cf = place("cmim", {"w": "1.4u", "l": "1.4u"}, 44.0, 14.2)
+# rows of the core, from the ground rail up
+finger = 0.98
+mref_pitch = 1.3
+mref_y = [4.1 + (MREF_STRINGS - 1 - row) * mref_pitch for row in range(MREF_STRINGS)]
+mfb_x, mfb_y = 48.5, mref_y[0] + 2.7
+feedback_y = mfb_y - 1.0
+drain_y = mfb_y + 1.6
+q1_y = mfb_y + 5.3
+base_y = q1_y - 1.14
+mstart_y = q1_y + 1.4
+load_pitch = 2.38
+load_x = 48.0
+load_y = [q1_y + 5.6 + row * 4.2 for row in range(LOAD_ROWS)]
+load_fingers = fingers_per_row()
+load_ends = [load_x + count * load_pitch + 0.3 for count in load_fingers]
 
-# input transistors side by side, sharing their substrate rings
+# columns of the core
+mfb_end = mfb_x + MFB_FINGERS * finger + 0.3
+feedback_bus = mfb_x + MREF_SERIES * finger + 0.97
+well_right = max(mfb_end, feedback_bus + 1.55) + 0.6
+cref_x = well_right + 1.8
 q1_pitch = 5.8
 q1_x = [50.5 + i * q1_pitch for i in range(Q1_COUNT)]
-q1_y = 18.6
-q1 = [place("npn13G2", {}, x, q1_y) for x in q1_x]
 q1_right = q1_x[-1] + 3.15
+vbp_x = max(load_ends) + 2.16
+pre_out_x = max(vbp_x + 2.7, q1_right + 1.15, cref_x + 7.9)
+vss_x = pre_out_x + 2.1
+right = vss_x + 1.2
+vbp_y = load_y[-1] + 4.1
+rail_y = max(rs_y + 1.4, vbp_y + 5.7)
+height = rail_y + 0.8
+
+# feedback capacitor under the base strap
+cf_y = q1_y - 4.4
+cf = place("cmim", {"w": "1.4u", "l": "1.4u"}, 44.0, cf_y)
+
+# input transistors side by side, sharing their substrate rings
+q1 = [place("npn13G2", {}, x, q1_y) for x in q1_x]
 ring_ties = [place("ptap1", {"w": "1u", "l": "1u"}, x, q1_y - 0.5) for x in (q1_x[0] - 3.65, q1_right - 0.5)]
 for tie in ring_ties:
     outline = boxes(tie, "activ")[0].enlarged(0.2, 0.2)
     box("psd", outline.left, outline.bottom, outline.right, outline.top)
 
 # feedback transistor
-mfb_x, mfb_y = 48.5, 13.3
-finger = 0.98
 place("pmos", {"w": um(0.3 * MFB_FINGERS), "l": "0.6u", "ng": MFB_FINGERS}, mfb_x, mfb_y)
 
 # reference strings, abutted so that each inner node is one shared diffusion
-mref_pitch = 1.3
-mref_y = [10.6 - row * mref_pitch for row in range(MREF_STRINGS)]
 for y in mref_y:
     for j in range(MREF_SERIES):
         place("pmos", {"w": "0.3u", "l": "0.6u", "ng": 1}, mfb_x + j * finger, y)
-feedback_well_tap = place("ntap1", {"w": "1u", "l": "1u"}, 55.9, 5.0)
+place("ntap1", {"w": "1u", "l": "1u"}, feedback_bus + 0.55, 5.0)
 
 # reference capacitor
-cref = place("cmim", {"w": "6.3u", "l": "6.3u"}, 61.0, 4.0)
+place("cmim", {"w": "6.3u", "l": "6.3u"}, cref_x, 4.0)
 
 # start-up transistor
-mstart = place("pmos", {"w": "0.5u", "l": "2u", "ng": 1}, 43.4, 20.0)
+place("pmos", {"w": "0.5u", "l": "2u", "ng": 1}, 43.4, mstart_y)
 
 # load rows
-load_pitch = 2.38
-load_x = 48.0
-load_y = [24.2 + row * 4.2 for row in range(LOAD_ROWS)]
-load_fingers = fingers_per_row()
 for y, count in zip(load_y, load_fingers):
     place("pmos", {"w": um(2.0 * count), "l": "2u", "ng": count}, load_x, y)
-supply_well_taps = [place("ntap1", {"w": "1u", "l": "1u"}, x, y) for x, y in ((44.0, 27.0), (66.5, 28.8))]
+supply_tap_x = vbp_x - 2.5
+place("ntap1", {"w": "1u", "l": "1u"}, 44.0, load_y[0] + 2.8)
+place("ntap1", {"w": "1u", "l": "1u"}, supply_tap_x - 0.5, load_y[-1] + 0.4)
 
 # power-down clamp
-mclamp = place("nmos", {"w": "0.5u", "l": "0.5u", "ng": 1}, 72.8, 23.0)
-clamp_tie = place("ptap1", {"w": "1u", "l": "1u"}, 72.8, 21.6)
+clamp_x, clamp_y = pre_out_x + 0.6, q1_y + 4.4
+place("nmos", {"w": "0.5u", "l": "0.5u", "ng": 1}, clamp_x, clamp_y)
+place("ptap1", {"w": "1u", "l": "1u"}, clamp_x, clamp_y - 1.4)
 
 # substrate ties under the ground rail
-for x in (2.0, 20.0, 38.0, 58.0, 68.0):
+x = 2.0
+while x + 4.0 < right - 1.0:
     place("ptap1", {"w": "4u", "l": "0.6u"}, x, 0.4)
+    x += 18.0
 
 # wells
-box("nwell", 47.3, 3.3, 59.2, 14.0)
-box("nwell", 43.0, 23.4, 68.1, 31.0)
-box("nwell", 43.0, 19.6, 46.5, 24.0)
+box("nwell", 47.3, 3.3, well_right, mfb_y + 0.61)
+box("nwell", 43.0, load_y[0] - 0.8, max(load_ends) + 0.76, load_y[-1] + 2.6)
+box("nwell", 43.0, mstart_y - 0.4, 46.5, load_y[0] - 0.2)
 
 # rails
-right, height = 75.5, 39.0
-wire("metal2", [(0.6, 38.2), (right, 38.2)], 0.8)
+wire("metal2", [(0.6, rail_y), (right, rail_y)], 0.8)
 wire("metal1", [(0.6, 0.7), (right, 0.7)], 0.8)
-pin("metal2", "vdda", 0.6, 37.8, 1.2, 38.6)
+pin("metal2", "vdda", 0.6, rail_y - 0.4, 1.2, rail_y + 0.4)
 pin("metal1", "vss", 0.6, 0.3, 1.2, 1.1)
-vss_x = 74.3
 stack(vss_x, 0.7, "metal1", "metal3")
-wire("metal3", [(vss_x, 0.7), (vss_x, 23.25)], 0.4)
+wire("metal3", [(vss_x, 0.7), (vss_x, clamp_y + 0.25)], 0.4)
 
 # sensor bias
 x = rs_vdda.center().x
-wire("metal1", [(x, rs_vdda.center().y), (x, 38.2)], 0.3)
-stack(x, 38.2, "metal1", "metal2")
-sensor_y = rs_sensor.center().y
-wire("metal1", [(rs_sensor.center().x, sensor_y), (9.1, sensor_y), (9.1, 36.2)], 0.26)
-stack(9.1, 36.2, "metal1", "metal5")
-box("metal5", 8.9, 35.3, 9.8, 36.4)
-wire("metal3", [(9.1, 36.2), (9.1, height)], 0.4)
-pin("metal3", "sensor", 8.9, height - 0.4, 9.3, height)
+wire("metal1", [(x, rs_vdda.center().y), (x, rail_y)], 0.3)
+stack(x, rail_y, "metal1", "metal2")
+sensor_x, sensor_y = 9.1, cc_plate.top + 0.6
+wire("metal1", [(rs_sensor.center().x, rs_sensor.center().y), (sensor_x, rs_sensor.center().y), (sensor_x, sensor_y)], 0.26)
+stack(sensor_x, sensor_y, "metal1", "metal5")
+box("metal5", sensor_x - 0.2, cc_plate.top - 0.3, cc_plate.left + 0.4, sensor_y + 0.2)
+wire("metal3", [(sensor_x, sensor_y), (sensor_x, height)], 0.4)
+pin("metal3", "sensor", sensor_x - 0.2, height - 0.4, sensor_x + 0.2, height)
 
 # base: strap from the coupling capacitor over the feedback capacitor, down to metal1
-box("topmetal1", 41.0, 16.6, 45.45, 18.3)
-box("topmetal1", 43.75, 13.95, 45.45, 18.3)
-base_x, base_y = 43.35, 17.46
-box("metal5", 43.0, 17.05, 43.7, 17.85)
+box("topmetal1", 41.0, q1_y - 2.0, 45.45, q1_y - 0.3)
+box("topmetal1", 43.75, cf_y - 0.25, 45.45, q1_y - 0.3)
+base_x = 43.35
+box("metal5", 43.0, base_y - 0.41, 43.7, base_y + 0.39)
 vias("topvia1", base_x, base_y)
 stack(base_x, base_y, "metal1", "metal5")
 base_bar = boxes(q1[-1], "metal1")[0]
 wire("metal1", [(base_x, base_y), (base_bar.right, base_y)], 0.24)
 
 # start-up drain on the base, gate to vbp, source to feedback over metal4
-wire("metal1", [(43.55, 20.25), (43.55, base_y)], 0.2)
-box("poly", 44.6, 20.6, 44.9, 21.25)
-contact(44.75, 21.05, "poly")
-stack(44.75, 21.05, "metal1", "metal2")
-feedback_x, feedback_y = 44.6, 12.3
-box("metal5", 44.2, 12.0, 45.0, 13.7)
+start_drain, start_source = 43.55, 45.93
+wire("metal1", [(start_drain, mstart_y + 0.25), (start_drain, base_y)], 0.2)
+box("poly", 44.6, mstart_y + 0.6, 44.9, mstart_y + 1.25)
+contact(44.75, mstart_y + 1.05, "poly")
+stack(44.75, mstart_y + 1.05, "metal1", "metal2")
+feedback_x = 44.6
+box("metal5", 44.2, feedback_y - 0.3, 45.0, cf_y - 0.5)
 stack(feedback_x, feedback_y, "metal1", "metal5")
-stack(45.93, 20.25, "metal1", "metal4")
-wire("metal4", [(feedback_x, feedback_y), (45.93, feedback_y), (45.93, 20.25)], 0.3)
+stack(start_source, mstart_y + 0.25, "metal1", "metal4")
+wire("metal4", [(feedback_x, feedback_y), (start_source, feedback_y), (start_source, mstart_y + 0.25)], 0.3)
 
 # feedback transistor: sources down to feedback, drains up to the base, gates strapped to ifb
+# The drain line keeps 1 um from the well, which is on feedback and would add to cf.
 ifb_x = 47.7
+diffusions = [mfb_x + 0.15 + k * finger for k in range(MFB_FINGERS + 1)]
 wire("metal2", [(feedback_x, feedback_y), (48.6, feedback_y)], 0.3)
 stack(48.6, feedback_y, "metal1", "metal2")
-last = mfb_x + 0.15 + MFB_FINGERS * finger
-wire("metal1", [(48.45, feedback_y), (last + 0.1, feedback_y)], 0.24)
-drain_y = 14.4
-wire("metal1", [(47.0, drain_y), (mfb_x + 0.15 + (MFB_FINGERS - 1) * finger + 0.08, drain_y)], 0.24)
+wire("metal1", [(48.45, feedback_y), (max(diffusions[0::2][-1], feedback_bus), feedback_y)], 0.24)
+wire("metal1", [(47.0, drain_y), (diffusions[1::2][-1], drain_y)], 0.24)
 wire("metal1", [(47.0, drain_y), (47.0, base_y)], 0.24)
-for k in range(MFB_FINGERS + 1):
-    x = mfb_x + 0.15 + k * finger
+for k, x in enumerate(diffusions):
     wire("metal1", [(x, mfb_y + 0.15), (x, feedback_y if k % 2 == 0 else drain_y)], 0.16)
-box("poly", 47.85, mfb_y - 0.48, mfb_x + 0.34 + (MFB_FINGERS - 1) * finger + 0.6, mfb_y - 0.18)
+box("poly", 47.85, mfb_y - 0.48, diffusions[-1] - 0.19, mfb_y - 0.18)
 contact(48.05, mfb_y - 0.33, "poly")
 wire("metal1", [(ifb_x, mfb_y - 0.33), (48.05, mfb_y - 0.33)], 0.26)
 
 # reference strings: drain and gates to ifb on the left, source to feedback on the right
-feedback_bus = 55.35
 for y in mref_y:
-    box("poly", mfb_x, y + 0.48, mfb_x + 0.34 + (MREF_SERIES - 1) * finger + 0.6, y + 0.78)
+    box("poly", mfb_x, y + 0.48, mfb_x + MREF_SERIES * finger - 0.04, y + 0.78)
     contact(mfb_x + 0.15, y + 0.63, "poly")
     box("metal1", mfb_x + 0.07, y, mfb_x + 0.23, y + 0.76)
     wire("metal1", [(ifb_x, y + 0.63), (mfb_x + 0.15, y + 0.63)], 0.26)
@@ -248,16 +273,17 @@ for y in mref_y:
         box("metal1", x - 0.13, y - 0.05, x + 0.13, y + 0.35)
 wire("metal1", [(ifb_x, 2.3), (ifb_x, mfb_y - 0.2)], 0.3)
 wire("metal1", [(feedback_bus, 3.1), (feedback_bus, feedback_y)], 0.3)
-wire("metal1", [(feedback_bus, 5.5), (59.9, 5.5)], 0.4)
+wire("metal1", [(feedback_bus, 5.5), (well_right + 0.7, 5.5)], 0.4)
 
 # reference capacitor: bottom plate to feedback, top plate to ifb
-box("metal5", 59.6, 5.2, 60.5, 5.8)
-stack(59.9, 5.5, "metal1", "metal5")
-box("topmetal1", 62.5, 1.7, 64.14, 4.1)
-box("metal5", 63.0, 2.2, 63.62, 2.82)
-vias("topvia1", 63.31, 2.51)
-stack(63.31, 2.51, "metal2", "metal5")
-wire("metal2", [(ifb_x, 2.51), (63.31, 2.51)], 0.3)
+box("metal5", well_right + 0.4, 5.2, well_right + 1.3, 5.8)
+stack(well_right + 0.7, 5.5, "metal1", "metal5")
+ifb_plate = cref_x + 2.31
+box("topmetal1", ifb_plate - 0.81, 1.7, ifb_plate + 0.83, 4.1)
+box("metal5", ifb_plate - 0.31, 2.2, ifb_plate + 0.31, 2.82)
+vias("topvia1", ifb_plate, 2.51)
+stack(ifb_plate, 2.51, "metal2", "metal5")
+wire("metal2", [(ifb_x, 2.51), (ifb_plate, 2.51)], 0.3)
 stack(ifb_x, 2.51, "metal1", "metal2")
 wire("metal2", [(ifb_x, 0.0), (ifb_x, 2.51)], 0.3)
 pin("metal2", "ifb", ifb_x - 0.15, 0.0, ifb_x + 0.15, 0.4)
@@ -266,24 +292,21 @@ wire("metal3", [(feedback_bus, 0.0), (feedback_bus, 3.3)], 0.4)
 pin("metal3", "feedback", feedback_bus - 0.2, 0.0, feedback_bus + 0.2, 0.4)
 
 # input transistors: emitters and ring ties to ground, collectors to pre_out
-pre_out_x = 72.2
 wire("metal2", [(q1_x[0] - 3.15, q1_y), (vss_x, q1_y)], 0.6)
 stack(vss_x, q1_y, "metal2", "metal3")
 for tie in ring_ties:
-    center = boxes(tie, "metal1")[0].center()
-    stack(center.x, q1_y, "metal1", "metal2")
+    stack(boxes(tie, "metal1")[0].center().x, q1_y, "metal1", "metal2")
 collector_y = boxes(q1[0], "metal1")[1].center().y
 wire("metal1", [(q1_x[0] - 0.925, collector_y), (pre_out_x, collector_y)], 0.24)
 stack(pre_out_x, collector_y, "metal1", "metal2")
 wire("metal2", [(pre_out_x, collector_y), (pre_out_x, load_y[-1] + 1.5)], 0.4)
-wire("metal2", [(pre_out_x, 21.0), (right, 21.0)], 0.4)
-pin("metal2", "pre_out", right - 0.4, 20.8, right, 21.2)
+pre_out_y = q1_y + 2.4
+wire("metal2", [(pre_out_x, pre_out_y), (right, pre_out_y)], 0.4)
+pin("metal2", "pre_out", right - 0.4, pre_out_y - 0.2, right, pre_out_y + 0.2)
 
 # loads: sources to vdda and drains to pre_out over the rows, gates strapped to vbp
-vbp_x = 69.5
 supply_x = 47.0
-for y, count in zip(load_y, load_fingers):
-    end = load_x + count * load_pitch + 0.3
+for y, count, end in zip(load_y, load_fingers, load_ends):
     for k in range(count + 1):
         x = load_x + 0.15 + k * load_pitch
         line = y + (0.5 if k % 2 == 0 else 1.5)
@@ -291,7 +314,7 @@ for y, count in zip(load_y, load_fingers):
         vias("via1", x, line)
     sources = [load_x + 0.15 + k * load_pitch for k in range(0, count + 1, 2)]
     drains = [load_x + 0.15 + k * load_pitch for k in range(1, count + 1, 2)]
-    wire("metal2", [(supply_x, y + 0.5), (max(sources[-1], 67.0), y + 0.5)], 0.4)
+    wire("metal2", [(supply_x, y + 0.5), (max(sources[-1], supply_tap_x), y + 0.5)], 0.4)
     wire("metal2", [(drains[0], y + 1.5), (pre_out_x, y + 1.5)], 0.4)
     box("poly", 47.45, y - 0.48, end + 0.45, y - 0.18)
     if y == load_y[0]:
@@ -299,33 +322,37 @@ for y, count in zip(load_y, load_fingers):
     contact(end + 0.3, y - 0.33, "poly")
     wire("metal1", [(end + 0.3, y - 0.33), (vbp_x, y - 0.33)], 0.26)
     stack(vbp_x, y - 0.33, "metal1", "metal3")
-wire("metal2", [(supply_x, load_y[0] + 0.5), (supply_x, 38.2)], 0.4)
-stack(supply_x, 27.5, "metal1", "metal2")
-wire("metal1", [(44.5, 27.5), (supply_x, 27.5)], 0.4)
-stack(67.0, load_y[-1] + 0.5, "metal1", "metal2")
-vbp_y = 32.5
+wire("metal2", [(supply_x, load_y[0] + 0.5), (supply_x, rail_y)], 0.4)
+stack(supply_x, load_y[0] + 3.3, "metal1", "metal2")
+wire("metal1", [(44.5, load_y[0] + 3.3), (supply_x, load_y[0] + 3.3)], 0.4)
+stack(supply_tap_x, load_y[-1] + 0.5, "metal1", "metal2")
 wire("metal3", [(vbp_x, load_y[0] - 0.33), (vbp_x, vbp_y), (right, vbp_y)], 0.4)
 pin("metal3", "vbp", right - 0.4, vbp_y - 0.2, right, vbp_y + 0.2)
 stack(47.6, load_y[0] - 0.33, "metal1", "metal2")
-wire("metal2", [(47.6, load_y[0] - 0.33), (47.6, 21.05), (44.75, 21.05)], 0.3)
+wire("metal2", [(47.6, load_y[0] - 0.33), (47.6, mstart_y + 1.05), (44.75, mstart_y + 1.05)], 0.3)
 
 # clamp: drain to pre_out, source to ground, gate to enb at the right edge
-wire("metal1", [(pre_out_x, 23.25), (72.95, 23.25)], 0.26)
-stack(pre_out_x, 23.25, "metal1", "metal2")
-wire("metal1", [(73.83, 23.25), (vss_x, 23.25)], 0.26)
-stack(vss_x, 23.25, "metal1", "metal3")
-wire("metal1", [(73.3, 22.1), (vss_x, 22.1)], 0.4)
-stack(vss_x, 22.1, "metal1", "metal3")
-box("poly", 73.24, 23.6, 73.54, 24.4)
-contact(73.39, 24.2, "poly")
-stack(73.39, 24.2, "metal1", "metal2")
-wire("metal2", [(73.39, 24.2), (right, 24.2)], 0.3)
-pin("metal2", "enb", right - 0.4, 24.05, right, 24.35)
+clamp_mid = clamp_y + 0.25
+wire("metal1", [(pre_out_x, clamp_mid), (clamp_x + 0.15, clamp_mid)], 0.26)
+stack(pre_out_x, clamp_mid, "metal1", "metal2")
+wire("metal1", [(clamp_x + 1.03, clamp_mid), (vss_x, clamp_mid)], 0.26)
+stack(vss_x, clamp_mid, "metal1", "metal3")
+wire("metal1", [(clamp_x + 0.5, clamp_y - 0.9), (vss_x, clamp_y - 0.9)], 0.4)
+stack(vss_x, clamp_y - 0.9, "metal1", "metal3")
+enb_y = clamp_y + 1.2
+box("poly", clamp_x + 0.44, clamp_y + 0.6, clamp_x + 0.74, enb_y + 0.2)
+contact(clamp_x + 0.59, enb_y, "poly")
+stack(clamp_x + 0.59, enb_y, "metal1", "metal2")
+wire("metal2", [(clamp_x + 0.59, enb_y), (right, enb_y)], 0.3)
+pin("metal2", "enb", right - 0.4, enb_y - 0.15, right, enb_y + 0.15)
 
 # ground shield over the base wiring, tied to the emitter line
-box("metal3", 46.7, 13.9, 69.6, q1_y + 0.3)
-for x in (48.0, 54.0, 60.0, 66.0):
+shield_end = q1_right - 1.45
+box("metal3", 46.7, drain_y - 0.5, shield_end, q1_y + 0.3)
+x = 48.0
+while x + 0.5 < shield_end:
     vias("via2", x, q1_y, 2, 1)
+    x += 6.0
 
 layout.write(GDS)
 
@@ -334,5 +361,5 @@ view = lay.LayoutView()
 view.show_layout(layout, False)
 view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 view.max_hier()
-view.zoom_fit()
+view.zoom_box(top.dbbox().enlarged(2.0, 1.0))
 view.save_image(PNG, 960, 500)
