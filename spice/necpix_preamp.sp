@@ -81,7 +81,4 @@ xmstart base vbp feedback vdda sg13_lv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6
 xmclamp pre_out enb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * estimated wire loads
-xwout pre_out vss cparasitic c=3f
-xwbase base vss cparasitic c=3f
-xwifb ifb vss cparasitic c=2f
 .ends
