@@ -27,7 +27,7 @@ layout.dbu = 0.001
 top = layout.create_cell("necpix_preamp")
 
 LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "psd": (14, 0), "nwell": (31, 0),
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
     "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0),
     "topmetal1": (126, 0),
@@ -68,7 +68,7 @@ def vias(via, x, y, columns=1, rows=1):
 
 
 def stack(x, y, lower, upper, columns=1, rows=1):
-    # vias from metal lower to metal upper (indices into METALS) with a pad on each metal
+    # vias from one metal up to another, with a pad on each metal
     low, high = METALS.index(lower), METALS.index(upper)
     for level in range(low, high):
         via = VIAS[level]
@@ -158,7 +158,7 @@ height = rail_y + 0.8
 
 # feedback capacitor under the base strap
 cf_y = q1_y - 4.4
-cf = place("cmim", {"w": "1.4u", "l": "1.4u"}, 44.0, cf_y)
+place("cmim", {"w": "1.4u", "l": "1.4u"}, 44.0, cf_y)
 
 # input transistors side by side, sharing their substrate rings
 q1 = [place("npn13G2", {}, x, q1_y) for x in q1_x]
