@@ -101,7 +101,4 @@ xcsettle settle vss cap_cmim w=6.3u l=6.3u ; 60 ff, about 3 us
 xmclamp pre_out enb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * estimated wire loads
-xwout pre_out vss cparasitic c=3f
-xwbase base vss cparasitic c=3f
-xwifb ifb vss cparasitic c=2f
 .ends
