@@ -22,9 +22,9 @@ xcf base feedback cap_cmim w=1.4u l=1.4u ; 3 ff, 13 ff with cbc and junctions
 
 * feedback transistor and its reference
 * Both sit in an nwell tied to the output, so a pulse on pre_out does not move their threshold.
-* Mfb is ten strings of two fingers and the reference six strings of six, so ifb is a fifth
-* of mfb's saturation current. Strings add area against mismatch without adding capacitance
-* on the base.
+* Mfb is two rows of ten fingers in series and the reference six strings of six, so ifb is
+* a fifth of mfb's saturation current. The second row adds area against mismatch without
+* adding capacitance on the base.
 xmrefa1 ifb ifb refa1 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xmrefa2 refa1 ifb refa2 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xmrefa3 refa2 ifb refa3 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
@@ -61,26 +61,26 @@ xmreff3 reff2 ifb reff3 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps
 xmreff4 reff3 ifb reff4 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xmreff5 reff4 ifb reff5 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xmreff6 reff5 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb0a base ifb string0 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb0b string0 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb1a base ifb string1 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb1b string1 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb2a base ifb string2 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb2b string2 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb3a base ifb string3 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb3b string3 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb4a base ifb string4 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb4b string4 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb5a base ifb string5 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb5b string5 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb6a base ifb string6 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb6b string6 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb7a base ifb string7 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb7b string7 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb8a base ifb string8 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb8b string8 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb9a base ifb string9 feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmfb9b string9 ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb0a base ifb string feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb0b string ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb1a base ifb string feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb1b string ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb2a base ifb string feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb2b string ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb3a base ifb string feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb3b string ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb4a base ifb string feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb4b string ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb5a base ifb string feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb5b string ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb6a base ifb string feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb6b string ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb7a base ifb string feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb7b string ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb8a base ifb string feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb8b string ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb9a base ifb string feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmfb9b string ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xcref ifb feedback cap_cmim w=6.3u l=6.3u ; 60 ff, keeps mfb vsg within a few mv during a pulse
 
 * power-up charge
@@ -100,5 +100,4 @@ xcsettle settle vss cap_cmim w=6.3u l=6.3u ; 60 ff, about 3 us
 * power-down clamp
 xmclamp pre_out enb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
-* estimated wire loads
 .ends
