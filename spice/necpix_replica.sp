@@ -5,17 +5,15 @@
 * replica transistor, 1.25 ua
 xmir collector vbp vdda vdda sg13_lv_pmos w=2.5u l=2u as=0.75p ad=0.75p ps=5.6u pd=5.6u
 xqr collector qbase vss vss npn13G2
-xcm collector qbase cap_cmim w=13.2u l=13.2u ; 260 ff miller, 64 degrees at tt
+xcm collector qbase cap_cmim w=13.2u l=13.2u ; 260 ff miller, 75 degrees at tt
 
 * collector level sense
 * The tail current not taken by xmsense flows in the diode xmdiode, which xmb mirrors into the
 * replica base; the diode keeps the gate node low impedance, so the loop has one integrator.
 xmsense gate sense vdda vdda sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmtail1 gate vbn tail1 vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; four in series, 0.25 ua
-xmtail2 tail1 vbn tail2 vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmtail3 tail2 vbn tail3 vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmtail4 tail3 vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmdiode gate gate vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.4u pd=12.4u
+xmtail1 gate vbn tail1 vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; two in series, 0.5 ua
+xmtail2 tail1 vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmdiode gate gate vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 as=3.6p ad=3.6p ps=24.8u pd=24.8u ; twice the current of xmb's copy, for the gate pole
 
 * base current source and its copy
 * The copy is 16/7 of the replica's base current for a fifth of q1's, not the 12/5 that the
