@@ -28,6 +28,17 @@ Start-up on a supply ramp
    not pass a low level, so the latch never reset; it was replaced by an NMOS
    on en stacked with the sensing device.
 
+Bias current spread
+   A 60-sample mismatch run of the operating point (tt, each block's devices
+   drawn alone) put 6.3% of sigma on Q1's collector current, all from the bias
+   core: xm2 was one unit with m=4, which shares one mismatch draw, against a
+   single-unit xm1, and the PMOS mirror was two small devices. Through Q1's VBE
+   that moved the baseline by 1.45 mV. xm1 and the PMOS mirror are now two
+   strings of two units each (one unit's W/L at four times its area) and xm2 is
+   eight separate units, with rppd of 186 um for the same 1 uA. The collector
+   current spread fell to 2.3% and the bias block's share of the baseline spread
+   to 0.56 mV.
+
 Kick device leakage
    A kick NMOS of 2 um length cut its leakage while running but raised its
    gate leakage when off to 0.9 nA at ff. It is back at 0.5 um, and its 2 nA
@@ -49,6 +60,40 @@ Replica start-up and off current
    base switch was added. Returned to vss, the switch leaked 1.4 nA into the
    base at ff and 60 C, more than Ib/10, and ifb was 35% high. It now returns to
    vbn and leaks picoamps.
+
+Baseline spread from the feedback current
+   In the same runs the replica's summing mirror (two 0.6/16 um NMOS at 4 nA)
+   gave 5% of sigma on ifb and 1.39 mV on the baseline, and Mfb's ten single
+   fingers against Mref gave 1.46 mV. Mfb is now two rows of ten fingers in
+   series, which doubles its area without adding capacitance on the base, and
+   ifb is a fifth of Mfb's saturation current instead of a tenth (8 nA), so
+   the summing mirror runs at twice the current at four times its area. The
+   bias block's ina doubled to 4 nA and the replica's base-current copy has 16
+   fingers. The shares fell to 0.88 mV (replica) and 1.27 mV (preamplifier
+   MOS), with the HBT instances at 1.18 mV.
+
+Summing mirror headroom
+   Widened to 2.4 um, the summing mirror sat at 63 mV of drain voltage at the
+   fast corner, 60 C and 1.14 V, below 4 Ut, and the replica loop's gain fell to
+   25 dB. The devices are 0.6/64 um instead, the same area at a quarter of the
+   W/L, and the node sits at 156 mV there (216 mV at tt).
+
+Replica margin at a crossing
+   With sixteen copy fingers on its gate node, the replica loop had 44.5
+   degrees of phase margin at slow MOS with best-case passives and HBT (1.14 V,
+   0 C), against 58 at tt. The level-sense tail is now 0.5 uA and the gate diode
+   twice as wide, which raises the gate pole at the same loop gain and start-up
+   slew: 75 degrees at tt and at least 64 at every crossing.
+
+Sensor bias settling
+   After enable the base rises by several hundred millivolts and drags the
+   sensor node above vdda through Cc. Rs alone brought it back with about 2 us
+   of time constant, and the current that it fed through Cc into the base moved
+   the baseline by about 1 mV for ten microseconds after it had come within
+   5 mV, so a threshold set at arming sat lower than the final baseline. A PMOS
+   across Rs now holds the sensor at vdda until a vbp current has charged a
+   60 fF node, a few microseconds after enable. At ss the baseline then stays
+   within 0.1 mV from 16 to 20 us after enable, where it fell by 2 mV before.
 
 Coupling node charge-up
    The baseline took about 35 us to settle after enable because only Mfb
