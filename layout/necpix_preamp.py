@@ -130,6 +130,7 @@ mref_pitch = 1.3
 mref_y = [4.1 + (MREF_STRINGS - 1 - row) * mref_pitch for row in range(MREF_STRINGS)]
 mfb_x, mfb_y = 48.5, mref_y[0] + 2.7
 feedback_y = mfb_y - 1.0
+string_y = mfb_y - 1.0
 drain_y = mfb_y + 1.6
 q1_y = mfb_y + 5.3
 base_y = q1_y - 1.14
@@ -142,6 +143,9 @@ load_ends = [load_x + count * load_pitch + 0.3 for count in load_fingers]
 
 # columns of the core
 mfb_end = mfb_x + MFB_FINGERS * finger + 0.3
+strip_end = mfb_x + 2 * MFB_FINGERS * finger + 0.3
+return_x = strip_end + 0.3
+return_y = string_y - 0.7
 feedback_bus = mfb_x + MREF_SERIES * finger + 0.97
 well_right = max(mfb_end, feedback_bus + 1.55) + 0.6
 cref_x = well_right + 1.8
@@ -153,6 +157,7 @@ pre_out_x = max(vbp_x + 2.7, q1_right + 1.15, cref_x + 7.9)
 vss_x = pre_out_x + 2.1
 right = vss_x + 1.2
 vbp_y = load_y[-1] + 4.1
+settle_y = load_y[-1] + 3.7
 rail_y = max(rs_y + 1.4, vbp_y + 5.7)
 height = rail_y + 0.8
 
@@ -167,8 +172,9 @@ for tie in ring_ties:
     outline = boxes(tie, "activ")[0].enlarged(0.2, 0.2)
     box("psd", outline.left, outline.bottom, outline.right, outline.top)
 
-# feedback transistor
-place("pmos", {"w": um(0.3 * MFB_FINGERS), "l": "0.6u", "ng": MFB_FINGERS}, mfb_x, mfb_y)
+# feedback transistor, base row and feedback row abutted on a string diffusion
+for row in range(2):
+    place("pmos", {"w": um(0.3 * MFB_FINGERS), "l": "0.6u", "ng": MFB_FINGERS}, mfb_x + row * MFB_FINGERS * finger, mfb_y)
 
 # reference strings, abutted so that each inner node is one shared diffusion
 for y in mref_y:
@@ -202,7 +208,8 @@ while x + 4.0 < right - 1.0:
 
 # wells
 box("nwell", 47.3, 3.3, well_right, mfb_y + 0.61)
-box("nwell", 43.0, load_y[0] - 0.8, max(load_ends) + 0.76, load_y[-1] + 2.6)
+box("nwell", 47.3, string_y - 0.6, return_x + 0.6, mfb_y + 0.61)
+box("nwell", 43.0, load_y[0] - 0.8, max(load_ends) + 0.76, settle_y + 0.61)
 box("nwell", 43.0, mstart_y - 0.4, 46.5, load_y[0] - 0.2)
 
 # rails
@@ -211,7 +218,7 @@ wire("metal1", [(0.6, 0.7), (right, 0.7)], 0.8)
 pin("metal2", "vdda", 0.6, rail_y - 0.4, 1.2, rail_y + 0.4)
 pin("metal1", "vss", 0.6, 0.3, 1.2, 1.1)
 stack(vss_x, 0.7, "metal1", "metal3")
-wire("metal3", [(vss_x, 0.7), (vss_x, clamp_y + 0.25)], 0.4)
+wire("metal3", [(vss_x, 0.7), (vss_x, settle_y - 1.2)], 0.4)
 
 # sensor bias
 x = rs_vdda.center().x
@@ -246,20 +253,27 @@ stack(feedback_x, feedback_y, "metal1", "metal5")
 stack(start_source, mstart_y + 0.25, "metal1", "metal4")
 wire("metal4", [(feedback_x, feedback_y), (start_source, feedback_y), (start_source, mstart_y + 0.25)], 0.3)
 
-# feedback transistor: sources down to feedback, drains up to the base, gates strapped to ifb
+# feedback transistor: even diffusions down to string, odd ones up to the base or to feedback
 # The drain line keeps 1 um from the well, which is on feedback and would add to cf.
 ifb_x = 47.7
-diffusions = [mfb_x + 0.15 + k * finger for k in range(MFB_FINGERS + 1)]
-wire("metal2", [(feedback_x, feedback_y), (48.6, feedback_y)], 0.3)
-stack(48.6, feedback_y, "metal1", "metal2")
-wire("metal1", [(48.45, feedback_y), (max(diffusions[0::2][-1], feedback_bus), feedback_y)], 0.24)
-wire("metal1", [(47.0, drain_y), (diffusions[1::2][-1], drain_y)], 0.24)
+diffusions = [mfb_x + 0.15 + k * finger for k in range(2 * MFB_FINGERS + 1)]
+base_drains = diffusions[1:MFB_FINGERS:2]
+feedback_drains = diffusions[MFB_FINGERS + 1::2]
+wire("metal1", [(diffusions[0], string_y), (diffusions[-1], string_y)], 0.24)
+wire("metal1", [(47.0, drain_y), (base_drains[-1], drain_y)], 0.24)
 wire("metal1", [(47.0, drain_y), (47.0, base_y)], 0.24)
-for k, x in enumerate(diffusions):
-    wire("metal1", [(x, mfb_y + 0.15), (x, feedback_y if k % 2 == 0 else drain_y)], 0.16)
+for x in diffusions[0::2]:
+    wire("metal1", [(x, mfb_y + 0.15), (x, string_y)], 0.16)
+for x in base_drains + feedback_drains:
+    wire("metal1", [(x, mfb_y + 0.15), (x, drain_y)], 0.16)
 box("poly", 47.85, mfb_y - 0.48, diffusions[-1] - 0.19, mfb_y - 0.18)
 contact(48.05, mfb_y - 0.33, "poly")
 wire("metal1", [(ifb_x, mfb_y - 0.33), (48.05, mfb_y - 0.33)], 0.26)
+
+# feedback row back to the well bus, under the string line
+wire("metal1", [(feedback_drains[0], drain_y), (return_x, drain_y), (return_x, return_y), (feedback_bus, return_y)], 0.3)
+wire("metal2", [(feedback_x, feedback_y), (feedback_x, return_y), (feedback_bus, return_y)], 0.3)
+stack(feedback_bus, return_y, "metal1", "metal2")
 
 # reference strings: drain and gates to ifb on the left, source to feedback on the right
 for y in mref_y:
@@ -272,7 +286,7 @@ for y in mref_y:
         x = mfb_x + 0.15 + j * finger
         box("metal1", x - 0.13, y - 0.05, x + 0.13, y + 0.35)
 wire("metal1", [(ifb_x, 2.3), (ifb_x, mfb_y - 0.2)], 0.3)
-wire("metal1", [(feedback_bus, 3.1), (feedback_bus, feedback_y)], 0.3)
+wire("metal1", [(feedback_bus, 3.1), (feedback_bus, return_y)], 0.3)
 wire("metal1", [(feedback_bus, 5.5), (well_right + 0.7, 5.5)], 0.4)
 
 # reference capacitor: bottom plate to feedback, top plate to ifb
@@ -345,6 +359,63 @@ contact(clamp_x + 0.59, enb_y, "poly")
 stack(clamp_x + 0.59, enb_y, "metal1", "metal2")
 wire("metal2", [(clamp_x + 0.59, enb_y), (right, enb_y)], 0.3)
 pin("metal2", "enb", right - 0.4, enb_y - 0.15, right, enb_y + 0.15)
+
+# sensor bias settling
+# The switch and its charging device share a vdda diffusion above the loads. The settle capacitor
+# and its reset sit at the far end of that row, away from the base.
+switch_x = 44.0
+charge_x = switch_x + 0.88
+charge_end = charge_x + 20.68
+settle_cap_x = right - 7.5
+hub_x, hub_y = settle_cap_x - 1.7, settle_y + 1.9
+reset_x, reset_y = hub_x - 3.5, settle_y + 3.1
+place("pmos", {"w": "0.3u", "l": "0.5u", "ng": 1}, switch_x, settle_y)
+place("pmos", {"w": "0.3u", "l": "20u", "ng": 1}, charge_x, settle_y)
+place("nmos", {"w": "0.3u", "l": "0.5u", "ng": 1}, reset_x, reset_y)
+place("ptap1", {"w": "1u", "l": "1u"}, reset_x + 1.6, reset_y - 0.35)
+place("cmim", {"w": "6.3u", "l": "6.3u"}, settle_cap_x, settle_y - 0.2)
+
+# switch drain to the coupling capacitor's bottom plate
+stack(42.8, settle_y + 0.15, "metal1", "metal5")
+box("metal5", cc_plate.right - 0.3, settle_y - 0.15, 43.0, settle_y + 0.45)
+wire("metal1", [(42.8, settle_y + 0.15), (switch_x + 0.15, settle_y + 0.15)], 0.26)
+
+# shared source down to the load supply
+wire("metal1", [(charge_x + 0.15, settle_y + 0.15), (charge_x + 0.15, settle_y - 0.65), (supply_x, settle_y - 0.65)], 0.3)
+stack(supply_x, settle_y - 0.65, "metal1", "metal2")
+
+# charging gate to vbp below the row
+gate_x = charge_end - 0.7
+box("poly", gate_x - 0.15, settle_y - 0.7, gate_x + 0.15, settle_y - 0.18)
+contact(gate_x, settle_y - 0.55, "poly")
+wire("metal1", [(gate_x, settle_y - 0.55), (vbp_x, settle_y - 0.55)], 0.26)
+stack(vbp_x, settle_y - 0.55, "metal1", "metal3")
+
+# settle: switch gate, charging drain and reset drain on one line to the capacitor's top plate
+switch_gate = switch_x + 0.59
+box("poly", switch_x + 0.34, settle_y + 0.48, switch_x + 0.84, settle_y + 0.95)
+contact(switch_gate, settle_y + 0.8, "poly")
+wire("metal1", [(switch_gate, settle_y + 0.8), (switch_gate, hub_y), (hub_x, hub_y)], 0.26)
+wire("metal1", [(charge_end - 0.15, settle_y + 0.15), (charge_end - 0.15, hub_y)], 0.26)
+wire("metal1", [(reset_x + 0.15, reset_y + 0.15), (reset_x + 0.15, hub_y)], 0.26)
+stack(hub_x, hub_y, "metal1", "metal5")
+box("metal5", hub_x - 0.31, hub_y - 0.31, hub_x + 0.31, hub_y + 0.31)
+vias("topvia1", hub_x, hub_y)
+box("topmetal1", hub_x - 0.82, hub_y - 0.82, settle_cap_x + 0.3, hub_y + 0.82)
+
+# reset source and tie to the capacitor's bottom plate, which reaches ground at the right edge
+tie_x = settle_cap_x - 0.9
+wire("metal1", [(reset_x + 1.03, reset_y + 0.15), (tie_x, reset_y + 0.15)], 0.26)
+stack(tie_x, reset_y + 0.15, "metal1", "metal5")
+box("metal5", tie_x - 0.2, reset_y - 0.05, settle_cap_x - 0.5, reset_y + 0.35)
+stack(vss_x, settle_y - 1.2, "metal3", "metal5")
+box("metal5", vss_x - 0.2, settle_y - 1.4, vss_x + 0.2, settle_y - 0.7)
+
+# reset gate to enb along the right edge
+box("poly", reset_x + 0.34, reset_y + 0.48, reset_x + 0.84, reset_y + 1.0)
+contact(reset_x + 0.59, reset_y + 0.85, "poly")
+stack(reset_x + 0.59, reset_y + 0.85, "metal1", "metal2")
+wire("metal2", [(reset_x + 0.59, reset_y + 0.85), (reset_x + 0.59, reset_y + 1.2), (right - 0.25, reset_y + 1.2), (right - 0.25, enb_y)], 0.3)
 
 # ground shield over the base wiring, tied to the emitter line
 shield_end = q1_right - 1.45
