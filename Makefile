@@ -1,15 +1,16 @@
 SHELL := /bin/bash
 BUILD := build
 CONFIG := signoff/necpix.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= python3
 
 RTL := rtl/necpix_seq.sv
 COSIM := rtl/necpix_seq_cosim.sv
 
-.PHONY: all rtl test test-seq signoff function check clean
+.PHONY: all rtl layout test test-seq signoff function check clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/necpix_seq.vvp
 
@@ -19,7 +20,6 @@ $(BUILD)/necpix_seq.vvp: $(RTL) $(COSIM)
 	iverilog -g2012 -Wall -o $@ $(RTL) $(COSIM)
 
 # preamplifier layout and its picture in doc/
-.PHONY: layout
 layout: $(BUILD)/necpix_preamp.gds
 
 $(BUILD)/necpix_preamp.gds: layout/necpix_preamp.py
@@ -37,17 +37,19 @@ test-seq: $(BUILD)/necpix_seq_short_tb.vvp
 
 test: test-seq
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # the whole circuit at the typical corner
 function: rtl
 	signoff sim $(CONFIG) function --corner tt
 
-check: rtl test
-	signoff run $(CONFIG)
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+# every configuration is run whole, and any that fails fails the check
+check: rtl layout test
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
