@@ -46,9 +46,9 @@ xmc15 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6
 * summing node and cascoded ifb sink
 * The stacked diodes set the gate of the ifb sink's cascode.
 xmlevel ina ina sum vss sg13_lv_nmos w=0.6u l=16u as=0.18p ad=0.18p ps=2.4u pd=2.4u
-xmsum sum sum vss vss sg13_lv_nmos w=0.6u l=64u as=0.18p ad=0.18p ps=2.4u pd=2.4u ; 38 um2 against the baseline spread, long to keep sum above 4 ut
+xmsum sum sum vss vss sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.4u pd=2.4u ; 19 um2 against the baseline spread, long to keep sum above 4 ut
 xmcascode ifb ina mirror vss sg13_lv_nmos w=0.6u l=16u as=0.18p ad=0.18p ps=2.4u pd=2.4u
-xmifb mirror sum vss vss sg13_lv_nmos w=0.6u l=64u as=0.18p ad=0.18p ps=2.4u pd=2.4u
+xmifb mirror sum vss vss sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.4u pd=2.4u
 
 * power-down
 * Off, the collector is lifted to about vdda - vt rather than grounded: the level sense then turns
