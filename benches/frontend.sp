@@ -1,15 +1,18 @@
 * front-end fixture shared by the analog benches: supply, enable from kit
-* cells, the sensor, the 200 fF output load and the injection capacitor
+* cells, the sensor, the 200 fF output load, the sequencer's input cell on
+* disc_out and the injection capacitor
 .include spice/necpix_analog.sp
 .include benches/fixture.sp
 
 vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
 vlevel level 0 {vdd}
 xenable en enb level vdda 0 enable_drive
 
 xdut vdda 0 en enb sensor th_global th_local aout disc_out necpix_analog
 xsensor sensor 0 sensor_diode
 caout aout 0 200f
+xdisc_load disc_buffered disc_out vddd 0 sg13g2_buf_1
 
 rinj inj_source inj 50
 vcal cal 0 dc 0 ac 1

@@ -4,33 +4,58 @@ necpix peak-amplitude linearity, 0.2 to 4 fC
 * volts of step for each femtocoulomb
 .param unit=0.2
 
-* threshold parked high
+* threshold at its operating point, th_local tied to it
 vth th_source 0 1.1
 rthg th_source th_global 10k
 rthl th_source th_local 10k
 
-* 0.2 0.5 1 1.5 2 2.5 3 4 fC, 2.5 us apart; the steps accumulate, because a
-* slow return would inject the opposite charge into the sensor bias
+* 1 fC to calibrate the threshold, then 0.2 0.5 1 1.5 2 2.5 3 4 fC, 2.5 us
+* apart; the steps accumulate, because a slow return would inject the opposite
+* charge into the sensor bias
 vinj inj_source 0 pwl(0 0
-+ 1u 0 1.0001u {-0.2*unit}
-+ 3.5u {-0.2*unit} 3.5001u {-0.7*unit}
-+ 6u {-0.7*unit} 6.0001u {-1.7*unit}
-+ 8.5u {-1.7*unit} 8.5001u {-3.2*unit}
-+ 11u {-3.2*unit} 11.0001u {-5.2*unit}
-+ 13.5u {-5.2*unit} 13.5001u {-7.7*unit}
-+ 16u {-7.7*unit} 16.0001u {-10.7*unit}
-+ 18.5u {-10.7*unit} 18.5001u {-14.7*unit})
++ 1u 0 1.0001u {-1*unit}
++ 3.5u {-1*unit} 3.5001u {-1.2*unit}
++ 6u {-1.2*unit} 6.0001u {-1.7*unit}
++ 8.5u {-1.7*unit} 8.5001u {-2.7*unit}
++ 11u {-2.7*unit} 11.0001u {-4.2*unit}
++ 13.5u {-4.2*unit} 13.5001u {-6.2*unit}
++ 16u {-6.2*unit} 16.0001u {-8.7*unit}
++ 18.5u {-8.7*unit} 18.5001u {-11.7*unit}
++ 21u {-11.7*unit} 21.0001u {-15.7*unit})
 
 .control
-save v(aout) v(xdut.pre_out) v(inj) v(sensor) i(vcal)
+save v(aout) v(xdut.pre_out) v(disc_out) v(th_global) v(inj) v(sensor) i(vcal) v(vddd)
 
 ac lin 1 1meg 1meg
 let cinj = abs(imag(i(vcal))) / (2 * pi * 1meg)
+set cinj = "$&cinj"
 let volts = 1f / cinj
 alterparam unit = $&volts
 reset
-tran 0.2n 21u
+
+* calibration pulse with the threshold 6 mV (about 0.1 fC) above the baseline;
+* at 2 us the threshold moves to 0.1 fC above it from that pulse's gain
+op
+let first = v(xdut.pre_out) + 6m
+alter vth dc = $&first
+stop when time = 2u
+tran 0.2n 23.5u
 let across = v(inj) - v(sensor)
+meas tran first_before find across at=0.99u
+meas tran first_after find across at=1.05u
+meas tran base_first avg v(xdut.pre_out) from=0.8u to=0.99u
+meas tran peak_first max v(xdut.pre_out) from=1u to=1.9u
+let first_mv_fc = (peak_first - base_first) * 1e3 / ($cinj * abs(first_after - first_before) * 1e15)
+meas tran baseline avg v(xdut.pre_out) from=1.8u to=1.99u
+let threshold = baseline + 0.1 * first_mv_fc * 1e-3
+alter vth dc = $&threshold
+resume
+
+meas tran supply find v(vddd) at=0.5u
+let half = supply / 2
+let across = v(inj) - v(sensor)
+meas tran threshold_volts find v(th_global) at=3.4u
+let threshold_mv = (threshold_volts - baseline) * 1e3
 
 * charge and peak of each pulse; the charge is the calibrated capacitance
 * times the step across it, which is the integral of its current
@@ -40,7 +65,7 @@ let height = vector(count)
 let pre_height = vector(count)
 let k = 0
 while k < count
-  let start = 1u + 2.5u * k
+  let start = 3.5u + 2.5u * k
   let t_base = start - 0.2u
   let t_end = start + 0.9u
   let t_before = start - 10n
@@ -57,7 +82,7 @@ while k < count
   meas tran peak max v(aout) from=$&start to=$&t_end
   meas tran base_pre avg v(xdut.pre_out) from=$&t_base to=$&start
   meas tran peak_pre max v(xdut.pre_out) from=$&start to=$&t_end
-  let charge[k] = ac1.cinj * abs(across_after - across_before) * 1e15
+  let charge[k] = $cinj * abs(across_after - across_before) * 1e15
   let height[k] = (peak - base) * 1e3
   let pre_height[k] = (peak_pre - base_pre) * 1e3
   let k = k + 1
@@ -110,11 +135,14 @@ while n <= 8
   let n = n + 2
 end
 
-* discharge slope at mid-fall and time over a threshold 0.1 fC above baseline
-* at pre_out, for 0.5, 1 and 2.5 fC
-let threshold_mv = 0.1 * pre_height[2] / charge[2]
+* discharge slope at mid-fall, time of pre_out over the threshold and time of
+* disc_out high, for 0.5, 1 and 2.5 fC
+let disc_high = v(disc_out) gt half
+let points = length(time)
+let dt = time[1,points-1] - time[0,points-2]
+let later = time[1,points-1]
 foreach k 1 2 5
-  let start = 1u + 2.5u * $k
+  let start = 3.5u + 2.5u * $k
   let t_base = start - 0.2u
   let t_end = start + 0.9u
   let base_pre = -1
@@ -133,6 +161,8 @@ foreach k 1 2 5
   meas tran tot trig v(xdut.pre_out) val=$&level rise=1 from=$&start targ v(xdut.pre_out) val=$&level fall=1 from=$&start
   let slope_mv_ns = (late_mid - early_mid) * 1e3 / 4
   let tot_ns = tot * 1e9
+  let window = (later gt start) and (later lt t_end)
+  let disc_ns = mean(disc_high[1,points-1] * window * dt) * (points - 1) * 1e9
   if $k = 1
     set label = q0p5
   end
@@ -144,9 +174,10 @@ foreach k 1 2 5
   end
   echo "slope_mv_ns_$label = $&slope_mv_ns"
   echo "tot_ns_$label = $&tot_ns"
+  echo "disc_ns_$label = $&disc_ns"
 end
 
-print slope_2p5 threshold_mv
+print first_mv_fc threshold_mv slope_2p5
 print inl_pct inl4_pct
 .endc
 .end

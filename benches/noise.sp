@@ -1,10 +1,10 @@
 necpix equivalent noise charge
 .include benches/frontend.sp
 
-.param vstep=0.2
+.param vstep=0.2 threshold=1.1
 
-* threshold parked high
-vth th_source 0 1.1
+* threshold at its operating point, th_local tied to it
+vth th_source 0 {threshold}
 rthg th_source th_global 10k
 rthl th_source th_local 10k
 
@@ -12,32 +12,52 @@ rthl th_source th_local 10k
 vinj inj_source 0 pwl(0 0 1u 0 1.0001u {-vstep}) ac 1
 
 .control
-save v(aout) v(inj) v(sensor) i(vcal)
+save v(aout) v(xdut.pre_out) v(disc_out) v(inj) v(sensor) i(vcal)
 
-* gain at aout from a transient, step scaled to the injection capacitance
+* step scaled to the injection capacitance
 ac lin 1 1meg 1meg
 let cinj = abs(imag(i(vcal))) / (2 * pi * 1meg)
 let step = 1f / cinj
+set cinj = "$&cinj"
 alterparam vstep = $&step
+
+* calibration pulse with the threshold 6 mV (about 0.1 fC) above the baseline
+op
+let first = v(xdut.pre_out) + 6m
+alterparam threshold = $&first
+reset
+tran 0.2n 1.3u
+let across = v(inj) - v(sensor)
+meas tran first_before find across at=0.99u
+meas tran first_after find across at=1.05u
+meas tran base_first avg v(xdut.pre_out) from=0.8u to=0.99u
+meas tran peak_first max v(xdut.pre_out) from=1u to=1.3u
+let first_mv_fc = (peak_first - base_first) * 1e3 / ($cinj * abs(first_after - first_before) * 1e15)
+let threshold = base_first + 0.1 * first_mv_fc * 1e-3
+
+* gain at aout with the threshold 0.1 fC above the baseline
+alterparam threshold = $&threshold
 reset
 tran 0.2n 2.5u
 let across = v(inj) - v(sensor)
 meas tran across_before find across at=0.99u
 meas tran across_after find across at=1.05u
 meas tran base_aout avg v(aout) from=0.8u to=0.99u
+meas tran base_pre avg v(xdut.pre_out) from=0.8u to=0.99u
+meas tran threshold_volts find v(th_global) at=0.99u
 meas tran peak_aout max v(aout) from=1u to=2u
-let q_fc = ac1.cinj * abs(across_after - across_before) * 1e15
+let q_fc = $cinj * abs(across_after - across_before) * 1e15
 let gain_mv_fc = (peak_aout - base_aout) * 1e3 / q_fc
-print q_fc gain_mv_fc
-set gain = $&gain_mv_fc
+let threshold_mv = (threshold_volts - base_pre) * 1e3
+print q_fc threshold_mv gain_mv_fc
+set gain = "$&gain_mv_fc"
 
-* output noise over 1 kHz to 10 GHz; transient devices are silent, so this is
-* an estimate from the small-signal noise at the operating point
+* output noise over 1 kHz to 10 GHz at the same operating point; transient
+* devices are silent, so this is an estimate from the small-signal noise. Each
+* noise run leaves its integrated plot current.
 noise v(aout) vinj dec 20 1k 10g
-setplot noise2
 let vnoise_uv = onoise_total * 1e6
-let electron_fc = 1.602176634e-4
-let enc_e = onoise_total / ($gain * 1e-3 * electron_fc)
+let enc_e = onoise_total / ($gain * 1e-3 * 1.602176634e-4)
 print vnoise_uv
 print enc_e
 .endc
