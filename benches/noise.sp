@@ -1,7 +1,7 @@
 necpix equivalent noise charge
 .include benches/frontend.sp
 
-.param vstep=0.2 threshold=1.1
+.param vstep=0.2 threshold=1.1 leakage=1n
 
 * threshold at its operating point, th_local tied to it
 vth th_source 0 {threshold}
@@ -10,6 +10,15 @@ rthl th_source th_local 10k
 
 * 1 fC for the gain, and the noise input
 vinj inj_source 0 pwl(0 0 1u 0 1.0001u {-vstep}) ac 1
+
+* The leakage source of the sensor is silent in .noise. Its shot noise 2qI is
+* the thermal current noise 4kT/R of rshot, which sits at 0 V and carries no
+* current, copied into the sensor node by fshot with a gain whose square turns
+* 4kT/R into 2qI at the simulated temperature.
+vshot shot 0 0
+rshot shot shot_return 1meg
+vshot_return shot_return 0 0
+fshot sensor 0 vshot_return {sqrt(2 * 1.602176634e-19 * leakage * 1meg / (4 * 1.380649e-23 * (temper + 273.15)))}
 
 .control
 save v(aout) v(xdut.pre_out) v(disc_out) v(inj) v(sensor) i(vcal)
@@ -59,6 +68,15 @@ noise v(aout) vinj dec 20 1k 10g
 let vnoise_uv = onoise_total * 1e6
 let enc_e = onoise_total / ($gain * 1e-3 * 1.602176634e-4)
 print vnoise_uv
+set enc = "$&enc_e"
+
+* the same without the leakage's shot noise, for its share
+alter fshot gain = 0
+noise v(aout) vinj dec 20 1k 10g
+let enc_without_shot_e = onoise_total / ($gain * 1e-3 * 1.602176634e-4)
+let enc_e = $enc
+let enc_shot_e = sqrt(enc_e^2 - enc_without_shot_e^2)
+print enc_without_shot_e enc_shot_e
 print enc_e
 .endc
 .end
