@@ -1,4 +1,5 @@
 necpix whole circuit: hits through power-down, wake-up and arming
+.include spice/necpix_analog.sp
 .include benches/whole.sp
 
 * threshold parked high until the baseline has settled

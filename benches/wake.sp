@@ -1,4 +1,5 @@
 necpix wake-up: enable to a settled baseline and an armed discriminator
+.include spice/necpix_analog.sp
 .include benches/whole.sp
 
 * threshold parked high until the baseline has settled, then about 0.1 fC

@@ -1,7 +1,8 @@
 * whole-circuit fixture shared by the function, wake and power benches: the
 * macro with its sequencer, the sensor, clock and inputs through real source
-* impedances, the 200 fF output load and the injection capacitor
-.include spice/necpix_analog.sp
+* impedances, the 200 fF output load and the injection capacitor. Each deck
+* includes necpix_analog itself, because the power bench puts an ammeter on
+* every block's supply pin.
 .include spice/necpix.sp
 .include benches/fixture.sp
 
