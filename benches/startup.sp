@@ -4,19 +4,21 @@ necpix bias start-up from enable and from a supply ramp
 
 * ramp = 0: vdda up, enable at 1 us; ramp = 1: vdda ramps from 1 us to 11 us
 * with enable tied to it. Start-up time counts from the enable edge or from the
-* end of the ramp.
-.param ramp=0
+* end of the ramp. awake = 1 holds enable high for the operating point that
+* sets the threshold.
+.param ramp=0 awake=0 threshold=1.1
 vdda vdda 0 pwl(0 {vdd*(1-ramp)} 1u {vdd*(1-ramp)} 11u {vdd})
-ben level 0 v = {ramp} > 0.5 ? v(vdda) : (time > 1u ? {vdd} : 0)
+ben level 0 v = {ramp} > 0.5 ? v(vdda) : ((time > 1u || {awake} > 0.5) ? {vdd} : 0)
 xenable en enb level vdda 0 enable_drive
 
-vth th_source 0 1.1
+vth th_source 0 {threshold}
 rthg th_source th_global 10k
 rthl th_source th_local 10k
 
 xdut vdda 0 en enb sensor th_global th_local aout disc_out necpix_analog
 xsensor sensor 0 sensor_diode
 caout aout 0 200f
+xdisc_load disc_buffered disc_out vdda 0 sg13g2_buf_1
 
 * monitor devices on the bias rails, one unit each, drains held at 0.6 V
 vmon_n monitor_n 0 0.6
@@ -27,6 +29,21 @@ xmon_p monitor_p xdut.vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=
 .control
 save i(vmon_n) i(vmon_p)
 
+* threshold 6 mV (about 0.1 fC) above the baseline of the enabled macro
+alterparam awake = 1
+reset
+op
+let baseline = v(xdut.pre_out)
+let threshold = baseline + 6m
+print baseline
+alterparam awake = 0
+alterparam threshold = $&threshold
+
+* worst lives in the const plot, which every run's plot can read
+setplot const
+
+* A bias that never starts settles too, on a current near zero, so a final
+* unit current under half of its 1 uA fails the figure at 1000 us.
 let worst = 0
 foreach mode 0 1
   alterparam ramp = $mode
@@ -39,11 +56,19 @@ foreach mode 0 1
   if start < 0
     let start = 0
   end
+  let unit_n_ua = abs(final_n) * 1e6
+  let unit_p_ua = abs(final_p) * 1e6
+  if unit_n_ua < 0.5
+    echo "no start in mode $mode: the vbn unit carries $&unit_n_ua uA, under half of its 1 uA"
+    let start = 1m
+  end
+  if unit_p_ua < 0.5
+    echo "no start in mode $mode: the vbp unit carries $&unit_p_ua uA, under half of its 1 uA"
+    let start = 1m
+  end
   if start > worst
     let worst = start
   end
-  let unit_n_ua = abs(final_n) * 1e6
-  let unit_p_ua = abs(final_p) * 1e6
   let start_us = start * 1e6
   echo "unit_n_ua_$mode = $&unit_n_ua"
   echo "unit_p_ua_$mode = $&unit_p_ua"
