@@ -67,7 +67,7 @@ let pre_mv_fc = (peak - base_gain) * 1e3 / q_fc
 let threshold_mv = (threshold_volts - base_gain) * 1e3
 let disc_ns = disc_time * 1e9
 let disc_offset_mv = (trip - baseline) * 1e3
-let offset_fc = (trip - 0.7177) * 1e3 / pre_mv_fc
+let offset_fc = (trip - 0.7226) * 1e3 / pre_mv_fc
 print first_mv_fc threshold_mv disc_ns
 print baseline disc_offset_mv pre_mv_fc
 print offset_fc
