@@ -12,7 +12,8 @@ rthl th_source th_local 10k
 vinj inj_source 0 pwl(0 0 1u 0 1.0001u {-vstep})
 
 .control
-save v(aout) v(xdut.pre_out) v(disc_out) v(inj) v(sensor) i(vcal)
+* reset drops the save list, so each pass names its vectors again
+save i(vcal) v(xdut.pre_out)
 
 * scale the step to this corner's injection capacitance; the charge printed is
 * that capacitance times the step across it, the integral of its current
@@ -27,6 +28,7 @@ op
 let first = v(xdut.pre_out) + 6m
 alterparam threshold = $&first
 reset
+save v(xdut.pre_out) v(inj) v(sensor)
 tran 0.2n 1.3u
 let across = v(inj) - v(sensor)
 meas tran first_before find across at=0.99u
@@ -40,6 +42,7 @@ set first_mv_fc = "$&first_mv_fc"
 * measured pulse with the threshold 0.1 fC above the baseline
 alterparam threshold = $&threshold
 reset
+save v(aout) v(xdut.pre_out) v(disc_out) v(th_global) v(vddd) v(inj) v(sensor)
 tran 0.2n 2.5u
 meas tran supply find v(vddd) at=0.5u
 let half = supply / 2

@@ -24,14 +24,17 @@ vinj inj_source 0 pwl(0 0
 + 21u {-11.7*unit} 21.0001u {-15.7*unit})
 
 .control
-save v(aout) v(xdut.pre_out) v(disc_out) v(th_global) v(inj) v(sensor) i(vcal) v(vddd)
+save i(vcal)
 
+* scale the steps to the injection capacitance; reset drops the save list, so
+* it is named again after it
 ac lin 1 1meg 1meg
 let cinj = abs(imag(i(vcal))) / (2 * pi * 1meg)
 set cinj = "$&cinj"
 let volts = 1f / cinj
 alterparam unit = $&volts
 reset
+save v(aout) v(xdut.pre_out) v(disc_out) v(th_global) v(inj) v(sensor) v(vddd)
 
 * calibration pulse with the threshold 6 mV (about 0.1 fC) above the baseline;
 * at 2 us the threshold moves to 0.1 fC above it from that pulse's gain

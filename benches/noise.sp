@@ -21,7 +21,8 @@ vshot_return shot_return 0 0
 fshot sensor 0 vshot_return {sqrt(2 * 1.602176634e-19 * leakage * 1meg / (4 * 1.380649e-23 * (temper + 273.15)))}
 
 .control
-save v(aout) v(xdut.pre_out) v(disc_out) v(inj) v(sensor) i(vcal)
+* reset drops the save list, so each pass names its vectors again
+save i(vcal) v(xdut.pre_out)
 
 * step scaled to the injection capacitance
 ac lin 1 1meg 1meg
@@ -35,6 +36,7 @@ op
 let first = v(xdut.pre_out) + 6m
 alterparam threshold = $&first
 reset
+save v(xdut.pre_out) v(inj) v(sensor)
 tran 0.2n 1.3u
 let across = v(inj) - v(sensor)
 meas tran first_before find across at=0.99u
@@ -47,6 +49,7 @@ let threshold = base_first + 0.1 * first_mv_fc * 1e-3
 * gain at aout with the threshold 0.1 fC above the baseline
 alterparam threshold = $&threshold
 reset
+save v(aout) v(xdut.pre_out) v(th_global) v(inj) v(sensor)
 tran 0.2n 2.5u
 let across = v(inj) - v(sensor)
 meas tran across_before find across at=0.99u
@@ -62,8 +65,10 @@ print q_fc threshold_mv gain_mv_fc
 set gain = "$&gain_mv_fc"
 
 * output noise over 1 kHz to 10 GHz at the same operating point; transient
-* devices are silent, so this is an estimate from the small-signal noise. Each
-* noise run leaves its integrated plot current.
+* devices are silent, so this is an estimate from the small-signal noise. A
+* save list would keep the noise vectors out, so it is cleared, and each noise
+* run leaves its integrated plot current.
+delete all
 noise v(aout) vinj dec 20 1k 10g
 let vnoise_uv = onoise_total * 1e6
 let enc_e = onoise_total / ($gain * 1e-3 * 1.602176634e-4)

@@ -14,9 +14,10 @@ rthl th_source th_local 10k
 vinj inj_source 0 pwl(0 0 5.5u 0 5.5001u {-unit} 7.5u {-unit} 7.5001u {-2*unit})
 
 .control
-save v(disc_out) v(th_global) v(xdut.pre_out) v(inj) v(sensor) i(vcal) v(vddd)
+save i(vcal) v(xdut.pre_out)
 
-* start the ramp 20 mV above this sample's own baseline
+* start the ramp 20 mV above this sample's own baseline; reset drops the save
+* list, so it is named again after it
 ac lin 1 1meg 1meg
 let cinj = abs(imag(i(vcal))) / (2 * pi * 1meg)
 set cinj = "$&cinj"
@@ -26,6 +27,7 @@ op
 let base = v(xdut.pre_out)
 alterparam start = $&base
 reset
+save v(disc_out) v(th_global) v(xdut.pre_out) v(inj) v(sensor) v(vddd)
 
 * trip from the ramp, then the threshold 6 mV (about 0.1 fC) above it for the
 * first pulse and 0.1 fC above it from that pulse's gain for the second

@@ -27,11 +27,11 @@ vmon_p monitor_p 0 0.6
 xmon_p monitor_p xdut.vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
-save i(vmon_n) i(vmon_p)
-
-* threshold 6 mV (about 0.1 fC) above the baseline of the enabled macro
+* threshold 6 mV (about 0.1 fC) above the baseline of the enabled macro; reset
+* drops the save list, so each run names its vectors again
 alterparam awake = 1
 reset
+save v(xdut.pre_out)
 op
 let baseline = v(xdut.pre_out)
 let threshold = baseline + 6m
@@ -48,6 +48,7 @@ let worst = 0
 foreach mode 0 1
   alterparam ramp = $mode
   reset
+  save i(vmon_n) i(vmon_p)
   tran 1n 40u
   meas tran final_n avg i(vmon_n) from=35u to=40u
   meas tran final_p avg i(vmon_p) from=35u to=40u
