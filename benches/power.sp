@@ -17,9 +17,9 @@ xdriver vdda_driver vss enb vbn pre_out aout necpix_driver
 xdisc vdda_disc vss en enb vbn pre_out th_global th_local disc_out necpix_disc
 .ends
 
-* Powered down, the threshold draws nothing from vdda, so it starts high and
-* moves through a 0.3 us filter to 6 mV (about 0.1 fC) above the baseline
-* once that has settled.
+* Powered down, the input pair carries no current whatever the threshold, so
+* the threshold starts high and moves through a 0.3 us filter to 6 mV (about
+* 0.1 fC) above the baseline once that has settled.
 vth th_filter_in 0 1.1
 rfilter th_filter_in th_source 10k
 cfilter th_source 0 30p
