@@ -4,12 +4,12 @@ necpix loop gain of the preamplifier and of the replica
 * Each loop is opened between the two ports that necpix_analog joins, with a
 * voltage and a current probe, and the loop gain follows from the two ac runs
 * (Middlebrook's double injection).
-.param vac_pre=0 iac_pre=0 vac_rep=0 iac_rep=0
+.param vac_pre=0 iac_pre=0 vac_rep=0 iac_rep=0 threshold=1.1
 
 vdda vdda 0 {vdd}
 vlevel level 0 {vdd}
 xenable en enb level vdda 0 enable_drive
-vth th_source 0 1.1
+vth th_source 0 {threshold}
 rthg th_source th_global 10k
 rthl th_source th_local 10k
 
@@ -32,6 +32,11 @@ vprobe_rep collector sense dc 0 ac {vac_rep}
 iprobe_rep 0 sense dc 0 ac {iac_rep}
 
 .control
+* threshold 6 mV (about 0.1 fC) above the baseline, so that the input pair
+* loads pre_out as it does in operation
+op
+let level = v(pre_out) + 6m
+alterparam threshold = $&level
 * preamplifier: voltage injection, then current injection
 alterparam vac_pre = 1
 reset
