@@ -2,7 +2,8 @@ necpix whole circuit: hits through power-down, wake-up and arming
 .include spice/necpix_analog.sp
 .include benches/whole.sp
 
-* threshold parked high until the baseline has settled
+* threshold parked high until the baseline has settled, then 6 mV above it
+* for the gain pulse, then 0.1 fC above it
 vth th_source 0 1.1
 rthg th_source th_global 10k
 rthl th_source th_local 10k
@@ -25,16 +26,25 @@ vshape shape 0 pwl(0 0
 save v(aout) v(hit) v(vddd) v(xdut.disc_out) v(xdut.armed) v(xdut.xanalog.pre_out) i(vcal)
 
 * scale the injection to the capacitance measured on the calibration ramp;
-* at 1 us before arming set the threshold 0.1 fC above the settled baseline
+* 4 us before arming set the threshold 6 mV above the baseline, and 1 us
+* before arming 0.1 fC above it, from the gain of the pulse between
+let t_first = t_arm - 4u
 let t_set = t_arm - 1u
 let t_stop = t_arm + 10u
 stop when time = 0.45u
+stop when time = $&t_first
 stop when time = $&t_set
 tran 5n $&t_stop
 meas tran ramp_current avg i(vcal) from=0.1u to=0.4u
 let cinj = abs(ramp_current) / 1e6
 let volts = 1f / cinj
 alter vunit dc = $&volts
+resume
+
+let t_first_base = t_first - 0.3u
+meas tran first_base avg v(xdut.xanalog.pre_out) from=$&t_first_base to=$&t_first
+let first_threshold = first_base + 6m
+alter vth dc = $&first_threshold
 resume
 
 let t_gain = t_arm - 3u
