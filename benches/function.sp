@@ -55,6 +55,8 @@ let hit_high = v(hit) gt half
 let disc_high = v(xdut.disc_out) gt half
 let hit_rise = (hit_high[1,n-1] - hit_high[0,n-2]) gt 0
 let later = time[1,n-1]
+let pre = v(xdut.xanalog.pre_out)
+let pre_above = pre[1,n-1] gt threshold
 let errors = 0
 
 * the sequencer arms on time
@@ -88,9 +90,13 @@ foreach pulse 2 4 6 8
       end
     end
   end
+  let above_ns = mean(pre_above * window * dt) * (n - 1) * 1e9
+  let peak_over_mv = vecmax((pre[1,n-1] - threshold) * window - (1 - window)) * 1e3
   echo "hits_$pulse = $&hits"
   echo "hit_ns_$pulse = $&hit_ns"
   echo "disc_ns_$pulse = $&disc_ns"
+  echo "peak_over_mv_$pulse = $&peak_over_mv"
+  echo "above_ns_$pulse = $&above_ns"
 end
 
 * back to baseline within 5 mV 1 us after each pulse
