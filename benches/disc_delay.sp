@@ -1,0 +1,72 @@
+necpix discriminator alone: delay at 5 mV of overdrive, trip and hysteresis
+.include spice/necpix_bias.sp
+.include spice/necpix_disc.sp
+.include benches/fixture.sp
+
+* The preamplifier rests one VBE above ground, 0.75 V at 1.14 V and 0 C down to
+* 0.68 V at 1.26 V and 60 C; the rest level follows the corner's supply. The
+* source impedance is about that of the preamplifier output near 30 MHz.
+.param rest={0.72 - 0.5 * (vdd - 1.2)}
+.param threshold={rest + 6m}
+.param t_step=6u t_ramp=7.5u
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* enable from kit cells
+venable level_source 0 pwl(0 0 0.2u 0 0.2005u {vdd})
+rlevel level_source level 100
+xenable en enb level vddd 0 enable_drive
+
+* bias generator as drawn for the macro
+xbias vdda 0 en enb vbp vbn ina necpix_bias
+rina ina 0 100k
+
+* pre_out: 5 mV over the threshold for 1 us with 1 ns edges, then a slow
+* ramp 10 mV either side of the threshold and back for the trip and release
+vpre pre_source 0 pwl(0 {rest}
++ {t_step} {rest} {t_step + 1n} {threshold + 5m}
++ {t_step + 1u} {threshold + 5m} {t_step + 1u + 1n} {rest}
++ {t_ramp} {rest} {t_ramp + 0.2u} {threshold - 10m}
++ {t_ramp + 2.2u} {threshold + 10m} {t_ramp + 4.2u} {threshold - 10m})
+rpre pre_source pre_out 15k
+
+* threshold through its pins' filter
+vth th_source 0 {threshold}
+rthg th_source th_global 10k
+rthl th_source th_local 10k
+
+xdut vdda 0 en enb vbn pre_out th_global th_local disc_out necpix_disc
+
+* next stage, as in the macro
+xnext disc_in disc_out vddd 0 sg13g2_buf_1
+cnext disc_in 0 2f
+
+.control
+save v(pre_out) v(th_global) v(disc_out) v(vdda)
+tran 0.5n 12u
+
+meas tran supply find v(vdda) at=1u
+let half = supply / 2
+meas tran level avg v(th_global) from=5.5u to=5.9u
+
+* delay from pre_out crossing the threshold to disc_out at half supply
+meas tran cross when v(pre_out)=$&level rise=1 from=5.9u
+meas tran fire when v(disc_out)=$&half rise=1 from=5.9u
+let delay_ns = (fire - cross) * 1e9
+
+* quiet from enable to the step, blanking included
+meas tran quiet_max max v(disc_out) from=0.2u to=5.9u
+let quiet_v = quiet_max
+
+* trip and release on the slow ramp, against the threshold
+meas tran trip_time when v(disc_out)=$&half rise=1 from=7.8u
+meas tran release_time when v(disc_out)=$&half fall=1 from=9.8u
+meas tran trip_level find v(pre_out) at=$&trip_time
+meas tran release_level find v(pre_out) at=$&release_time
+let trip_mv = (trip_level - level) * 1e3
+let hysteresis_mv = (trip_level - release_level) * 1e3
+
+print delay_ns trip_mv hysteresis_mv quiet_v
+.endc
+.end
