@@ -87,12 +87,14 @@ The sign-off command `signoff` must be on the PATH, with ngspice 45, Icarus Veri
 | sensor | in | Sensor cathode, biased to vdda through a 1 Mohm rhigh inside the macro |
 | th_global | in | Global threshold, 0.6 to 1.1 V, absolute |
 | th_local | in | Local threshold, th_global +-50 mV, 1/9 weight |
-| enable | in | 1 powers up; 0 powers down and clears the sequencer at once |
+| enable | in | 1 powers up; 0 powers down and clears the sequencer at once. Must be held low until vdda, vddd and clk are valid |
 | wake_count_11 to wake_count_0 | in | Clock cycles from the bias turning on to arming, clamped to 640 and 3968; static from 100 ns before enable rises until armed |
 | clk | in | 40 MHz |
 | aout | out | Pulse proportional to charge, into 200 fF |
 | hit | out | Discriminator output, masked until armed |
 | vdda, vddd, vss | supply | 1.14 to 1.26 V analog and logic supplies, common ground |
+
+enable must stay low while the supplies ramp. With enable high and vdda still off, the sequencer would count and arm, and the preamplifier would then start with its base discharged, so its output would sit at the rail and give a hit for tens of microseconds. With vddd ramping and enable high, the sequencer would never be cleared. The wake bench ramps vdda with enable low before every wake-up and counts hits.
 
 ## Sequencer
 
