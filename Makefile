@@ -1,15 +1,23 @@
 SHELL := /bin/bash
 BUILD := build
 CONFIG := signoff/necpix.toml
+PYTHON_EXE ?= python3
 
 RTL := rtl/necpix_seq.sv
 COSIM := rtl/necpix_seq_cosim.sv
 
-.PHONY: all rtl test test-seq signoff function check clean
+.PHONY: all rtl layout test test-seq signoff function check clean
 
 all: rtl
 
 rtl: $(BUILD)/necpix_seq.vvp
+
+layout: $(BUILD)/necpix_disc.gds
+
+# the discriminator's layout; the script also writes doc/necpix_disc_layout.png
+$(BUILD)/necpix_disc.gds: layout/necpix_disc.py
+	@mkdir -p $(BUILD)
+	$(PYTHON_EXE) layout/necpix_disc.py
 
 # sequencer for ngspice's d_cosim
 $(BUILD)/necpix_seq.vvp: $(RTL) $(COSIM)

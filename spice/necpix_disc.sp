@@ -13,12 +13,12 @@ xlocal first th_local tail vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.408p ad=0.408p
 xtail tail vbn vss vss sg13_lv_nmos w=12u l=2u ng=12 as=4.08p ad=4.08p ps=32.16u pd=32.16u ; twelve units, 12 uA
 
 * mirror load
-xdiode mirror mirror supply supply sg13_lv_pmos w=5u l=1u ng=8 as=1.7p ad=1.7p ps=15.44u pd=15.44u ; 5 um2 for the offset
-xcopy first mirror supply supply sg13_lv_pmos w=4.375u l=1u ng=7 as=1.4875p ad=1.4875p ps=13.51u pd=13.51u
-xclamp first first supply supply sg13_lv_pmos w=0.625u l=1u as=0.2125p ad=0.2125p ps=1.93u pd=1.93u ; one finger of eight
+xdiode mirror mirror supply supply sg13_lv_pmos w=5u l=0.7u ng=8 as=1.7p ad=1.7p ps=15.44u pd=15.44u ; 3.5 um2, against the speed of the first stage
+xcopy first mirror supply supply sg13_lv_pmos w=4.375u l=0.7u ng=7 as=1.4875p ad=1.4875p ps=13.51u pd=13.51u
+xclamp first first supply supply sg13_lv_pmos w=0.625u l=0.7u as=0.2125p ad=0.2125p ps=1.93u pd=1.93u ; one finger of eight
 
 * second stage
-xsecond second first supply supply sg13_lv_pmos w=2.5u l=1u ng=4 as=0.85p ad=0.85p ps=7.72u pd=7.72u ; four mirror fingers, 3 uA at the trip
+xsecond second first supply supply sg13_lv_pmos w=2.5u l=0.7u ng=4 as=0.85p ad=0.85p ps=7.72u pd=7.72u ; four mirror fingers, 3 uA at the trip
 xsink second vbn vss vss sg13_lv_nmos w=3u l=2u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u ; three units, as fingered as the tail
 xrest second enb vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
 
@@ -27,9 +27,9 @@ xswitch mirror disc_out hysteresis vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=
 xhysteresis hysteresis vbn vss vss sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 0.2 uA, 2 to 3 mV
 
 * output inverter with the blanking input
-xreadyp middle ready vdda vdda sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long l, it holds vdda when off
-xoutp disc_out second middle vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoutn disc_out second vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.1005p ad=0.1005p ps=1.34u pd=1.34u ; weak, so the trip sits high
+xreadyp middle ready vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xoutp disc_out second middle vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; strong, so the trip sits high
+xoutn disc_out second vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
 xreadyn disc_out ready vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * power-up blanking
@@ -41,10 +41,4 @@ xreadyenable ready en release vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102
 xreadydown release vbn vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 0.3 uA, 60 to 90 ns of blanking
 xreadycap ready vss cap_cmim w=3.6u l=3.6u ; 19 fF; a mos capacitor would leak about 6 nA through its gate at ff when off
 
-* estimated wire loads
-xcfirst first vss cparasitic c=3f
-xcmirror mirror vss cparasitic c=3f
-xctail tail vss cparasitic c=3f
-xcsecond second vss cparasitic c=2f
-xcsupply supply vss cparasitic c=5f
 .ends
