@@ -193,7 +193,6 @@ class Stack:
 
     def __init__(self):
         self.y = 0.0
-        self.rows = []
 
     def tracks(self, names):
         ys = track_ys(self.y, names, PITCH)
@@ -208,7 +207,6 @@ class Stack:
         self.y += reach(devices) + 0.45
         over = self.tracks(above)
         span = row(devices, x, base, over, under)
-        self.rows.append(span)
         for kind, net in taps:
             tap(kind, net, x - 2.0, base, under)
             tap(kind, net, span[1] + 1.0, base, under)
@@ -230,7 +228,6 @@ class Stack:
         over = self.tracks(above)
         spans = [standing_row(lower, x, lower_base, True, middle, under),
                  standing_row(upper, x + shift, upper_top, False, middle, over)]
-        self.rows += spans
         end = max(span[1] for span in spans)
         for kind, net in taps:
             tap(kind, net, x - 2.0, lower_base, under)
@@ -335,8 +332,6 @@ wells.append(db.DBox())
 for part in placed_pmos:
     wells[-1] += part
 
-right = max(end for _, end in stack.rows)
-
 # wells
 for well in wells:
     box("nwell", well.left - 0.6, well.bottom - 0.6, well.right + 0.6, well.top + 0.6)
@@ -376,6 +371,7 @@ for net in order:
             break
     risers[net] = candidate
     spans[net] = (low, high)
+
 capacitor = pcell("cmim", w="3.6u", l="3.6u")
 top.insert(db.DCellInstArray(capacitor.cell_index(), db.DTrans(db.DVector(cap_x, cap_y))))
 
@@ -394,7 +390,6 @@ via(3, risers["ready"], landing[1])
 
 # metal2 tracks to their risers and the metal3 risers
 for net, tracks in nets.items():
-    xs_all = [x for xs in tracks.values() for x in xs]
     if net in risers:
         xr = risers[net]
         for ty, xs in tracks.items():
