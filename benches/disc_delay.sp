@@ -18,7 +18,7 @@ venable level_source 0 pwl(0 0 0.2u 0 0.2005u {vdd})
 rlevel level_source level 100
 xenable en enb level vddd 0 enable_drive
 
-* bias generator as drawn for the macro
+* the macro's bias generator for vbn
 xbias vdda 0 en enb vbp vbn ina necpix_bias
 rina ina 0 100k
 
