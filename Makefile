@@ -19,12 +19,16 @@ $(BUILD)/necpix_seq.vvp: $(RTL) $(COSIM)
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $(RTL) $(COSIM)
 
-# preamplifier layout and its picture in doc/
-layout: $(BUILD)/necpix_preamp.gds
+# drawn blocks; each script also writes its picture in doc/
+layout: $(BUILD)/necpix_preamp.gds $(BUILD)/necpix_disc.gds
 
 $(BUILD)/necpix_preamp.gds: layout/necpix_preamp.py
 	@mkdir -p $(BUILD) doc
 	$(PYTHON_EXE) layout/necpix_preamp.py
+
+$(BUILD)/necpix_disc.gds: layout/necpix_disc.py
+	@mkdir -p $(BUILD) doc
+	$(PYTHON_EXE) layout/necpix_disc.py
 
 $(BUILD)/necpix_seq_short_tb.vvp: $(RTL) tests/necpix_seq_short_tb.sv
 	@mkdir -p $(BUILD)
