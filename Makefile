@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 RTL := rtl/necpix_seq.sv
 COSIM := rtl/necpix_seq_cosim.sv
 
-.PHONY: all rtl layout test test-seq signoff function check clean
+.PHONY: all rtl layout test test-seq signoff function crossed check clean
 
 all: rtl layout
 
@@ -47,6 +47,11 @@ signoff: rtl layout
 # the whole circuit at the typical corner
 function: rtl
 	signoff sim $(CONFIG) function --corner tt
+
+# the crossings of the specification's ranges, outside CI
+crossed: rtl layout
+	scripts/crossed_corners.sh necpix stability startup gain wake function
+	scripts/crossed_corners.sh disc disc_delay
 
 # every configuration is run whole, and any that fails fails the check
 check: rtl layout test

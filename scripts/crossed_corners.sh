@@ -2,14 +2,16 @@
 # Runs the shortest bench of each block at the crossings of the specification's
 # ranges, outside CI: slow process hot, fast process at the low supply hot and
 # cold, and passives and bipolars at the opposite extreme of the MOS devices.
-# Usage: scripts/crossed_corners.sh [BENCH ...]
+# Usage: scripts/crossed_corners.sh CONFIG [BENCH ...], CONFIG being the name
+# of a configuration in signoff/ (necpix, preamp or disc)
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-config=build/crossed/necpix_crossed.toml
+name=${1:?configuration name}
+shift
+config=build/crossed/${name}_crossed.toml
 mkdir -p build/crossed
-cat > "$config" <<'TOML'
-include = "signoff/necpix.toml"
+{ echo "include = \"signoff/$name.toml\""; cat <<'TOML'
 
 [[corner]]
 name = "ss_hot"
@@ -56,11 +58,12 @@ res = "wcs"
 cap = "wcs"
 hbt = "wcs"
 TOML
+} > "$config"
 
 corners=ss_hot,ff_low_hot,ff_low_cold,ss_passive_bcs,ff_passive_wcs
 benches=("$@")
-[ ${#benches[@]} -gt 0 ] || benches=(stability startup gain noise wake function)
+[ ${#benches[@]} -gt 0 ] || { echo "name at least one bench"; exit 1; }
 for bench in "${benches[@]}"; do
-    signoff sim "$config" "$bench" --corner "$corners" -j "${JOBS:-2}" --out "build/crossed/$bench" \
-        | tee "build/crossed/$bench.log"
+    signoff sim "$config" "$bench" --corner "$corners" -j "${JOBS:-2}" --out "build/crossed/$name-$bench" \
+        | tee "build/crossed/$name-$bench.log"
 done
