@@ -163,6 +163,49 @@ False hit at enable
    disc_out low for 60 to 90 ns after enable. A MOS capacitor on that node
    leaked 6 nA through its gate at ff when off; it is a cap_cmim now.
 
+Layouts
+-------
+
+Bent sensor bias resistor
+   Drawn to the model's 340 um with 0.68 um counted for each bend, Rs was
+   extracted as 344.5 um and failed the 1% size match, because the extraction
+   counts 1.18 um for each bend. The ten segments are 33.165 um, the mean of
+   the two counts, so both readings are within 0.7% of 340 um. The mismatch of
+   the two counts is listed as a tool item in signoff/pending.
+
+Metal1 pads of single fingers
+   The 0.3/0.6 um single-finger PCells of Mref have 0.048 um2 Metal1 pads,
+   which break M1.d (0.09 um2) at every inner node of a string. The inner pads
+   are widened to 0.26 by 0.40 um.
+
+Substrate ties beside the npn13G2 ring
+   A ptap1 on the Q1 ring broke npnG2.c, which wants 0.2 um of pSD around the
+   tie's active area where the PCell draws 0.03 um. Extra pSD is drawn around
+   each tie.
+
+Latch-up distance in the load rows
+   The far end of the load rows was more than 20 um from an nwell tap (LU.a).
+   A second ntap1 sits at the right end of the rows.
+
+Open load row
+   The pre_out Metal2 line ended at the upper load row's source line, so that
+   row's drains were left open. LVS found it, and the line now reaches the
+   drain line.
+
+Gain after extraction
+   The extracted preamplifier gave 9% less gain at pre_out than its
+   schematic (51.1 against 56.2 mV/fC at tt). About 1.2 fF of base to feedback
+   and base to pre_out coupling adds to the effective feedback capacitance of
+   about 13.7 fF, mostly from Cf's TopMetal1 plate over its Metal5 margin and
+   Mfb's source stubs beside its drain stubs. Moving the drain line 1 um off
+   the feedback nwell saved 0.1 fF. The rest is accepted: the preamplifier's
+   own row holds 20% of margin at ss.
+
+TopMetal1 width at the settling capacitor
+   The tab joining the settling capacitor's top plate to its TopVia1 was
+   1.26 um wide, sized to the via's enclosure instead of the layer's 1.64 um
+   minimum (TM1.a).
+
 Benches and whole circuit
 -------------------------
 
@@ -237,3 +280,30 @@ Replica phase margin
    The larger replica mirrors added capacitance on the mirror's diode node
    and lowered the replica loop's phase margin at tt from 69 to 50 degrees. The
    Miller capacitor went from 140 to 260 fF, which gives 64 degrees at tt.
+
+Parked threshold
+   The gain, noise, linearity and offset benches parked th_global at 1.1 V,
+   which turned off the pair's pre_out device and removed its load. The gain
+   read 8% high at tt and 7% at ss, and the INL looked better than it is
+   (0.59% against 0.94% at tt). Every bench now sets the threshold 0.1 fC above
+   the settled baseline, and the threshold offset then missed its limit on the
+   first cut's circuits (0.063 fC), which the entries Bias current spread and
+   Baseline spread from the feedback current mend.
+
+Save list after reset
+   After alterparam and reset, every later pass saved every node, which also
+   hid two nodes that the benches read without saving them (th_global, vddd).
+   Each pass names its vectors again, and the noise bench clears the list,
+   because a save list would also keep the noise results out.
+
+Start-up on a dead bias
+   A bias stuck near zero current also settles within 5% of its final value,
+   so the start-up figure could pass it. The bench now fails the figure when a
+   final unit current is under half of its 1 uA. A scratch copy without the
+   kick device failed from enable with 0.0003 uA, while the supply ramp still
+   started it in 4.7 us.
+
+Start-up bench variable
+   An operating point ahead of the bench's loop moved the running worst case
+   out of the plot that every pass can read, so the figure could not be
+   computed. It is kept in the const plot.
