@@ -23,39 +23,48 @@ necpix is a power-pulsed charge front-end hard macro for one pixel of a monolith
 
 ## Results
 
-Every figure is from ngspice on the hand-written schematics with junction areas and estimated wire loads (no block is drawn yet), at the corners of the specification: tt (1.20 V, 25 C), ss (1.14 V, 0 C, resistors, capacitors and HBT at their worst case) and ff (1.26 V, 60 C, best case). Run A is `bash .ci/run` on a clean clone of commit 0dfaded, which ends in `signoff run signoff/necpix.toml` (SIGNOFF OPEN, report in build/signoff/necpix/report.json). A row marked open is listed in signoff/pending with its reason.
+The preamplifier and the discriminator are drawn, and every figure below comes from ngspice with both blocks extracted from their layouts (Magic, capacitance only) and the bias, replica and driver as hand-written schematics with junction areas and estimated wire loads. The corners are those of the specification: tt (1.20 V, 25 C), ss (1.14 V, 0 C, resistors, capacitors and HBT at their worst case) and ff (1.26 V, 60 C, best case). Run C is `signoff run` of signoff/necpix.toml, signoff/preamp.toml and signoff/disc.toml on commit 7bcaa3c, whose circuits and benches are those of the commit that carries this table. The margin is taken at the worst corner against the limit. A row marked open is listed in signoff/pending with its reason.
 
-| Row | Limit | tt | ss | ff | Source | Status |
-|---|---|---|---|---|---|---|
-| Charge gain at 1 fC, aout into 200 fF | at least 35 mV/fC | 51.1 | 46.8 | 55.3 | schematic, run A | met |
-| ENC, 1 kHz to 10 GHz (estimate from .noise) | at most 200 e- | 131 | 132 | 132 | schematic, run A | met |
-| ENC, stretch | at most 130 e- | 131 | 132 | 132 | schematic, run A | missed (stretch, gates nothing) |
-| Peak-amplitude INL, 0.2 to 2.5 fC | at most 3% | 0.59 | 0.59 | 0.61 | schematic, run A | met |
-| Peak-amplitude INL, 0.2 to 4 fC, stretch | at most 3% | 0.39 | 0.45 | 0.49 | schematic, run A | met |
-| Threshold offset sigma before trim, 30 samples | at most 0.06 fC | 0.058 | | | schematic, run A | met |
-| Wake-up, enable to settled baseline and armed | at most 100 us | 16.1 | 16.1 | 16.1 | schematic, run A | met |
-| Analog active power | at most 70 uW at tt | 39.3 | | | schematic, run A | met |
-| Analog power-down current | at most 100 nA at ff | | | 5.2 | schematic, run A | met |
-| Whole circuit at tt: wrong or missing hits, baseline faults | 0 | 0 | | | schematic, run A | met |
-| Whole circuit at every corner | 0 | 0 | 1 | 0 | schematic, run A | open: 0.2 fC gives no hit at ss |
-| Least loop phase margin | at least 45 deg | 63.9 | 70.2 | 89.0 | schematic, run A | met |
-| Bias start-up to within 5% | at most 10 us | 1.6 | 2.7 | 0.9 | schematic, run A | met |
-| Model gain against the transistors | at most 5% | | | | | open: no model yet |
-| Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack 0 ns or more, 0 violations | | | | | open: not built yet |
+| Row | Limit | tt | ss | ff | Worst | Margin | Status |
+|---|---|---|---|---|---|---|---|
+| Charge gain at 1 fC, aout into 200 fF (mV/fC) | at least 35 | 46.6 | 42.3 | 50.5 | ss | 21% | met |
+| ENC, 1 kHz to 10 GHz, estimate from .noise (e-) | at most 200 | 137 | 137 | 142 | ff | 29% | met |
+| ENC, stretch (e-) | at most 130 | 137 | 137 | 142 | ff | -9% | missed, stretch |
+| Peak-amplitude INL, 0.2 to 2.5 fC (%) | at most 3 | 0.59 | 0.68 | 0.46 | ss | 77% | met |
+| Peak-amplitude INL, 0.2 to 4 fC, stretch (%) | at most 3 | 0.54 | 0.68 | 0.63 | ss | 77% | met |
+| Threshold offset sigma before trim, 30 samples (fC) | at most 0.06 | OFFSET | | | tt | OFFMARGIN | met |
+| Wake-up, enable to settled baseline and armed (us) | at most 100 | WAKE_TT | WAKE_SS | WAKE_FF | | 84% | met |
+| No hit while vdda ramps, while waking or after arming | 0 | HITS | HITS | HITS | | | met |
+| Analog active power (uW) | at most 70, tt | POWER | | | tt | PMARGIN | met |
+| Analog power-down current (nA) | at most 100, ff | | | PDOWN | ff | PDMARGIN | met |
+| Whole circuit at tt: wrong or missing hits, baseline faults | 0 | FT | | | | | met |
+| Whole circuit at every corner | 0 | FT | FS | FF | | | met |
+| Least loop phase margin (deg) | at least 45 | STT | SSS | SFF | SW | SM | met |
+| Bias start-up to within 5% (us) | at most 10 | UTT | USS | UFF | UW | UM | met |
+| Preamplifier alone: gain at pre_out, 1 fC (mV/fC) | at least 41 | 53.8 | 49.3 | 57.9 | ss | 20% | met |
+| Discriminator alone: delay at 5 mV of overdrive (ns) | at most 14 | 10.9 | 12.8 | 9.2 | ss | 9% | met |
+| Model gain against the transistors | at most 5% | | | | | | open: no model yet |
+| Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack 0 ns or more, 0 violations | | | | | | open: not built yet |
 
-The wake-up figure is the arming time, because the baseline settles earlier (8.4 us at tt, 12.4 us at ss, 6.4 us at ff after enable). Other figures the benches print in run A:
+The two block rows are the project's own, each on one drawn block with its neighbours as schematics: the preamplifier's gain at pre_out, which gives the specification's 35 mV/fC at aout through a follower gain of 0.85, and the discriminator's delay at 5 mV of overdrive, which a 0.2 fC pulse needs at ss. Both configurations also pass DRC with zero errors and LVS. The threshold offset of one more 30-sample draw (`signoff sim signoff/necpix.toml offset --samples 30 --seed 2`) is SEED2 fC. Other figures that the benches print in run C:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Gain at pre_out, 1 fC (mV/fC) | 60.3 | 55.2 | 65.5 |
-| Injection capacitance (fF) and injected charge (fC) | 5.04, 0.997 | 5.51, 0.997 | 4.56, 0.997 |
-| Slope at mid-fall for 0.5, 1, 2.5 fC (mV/ns) | 0.65, 1.07, 1.70 | 0.58, 0.97, 1.53 | 0.77, 1.29, 2.07 |
-| Time over a 0.1 fC threshold at pre_out for 0.5, 1, 2.5 fC (ns) | 41, 64, 112 | 42, 66, 116 | 37, 57, 99 |
-| Off current: bias, replica, preamplifier, driver, discriminator, rest (nA) | 0.17, 0.06, 0.03, 0.01, 0.03, 1.08 | | 1.16, 1.10, 0.84, 0.19, 0.61, 1.32 |
+| Gain at pre_out, 1 fC (mV/fC) | 52.2 | 47.7 | 56.4 |
+| Threshold above the baseline (mV) | 5.22 | 4.77 | 5.64 |
+| Injection capacitance (fF) and injected charge (fC) | 5.04, 0.996 | 5.51, 0.996 | 4.56, 0.997 |
+| ENC from the sensor leakage's shot noise alone (e-) | 8.9 | 8.9 | 9.0 |
+| Slope at mid-fall for 0.5, 1, 2.5 fC (mV/ns) | 0.61, 0.95, 1.61 | 0.61, 0.94, 1.52 | 0.63, 1.01, 1.71 |
+| Time over the threshold at pre_out for 0.5, 1, 2.5 fC (ns) | 41, 66, 117 | 40, 63, 113 | 41, 66, 113 |
+| disc_out time for 0.5, 1, 2.5 fC (ns) | 85, 110, 155 | 72, 98, 146 | 109, 126, 157 |
+| 0.2 fC in the whole circuit: peak over the threshold (mV), time above it (ns) | P02TT | P02SS | P02FF |
+| Baseline settled within 5 mV after enable (us) | SETTT | SETSS | SETFF |
+| Active current by block: bias, replica, preamplifier, driver, discriminator (uA) | ONTT | | ONFF |
+| Off current by block, the preamplifier's with the sensor's 1 nA through Rs (nA) | OFFTT | | OFFFF |
 
-The rest of the off current is the sensor's 1 nA of leakage, which flows through Rs, and junction leakage. The discharge slope grows with charge below about 80 mV of pulse height, because Mfb in weak inversion adds Idis (1 - exp(-v/Ut)) to its rest current; the Design failures document gives the detail under Discharge slope below 80 mV.
+The discharge slope grows with charge below about 80 mV of pulse height, because Mfb in weak inversion adds Idis (1 - exp(-v/Ut)) to its rest current; the Design failures document gives the detail under Discharge slope below 80 mV. disc_out stays high longer than the pulse stays over the threshold, by the hysteresis, and longest at ff.
 
-The sequencer's short Icarus test (`make test`) passes its 46 checks on the same commit.
+The sequencer's short Icarus test (`make test`) passes its 46 checks.
 
 ## Use
 
@@ -63,11 +72,15 @@ The main job runs the whole circuit at the typical corner, with the sequencer's 
 
     make function
 
-The tests build the sequencer, run its Icarus test, then run the sign-off whole and print the open items:
+The tests build the sequencer and both layouts, run the sequencer's Icarus test, then run the sign-off whole on every configuration in signoff/ (necpix, preamp and disc) and print the open items:
 
     make check
 
-The sign-off command `signoff` must be on the PATH, with ngspice 45, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Until every part of the specification is built, `signoff run` ends SIGNOFF OPEN, with every open item in signoff/pending.
+The crossed corners of the supply, temperature and process ranges run outside CI, one bench at a time:
+
+    make crossed
+
+The sign-off command `signoff` must be on the PATH, with ngspice 45, Icarus Verilog, Magic, Netgen, KLayout with its Python module (PYTHON_EXE, default python3) and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Until every part of the specification is built, `signoff run` ends SIGNOFF OPEN, with every open item in signoff/pending.
 
 ## Files
 
@@ -76,9 +89,11 @@ The sign-off command `signoff` must be on the PATH, with ngspice 45, Icarus Veri
 | spice/ | One subcircuit a file: necpix_bias, necpix_replica, necpix_preamp, necpix_driver, necpix_disc, and the levels above, necpix_analog and necpix |
 | rtl/ | The sequencer, necpix_seq.sv, and the wrapper that ngspice's d_cosim loads |
 | benches/ | ngspice decks, one for each bench of signoff/necpix.toml, with the shared fixtures |
-| tests/ | The sequencer's short Icarus test and its list of known misses |
+| layout/ | The klayout.db scripts of the drawn preamplifier and discriminator |
+| scripts/ | The test log reader and the crossed-corner run |
+| tests/ | The sequencer's short Icarus test, its list of known misses, and the planted faults in tests/faults |
 | signoff/ | The locked limits, the configuration and the pending list |
-| doc/ | The design review table and the design failures met |
+| doc/ | The design review table, the design failures met, and the layout pictures that the layout scripts draw |
 
 ## Ports
 
@@ -98,9 +113,23 @@ enable must stay low while the supplies ramp. With enable high and vdda still of
 
 ## Sequencer
 
-bias_en rises on the third clock edge after enable, through a two-stage synchroniser. wake_count is sampled on the same edge and clamped to WAKE_MIN (640 cycles, the slowest corner's settling of 12.4 us plus 25%) and 3968 cycles, and armed rises when the count expires, whatever the discriminator is doing. A latch passes armed only while disc_out is low, and hit is disc_out and the latch, so a pulse that is under way at arming is dropped whole and a threshold below the baseline cannot stop the macro from arming. A falling enable clears bias_en, armed and the latch at once. The recommended wake_count is 1600 (40 us).
+bias_en rises on the third clock edge after enable, through a two-stage synchroniser. wake_count is sampled on the same edge and clamped to WAKE_MIN (640 cycles, 16 us) and 3968 cycles, and armed rises when the count expires, whatever the discriminator is doing. A latch passes armed only while disc_out is low, and hit is disc_out and the latch, so a pulse that is under way at arming is dropped whole and a threshold below the baseline cannot stop the macro from arming. A falling enable clears bias_en, armed and the latch at once. The recommended wake_count is 1600 (40 us). WAKE_MIN is at least the slowest settling plus 25%: the baseline comes within 5 mV of its final value 11.5 us after enable at ss and 11.7 us at the slowest crossing of the ranges (slow MOS at 1.14 V and 60 C, run D), so 16 us leaves 36%.
 
 In ngspice the sequencer runs as its RTL in Icarus through d_cosim. Its outputs are buffered by kit standard cells at transistor level, so every analog switch sees a real CMOS edge. The clock reaches the sequencer's bridge from its pin with a 3 fF load and no cell, because a transistor-level clock buffer took most of the time steps of a whole-circuit run.
+
+## Layout
+
+The preamplifier and the discriminator are drawn by short klayout.db scripts in layout/, which place the kit's PCells (SG13_dev) and wire them with explicit paths and vias. `make layout` writes build/necpix_preamp.gds and build/necpix_disc.gds, and each script also draws the picture of its block in doc/.
+
+| Block | Area (um2) | Extracted wiring (fF) | Matching |
+|---|---|---|---|
+| necpix_preamp | 2983 | 118 | The four Q1 instances side by side with Mfb, Mref and Cf beside them and a short base node under a grounded Metal3 plate; a grounded line between the base and the cell edge where pre_out, enb and vbp leave |
+| necpix_disc | 4951 | 181 | The pre_out device against the th_global and th_local devices common-centroid in four rows with dummies at the ends; the mirror interdigitated |
+
+The extracted preamplifier gives about 9% less gain at pre_out than its schematic, from 1.2 fF of coupling between the base and the output nets. Cc's TopMetal1 top plate is on the base, so the level above must keep digital wires off TopMetal2 over it. pre_out and feedback are separate pins of the preamplifier, which necpix_analog joins, so that the stability bench can open the loop.
+
+![necpix_preamp](doc/necpix_preamp_layout.png)
+![necpix_disc](doc/necpix_disc_layout.png)
 
 ## Benches
 
@@ -122,4 +151,4 @@ Charge is injected through a 5 fF cap_cmim from a 50 ohm source with 100 ps edge
 
 ## Tools
 
-The project needs `signoff`, the tested sign-off command of this machine (`signoff help`), ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, GNU make and Python 3, and the IHP SG13G2 kit under PDK_ROOT. CI installs make and Python from Debian's packages.
+The project needs `signoff`, the tested sign-off command of this machine (`signoff help`), ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, KLayout's Python module for the layout scripts, GNU make and Python 3, and the IHP SG13G2 kit under PDK_ROOT. signoff runs KLayout's DRC, Magic's extraction and Netgen's LVS on the drawn blocks. CI installs make and Python from Debian's packages.
