@@ -306,7 +306,7 @@ stack.single([
     nmos(0.15, 0.5, "disc_out", "second", "vss"),
     None,
     pmos(2, 0.13, "disc_out", "second", "middle"),
-    pmos(2, 0.13, "middle", "ready", "vdda"),
+    pmos(2, 0.5, "middle", "ready", "vdda"),
     pmos(0.3, 0.13, "ready", "en", "vdda"),
     ("ntap1", "vdda"),
     None,

@@ -27,7 +27,7 @@ xswitch mirror disc_out hysteresis vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=
 xhysteresis hysteresis vbn vss vss sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 0.2 uA, 2 to 3 mV
 
 * output inverter with the blanking input
-xreadyp middle ready vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xreadyp middle ready vdda vdda sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long l, it stands off vdda when off
 xoutp disc_out second middle vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; strong, so the trip sits high
 xoutn disc_out second vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
 xreadyn disc_out ready vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
