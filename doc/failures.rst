@@ -163,6 +163,45 @@ False hit at enable
    disc_out low for 60 to 90 ns after enable. A MOS capacitor on that node
    leaked 6 nA through its gate at ff when off; it is a cap_cmim now.
 
+Clamp on the wrong side
+   With pre_out on the first stage's output side, the clamp finger conducted
+   less at rest and more while firing. The rest state sat about 32 mV from the
+   trip, a 5 mV pulse moved the output only about 18 mV past it, and the second
+   stage reached 0.37 V at ss, so 0.2 fC gave no hit there. pre_out now drains
+   into the mirror diode and the threshold devices into the output, so the
+   clamp holds the rest state and lets the firing side swing. The tail is
+   12 uA and the second stage 3 uA.
+
+Sink finger width
+   A single 2.5 um second-stage sink against 1 um bias units carried about a
+   third more than its share at ss, a narrow-width effect, so the stage tripped
+   2.9 mV early and looked faster than it was. The sink is three 1 um fingers,
+   like the tail.
+
+Wire capacitance of the first discriminator layout
+   Devices lying flat in 37 um rows, a side channel of risers and a 0.6 um
+   track pitch put 37 fF on the first stage, 54 fF on the mirror and 44 fF on
+   the second stage, against 3 fF estimates. The extracted delay at ss was
+   25.5 ns and 0.2 fC gave no hit at ss. Upright devices in 17 um rows, the
+   second stage beside its sink and output gate, and risers in the middle of
+   each net's terminals brought the delay to 13.3 ns.
+
+Two clamp fingers
+   Two clamp fingers of eight were faster, but lowered the first-stage gain,
+   moved the trip to -1.7 mV, and made the trip move 5.5 mV for a 25% change in
+   the second stage's current share. One finger of eight is kept.
+
+Sink trim
+   Extra sink current to centre the trip made the discriminator fire earlier,
+   because a low second-stage output means fired, and with two clamp fingers it
+   latched disc_out high at rest at ff. It was removed. The trip sits 0.8 to
+   1.6 mV below the threshold, about 0.02 fC.
+
+Output pull-up leakage
+   A 0.13 um output pull-up switch leaked 2.4 nA at ff when off, and the
+   discriminator's off current reached 3.0 nA. The switch is 0.5 um long and
+   2 um wide, and the off current is 0.74 nA.
+
 Layouts
 -------
 
