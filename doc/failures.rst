@@ -2,8 +2,11 @@ Design failures
 ===============
 
 Each entry is a failure met while designing the macro, with its cause and the
-fix taken. Figures are from schematic simulations at the typical corner unless
-a corner is named.
+fix taken. Figures are from single-bench runs made while designing, outside
+CI, on the schematics at the typical corner unless a corner or an extracted
+layout is named. The baseline spread figures come from 60-sample mismatch runs
+of the operating point at tt, with the mismatch of one block's MOS devices or
+of the HBT instances switched on at a time.
 
 Bias generator
 --------------
