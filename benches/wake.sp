@@ -12,14 +12,15 @@ rthg th_source th_global 10k
 rthl th_source th_local 10k
 vshape shape 0 0
 
-* vdda ramps up with enable held low, as the Ports table requires, and
-* enable rises 0.8 us after the ramp ends
+* vdda falls to 0 and ramps up again with enable held low, as the Ports table
+* requires, and enable rises 0.6 us after the ramp ends. The run starts at
+* full supply because the operating point at 0 V does not converge at ss.
 .csparam supply_level={vdd}
 
 .control
 save v(aout) v(hit) v(vddd) v(xdut.armed) v(xdut.xanalog.pre_out)
 
-alter @vdda[pwl] = [ 0 0 0.2u 0 1.2u $&supply_level ]
+alter @vdda[pwl] = [ 0 $&supply_level 0.1u $&supply_level 0.2u 0 0.4u 0 1.4u $&supply_level ]
 let t_set = t_arm - 3u
 let t_stop = t_arm + 8u
 stop when time = $&t_set

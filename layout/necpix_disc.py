@@ -312,7 +312,7 @@ stack.single([
     None,
     nmos(0.3, 0.13, "disc_out", "ready", "vss"),
     nmos(0.3, 0.13, "mirror", "disc_out", "hysteresis"),
-    nmos(0.3, 3, "hysteresis", "vbn", "vss"),
+    nmos(0.3, 6, "hysteresis", "vbn", "vss"),
     nmos(0.3, 0.13, "ready", "en", "release"),
     nmos(0.3, 2, "release", "vbn", "vss"),
     nmos(0.3, 0.5, "supply", "enb", "vss"),

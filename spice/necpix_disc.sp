@@ -24,7 +24,7 @@ xrest second enb vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.1005p ad=0.1005p ps=1.
 
 * hysteresis
 xswitch mirror disc_out hysteresis vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhysteresis hysteresis vbn vss vss sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 0.2 uA, 2 to 3 mV
+xhysteresis hysteresis vbn vss vss sg13_lv_nmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 0.1 uA, 1 to 2 mV, well inside the threshold
 
 * output inverter with the blanking input
 xreadyp middle ready vdda vdda sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long l, it stands off vdda when off
