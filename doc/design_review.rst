@@ -116,3 +116,160 @@ whose circuits are the same.
        measured in the same deck, and the injected charge is printed.
      - gain and linearity benches at every corner, printing the charge.
        Run A: 0.997 fC at every corner for 1 fC
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed again once it ran, against the same requirements.
+Each case below was measured on the first cut, and each fix was run again on
+the macro as it now stands. Run E is the CI run (``bash .ci/run`` on a clean
+clone) of commit a70276e, with the preamplifier and the discriminator extracted
+from their layouts; run D is the crossed-corner run of
+``scripts/crossed_corners.sh`` (``make crossed``), made bench by bench while the
+circuits were being closed, as the table below it says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The gain, noise, linearity and offset benches parked th_global at
+       1.1 V, which turned the input pair's pre_out device off and removed its
+       load from pre_out. With the threshold 6 mV above the baseline the tt
+       gain was 47.2 mV/fC at aout against 51.1 parked (-7.6%).
+     - serious
+     - Every bench sets th_global, with th_local tied to it, 0.1 fC above the
+       settled baseline from the pre_out gain of a 1 fC pulse taken with the
+       threshold 6 mV above it, and the discriminator fires on every pulse.
+       The stability bench sets it 6 mV above the operating point.
+     - gain, noise, linearity, offset, stability and function benches, every
+       corner. Run C: RE_GAIN
+   * - C2
+     - 0.2 fC at ss peaked 9.9 mV over the baseline against a threshold
+       6.2 mV over it and stayed above it for 13.6 ns. The discriminator's
+       first stage swung 37 mV and its second stage reached only 0.37 V, so no
+       hit was issued.
+     - serious
+     - The pre_out device now drains into the mirror diode and the threshold
+       devices into the first-stage output, where one clamp finger of eight
+       holds the rest state about 40 mV from the trip and lets the firing side
+       swing. The tail is 12 uA and the second stage 3 uA (14.7 uA in all at
+       tt, of the spare power). The layout keeps the first-stage nodes at 21
+       to 28 fF. The baseline no longer falls after the threshold is set: a
+       switch across Rs holds the sensor at vdda for a few microseconds after
+       enable, so the coupling capacitor no longer drifts back through Rs.
+     - function bench at every corner, printing the 0.2 fC pulse's peak over
+       the threshold and time above it. Run C: RE_FUNC
+   * - C3
+     - The threshold offset held by 4% on CI's draw (0.0577 fC), and repair C1
+       raised it by the gain ratio to 0.063 fC.
+     - serious
+     - The bias core, the replica's summing mirror and Mfb were sized for the
+       baseline spread (Design failures: Bias current spread, Baseline spread
+       from the feedback current). The baseline sigma fell from 3.2 to
+       RE_BASE mV and the discriminator's own offset from 1.8 to RE_DISC mV.
+     - offset bench, 30 samples at tt. Run C: RE_OFFSET
+   * - C4
+     - The startup bench passed a bias that never started, because a final
+       current near zero is also within 5% of itself.
+     - minor
+     - The bench prints each final unit current and fails the figure when
+       one is under half of its 1 uA.
+     - startup bench, every corner; a scratch copy without the kick device
+       failed with 0.0003 uA and 1000 us
+   * - C5
+     - ENC left out the shot noise of the 1 nA sensor leakage, because an
+       ideal current source is silent in .noise.
+     - minor
+     - A resistor held at 0 V has its noise current copied into the sensor
+       node by a noiseless current-controlled source, scaled to 2qI at the
+       corner's temperature, so the operating point does not move.
+     - noise bench, every corner. Run C: RE_SHOT
+   * - C6
+     - With vddd and clk on, enable high and vdda off, the sequencer counts
+       and arms while disc_out is low. When vdda then ramps, the preamplifier
+       starts with its base discharged, its output goes to the rail, and hit
+       stays high for tens of microseconds. If vddd also ramps with enable
+       high, the sequencer is never cleared.
+     - serious
+     - enable must be held low until vdda, vddd and clk are valid (Ports
+       table). The wake bench ramps vdda with enable low before the wake-up.
+     - wake bench at every corner, row wake_no_hit. Run E: RE_HITS
+
+C2 and C6 are the two cases of a second reading of the plan. Both held for the
+plan, and both are fixed as above.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at the crossings of the
+specification's ranges (run D): slow MOS at 1.14 V and 60 C (ss_hot), fast
+MOS at 1.14 V and 60 C and at 0 C (ff_low_hot, ff_low_cold), and the
+resistors, capacitors and HBT at the opposite extreme of the MOS devices
+(ss_passive_bcs at 1.14 V and 0 C, ff_passive_wcs at 1.26 V and 60 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench (block)
+     - ss_hot
+     - ff_low_hot
+     - ff_low_cold
+     - ss_passive_bcs
+     - ff_passive_wcs
+     - Commit
+   * - stability, least margin (preamplifier, replica), deg
+     - 81.7
+     - 89.7
+     - 81.8
+     - 64.3
+     - 87.6
+     - d43d861
+   * - startup, us (bias)
+     - 2.61
+     - 1.32
+     - 1.46
+     - 2.26
+     - 1.59
+     - 1a49a7a
+   * - gain at aout, mV/fC (preamplifier, driver)
+     - 42.4
+     - 50.0
+     - 50.5
+     - 47.1
+     - 45.5
+     - 7bcaa3c
+   * - wake, baseline settled within 5 mV after enable, us
+     - 11.7
+     - 9.3
+     - 6.3
+     - 7.4
+     - 10.2
+     - 9ae9bbb
+   * - disc_delay, delay at 5 mV of overdrive, ns (discriminator)
+     - 12.2
+     - 9.7
+     - 10.3
+     - 11.3
+     - 10.6
+     - 7bcaa3c
+
+One crossing failed. At slow MOS with best-case resistors, capacitors and HBT
+the replica loop had 44.5 degrees of phase margin against 45, with the sixteen
+copy fingers that the threshold offset asked for on its gate node. The
+level-sense tail and the gate diode were doubled (Design failures: Replica
+margin at a crossing), and the table gives the margins after that change. At
+the fast MOS, 1.14 V and 60 C the replica's summing mirror sat below 4 Ut of
+drain voltage, which cost loop gain but no row; it was lengthened (Design
+failures: Summing mirror headroom). The slowest settling, 11.7 us at ss_hot,
+sets WAKE_MIN: 640 cycles (16 us) leave 36% over it. The wake and start-up
+crossings ran before the last changes to the discriminator, on which neither
+the settling nor the start-up depends; the disc_delay crossings ran before its hysteresis was
+halved, which moved the ss delay by 0.2 ns at the specification's corners.
+

@@ -139,15 +139,17 @@ The extracted preamplifier gives about 9% less gain at pre_out than its schemati
 | noise | The gain transient, then .noise at aout from 1 kHz to 10 GHz with the sensor leakage's shot noise, and again without it | 20 s |
 | linearity | A 1 fC pulse for the threshold, then eight charges from 0.2 to 4 fC, 2.5 us apart; least-squares INL to 2.5 and 4 fC; slope at mid-fall, time over the threshold at pre_out and disc_out time at 0.5, 1 and 2.5 fC | 154 s |
 | offset | One mismatch sample: th_global falls at 10 mV/us through the trip, then two 1 fC pulses with the threshold above the trip, the second for the sample's gain at pre_out; 30 samples at tt | 50 s a sample |
-| wake | Whole circuit with wake_count 0, enable at 2 us, threshold set 3 us before arming | 137 s |
+| wake | Whole circuit: vdda falls to 0 and ramps up again with enable low, then enable at 2 us with wake_count 0; threshold set 3 us before arming; settling, arming and every hit | 137 s |
 | power | Whole circuit, powered down to 2 us, then on; vdda current averaged over 1.4 us off and 2 us on, and every block's share through a 0 V source on its supply pin | 114 s |
-| function | Whole circuit: 2.5 fC powered down and waking, 2.5 fC 20 ns before arming, then 0.05, 0.2, 1 and 2.5 fC armed | 152 s |
-| stability | Loop gain of the preamplifier and the replica by double injection, 1 kHz to 10 GHz | 3.5 s |
+| function | Whole circuit: 2.5 fC powered down and waking, 2.5 fC 20 ns before arming, then 0.05, 0.2, 1 and 2.5 fC armed; each armed pulse's peak over the threshold and time above it |
+| preamp_gain | The drawn preamplifier alone with its neighbours as schematics: gain at pre_out for 1 fC (signoff/preamp.toml) |
+| disc_delay | The drawn discriminator alone with the bias and its next cell: delay from a 5 mV step over the threshold, trip point and hysteresis (signoff/disc.toml) | 152 s |
+| stability | Loop gain of the preamplifier and the replica by double injection, 1 kHz to 10 GHz, with the threshold 6 mV above the baseline | 3.5 s |
 | startup | Bias rails from enable and from a 10 us vdda ramp, to within 5%; a final unit current under half of its 1 uA fails | 116 s |
 
 The CPU times are user time of one core for `signoff sim signoff/necpix.toml BENCH --corner tt`, measured with /usr/bin/time on this machine (run B, commit c4d59d1).
 
-Charge is injected through a 5 fF cap_cmim from a 50 ohm source with 100 ps edges. Each deck measures that capacitor at its corner on a copy of it and scales the step to it, and the charge it prints is that capacitance times the step across the injection capacitor. Steps accumulate instead of returning, because a slow return would inject the opposite charge into the sensor bias network. The threshold sits at its operating point in every bench but stability: th_global, with th_local tied to it, 0.1 fC above the settled baseline, where the discriminator fires on a pulse. A threshold parked far away turns the input pair's pre_out device off and removes its load, which raised the gain at tt by 8%. The front-end benches start from the DC operating point, take the pre_out gain of a 1 fC pulse with the threshold 6 mV above the baseline, and then set it 0.1 fC above (the offset bench 0.1 fC above its sample's trip). The function deck stops 1 us before arming, sets th_global 0.1 fC above the settled baseline, and resumes. The wake, power and startup benches, which inject no charge, use 6 mV (about 0.1 fC). ENC is an estimate from the small-signal noise at the operating point, because devices are silent in an ngspice transient. Loop gains are measured by Middlebrook's double injection between two ports that necpix_analog joins (pre_out and feedback on the preamplifier, collector and sense on the replica). The beta-multiplier bias has no amplifier, so it has no loop of its own beyond its start-up.
+Charge is injected through a 5 fF cap_cmim from a 50 ohm source with 100 ps edges. Each deck measures that capacitor at its corner on a copy of it and scales the step to it, and the charge it prints is that capacitance times the step across the injection capacitor. Steps accumulate instead of returning, because a slow return would inject the opposite charge into the sensor bias network. The threshold sits at its operating point in every bench: th_global, with th_local tied to it, 0.1 fC above the settled baseline, where the discriminator fires on a pulse. A threshold parked far away turns the input pair's pre_out device off and removes its load, which raised the gain at tt by 8%. The front-end benches start from the DC operating point, take the pre_out gain of a 1 fC pulse with the threshold 6 mV above the baseline, and then set it 0.1 fC above (the offset bench 0.1 fC above its sample's trip). The function deck stops 4 us before arming to set th_global 6 mV above the baseline for its 1 fC gain pulse, stops again 1 us before arming to set it 0.1 fC above the settled baseline from that gain, and resumes. The wake, power, startup and stability benches, which inject no charge, use 6 mV (about 0.1 fC). ENC is an estimate from the small-signal noise at the operating point, because devices are silent in an ngspice transient. Loop gains are measured by Middlebrook's double injection between two ports that necpix_analog joins (pre_out and feedback on the preamplifier, collector and sense on the replica). The beta-multiplier bias has no amplifier, so it has no loop of its own beyond its start-up.
 
 ## Tools
 
