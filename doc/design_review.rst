@@ -148,7 +148,7 @@ circuits were being closed, as the table below it says.
        threshold 6 mV above it, and the discriminator fires on every pulse.
        The stability bench sets it 6 mV above the operating point.
      - gain, noise, linearity, offset, stability and function benches, every
-       corner. Run C: RE_GAIN
+       corner. Run E: 41.9 mV/fC at aout at ss, the worst corner
    * - C2
      - 0.2 fC at ss peaked 9.9 mV over the baseline against a threshold
        6.2 mV over it and stayed above it for 13.6 ns. The discriminator's
@@ -160,7 +160,8 @@ circuits were being closed, as the table below it says.
        holds the rest state about 40 mV from the trip and lets the firing side
        swing. The tail is 12 uA and the second stage 3 uA (14.7 uA in all at
        tt, of the spare power). The layout keeps the first-stage nodes at 21
-       to 28 fF. The baseline no longer falls after the threshold is set: a
+       to 28 fF, and the hysteresis is 0.1 uA (about 1.3 mV). The baseline
+       no longer falls after the threshold is set: a
        switch across Rs holds the sensor at vdda for a few microseconds after
        enable, so the coupling capacitor no longer drifts back through Rs.
      - function bench at every corner, printing the 0.2 fC pulse's peak over
@@ -172,8 +173,8 @@ circuits were being closed, as the table below it says.
      - The bias core, the replica's summing mirror and Mfb were sized for the
        baseline spread (Design failures: Bias current spread, Baseline spread
        from the feedback current). The baseline sigma fell from 3.2 to
-       RE_BASE mV and the discriminator's own offset from 1.8 to RE_DISC mV.
-     - offset bench, 30 samples at tt. Run C: RE_OFFSET
+       2.2 mV, and the discriminator's own offset is 1.9 mV against 1.8.
+     - offset bench, 30 samples at tt. Run E: 0.049 fC
    * - C4
      - The startup bench passed a bias that never started, because a final
        current near zero is also within 5% of itself.
@@ -189,7 +190,7 @@ circuits were being closed, as the table below it says.
      - A resistor held at 0 V has its noise current copied into the sensor
        node by a noiseless current-controlled source, scaled to 2qI at the
        corner's temperature, so the operating point does not move.
-     - noise bench, every corner. Run C: RE_SHOT
+     - noise bench, every corner. Run E: 9.0 e- of 138 e- at tt
    * - C6
      - With vddd and clk on, enable high and vdda off, the sequencer counts
        and arms while disc_out is low. When vdda then ramps, the preamplifier
@@ -199,7 +200,7 @@ circuits were being closed, as the table below it says.
      - serious
      - enable must be held low until vdda, vddd and clk are valid (Ports
        table). The wake bench ramps vdda with enable low before the wake-up.
-     - wake bench at every corner, row wake_no_hit. Run E: RE_HITS
+     - wake bench at every corner, row wake_no_hit. Run E: 0 hits at every corner
 
 C2 and C6 are the two cases of a second reading of the plan. Both held for the
 plan, and both are fixed as above.

@@ -205,6 +205,16 @@ Output pull-up leakage
    discriminator's off current reached 3.0 nA. The switch is 0.5 um long and
    2 um wide, and the off current is 0.74 nA.
 
+Hysteresis against the threshold
+   With 0.2 uA of hysteresis current (2.8 mV at ff) and a trip 1.6 mV early,
+   the release level at ff sat only about 1 mV above the baseline for a
+   threshold 0.1 fC (5.4 mV) above it. In the whole circuit with both blocks
+   extracted, disc_out stayed high for about 3.5 us after 0.2 fC at ff and
+   swallowed the next two hits. The hysteresis device is 0.3/6 um, 0.1 uA and
+   about 1.3 mV at every corner, and the release level sits 2.3 mV above the
+   baseline at ff. The delay at 5 mV of overdrive rose from 12.8 to 13.0 ns at
+   ss.
+
 Layouts
 -------
 
@@ -349,3 +359,10 @@ Start-up bench variable
    An operating point ahead of the bench's loop moved the running worst case
    out of the plot that every pass can read, so the figure could not be
    computed. It is kept in the const plot.
+
+Supply ramp from zero
+   The wake bench first ramped vdda from 0 V. At ss the operating point at 0 V
+   did not converge once the drawn discriminator was in the circuit (source
+   stepping and the transient operating point both failed). The bench now
+   starts at full supply, drops vdda to 0 and ramps it up again with enable
+   low, which covers the same case.

@@ -23,46 +23,46 @@ necpix is a power-pulsed charge front-end hard macro for one pixel of a monolith
 
 ## Results
 
-The preamplifier and the discriminator are drawn, and every figure below comes from ngspice with both blocks extracted from their layouts (Magic, capacitance only) and the bias, replica and driver as hand-written schematics with junction areas and estimated wire loads. The corners are those of the specification: tt (1.20 V, 25 C), ss (1.14 V, 0 C, resistors, capacitors and HBT at their worst case) and ff (1.26 V, 60 C, best case). Run C is `signoff run` of signoff/necpix.toml, signoff/preamp.toml and signoff/disc.toml on commit 7bcaa3c, whose circuits and benches are those of the commit that carries this table. The margin is taken at the worst corner against the limit. A row marked open is listed in signoff/pending with its reason.
+The preamplifier and the discriminator are drawn, and every figure below comes from ngspice with both blocks extracted from their layouts (Magic, capacitance only) and the bias, replica and driver as hand-written schematics with junction areas and estimated wire loads. The corners are those of the specification: tt (1.20 V, 25 C), ss (1.14 V, 0 C, resistors, capacitors and HBT at their worst case) and ff (1.26 V, 60 C, best case). Run E is the CI run, `bash .ci/run` on a clean clone of commit a70276e with an empty HOME, which runs `signoff run` whole on signoff/necpix.toml, signoff/preamp.toml and signoff/disc.toml; the commits after it change only documents. The margin is taken at the worst corner against the limit. A row marked open is listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss | ff | Worst | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| Charge gain at 1 fC, aout into 200 fF (mV/fC) | at least 35 | 46.6 | 42.3 | 50.5 | ss | 21% | met |
-| ENC, 1 kHz to 10 GHz, estimate from .noise (e-) | at most 200 | 137 | 137 | 142 | ff | 29% | met |
-| ENC, stretch (e-) | at most 130 | 137 | 137 | 142 | ff | -9% | missed, stretch |
-| Peak-amplitude INL, 0.2 to 2.5 fC (%) | at most 3 | 0.59 | 0.68 | 0.46 | ss | 77% | met |
-| Peak-amplitude INL, 0.2 to 4 fC, stretch (%) | at most 3 | 0.54 | 0.68 | 0.63 | ss | 77% | met |
-| Threshold offset sigma before trim, 30 samples (fC) | at most 0.06 | OFFSET | | | tt | OFFMARGIN | met |
-| Wake-up, enable to settled baseline and armed (us) | at most 100 | WAKE_TT | WAKE_SS | WAKE_FF | | 84% | met |
-| No hit while vdda ramps, while waking or after arming | 0 | HITS | HITS | HITS | | | met |
-| Analog active power (uW) | at most 70, tt | POWER | | | tt | PMARGIN | met |
-| Analog power-down current (nA) | at most 100, ff | | | PDOWN | ff | PDMARGIN | met |
+| Charge gain at 1 fC, aout into 200 fF (mV/fC) | at least 35 | 46.2 | 41.9 | 49.9 | ss | 20% | met |
+| ENC, 1 kHz to 10 GHz, estimate from .noise (e-) | at most 200 | 138 | 138 | 143 | ff | 28% | met |
+| ENC, stretch (e-) | at most 130 | 138 | 138 | 143 | ff | -10% | missed, stretch |
+| Peak-amplitude INL, 0.2 to 2.5 fC (%) | at most 3 | 0.69 | 0.72 | 0.54 | ss | 76% | met |
+| Peak-amplitude INL, 0.2 to 4 fC, stretch (%) | at most 3 | 0.64 | 0.67 | 0.73 | ff | 76% | met |
+| Threshold offset sigma before trim, 30 samples (fC) | at most 0.06 | 0.049 | | | tt | 19% | met |
+| Wake-up, enable to settled baseline and armed (us) | at most 100 | 16.1 | 16.1 | 16.1 | all | 84% | met |
+| No hit while vdda ramps, while waking or after arming | 0 | 0 | 0 | 0 | | | met |
+| Analog active power (uW) | at most 70, tt | 51.2 | | | tt | 27% | met |
+| Analog power-down current (nA) | at most 100, ff | | | 6.4 | ff | 94% | met |
 | Whole circuit at tt: wrong or missing hits, baseline faults | 0 | FT | | | | | met |
 | Whole circuit at every corner | 0 | FT | FS | FF | | | met |
-| Least loop phase margin (deg) | at least 45 | STT | SSS | SFF | SW | SM | met |
+| Least loop phase margin (deg) | at least 45 | 74.8 | 76.2 | 89.8 | tt | 66% | met |
 | Bias start-up to within 5% (us) | at most 10 | UTT | USS | UFF | UW | UM | met |
 | Preamplifier alone: gain at pre_out, 1 fC (mV/fC) | at least 41 | 53.8 | 49.3 | 57.9 | ss | 20% | met |
-| Discriminator alone: delay at 5 mV of overdrive (ns) | at most 14 | 10.9 | 12.8 | 9.2 | ss | 9% | met |
+| Discriminator alone: delay at 5 mV of overdrive (ns) | at most 14 | 11.2 | 13.0 | 9.8 | ss | 7% | met |
 | Model gain against the transistors | at most 5% | | | | | | open: no model yet |
 | Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack 0 ns or more, 0 violations | | | | | | open: not built yet |
 
-The two block rows are the project's own, each on one drawn block with its neighbours as schematics: the preamplifier's gain at pre_out, which gives the specification's 35 mV/fC at aout through a follower gain of 0.85, and the discriminator's delay at 5 mV of overdrive, which a 0.2 fC pulse needs at ss. Both configurations also pass DRC with zero errors and LVS. The threshold offset of one more 30-sample draw (`signoff sim signoff/necpix.toml offset --samples 30 --seed 2`) is SEED2 fC. Other figures that the benches print in run C:
+The two block rows are the project's own, each on one drawn block with its neighbours as schematics: the preamplifier's gain at pre_out, which gives the specification's 35 mV/fC at aout through a follower gain of 0.85, and the discriminator's delay at 5 mV of overdrive, which a 0.2 fC pulse needs at ss. Both configurations also pass DRC with zero errors and LVS. The delay row holds 7% at ss, under the 10% of margin aimed at for every row; a 5 mV pulse of 12 ns still fires there with about 2 ns in hand. Its baseline sigma is 2.2 mV and the discriminator's own offset sigma 1.9 mV, against 3.2 and 1.8 mV on the first cut. One more 30-sample draw (`signoff sim signoff/necpix.toml offset --samples 30 --seed 2`) was started and stopped after 8 samples to leave the cores to run E, so its figure is not given; those 8 samples have a sigma of 0.039 fC. Other figures that the benches print in run E:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Gain at pre_out, 1 fC (mV/fC) | 52.2 | 47.7 | 56.4 |
-| Threshold above the baseline (mV) | 5.22 | 4.77 | 5.64 |
-| Injection capacitance (fF) and injected charge (fC) | 5.04, 0.996 | 5.51, 0.996 | 4.56, 0.997 |
-| ENC from the sensor leakage's shot noise alone (e-) | 8.9 | 8.9 | 9.0 |
-| Slope at mid-fall for 0.5, 1, 2.5 fC (mV/ns) | 0.61, 0.95, 1.61 | 0.61, 0.94, 1.52 | 0.63, 1.01, 1.71 |
-| Time over the threshold at pre_out for 0.5, 1, 2.5 fC (ns) | 41, 66, 117 | 40, 63, 113 | 41, 66, 113 |
-| disc_out time for 0.5, 1, 2.5 fC (ns) | 85, 110, 155 | 72, 98, 146 | 109, 126, 157 |
+| Gain at pre_out, 1 fC (mV/fC) | 52.1 | 47.6 | 56.2 |
+| Threshold above the baseline (mV) | 5.20 | 4.77 | 5.62 |
+| Injection capacitance (fF) and injected charge (fC) | 5.04, 0.997 | 5.51, 0.997 | 4.56, 0.997 |
+| ENC from the sensor leakage's shot noise alone (e-) | 9.0 | 9.0 | 9.0 |
+| Slope at mid-fall for 0.5, 1, 2.5 fC (mV/ns) | 0.60, 0.94, 1.56 | 0.60, 0.93, 1.51 | 0.62, 1.00, 1.70 |
+| Time over the threshold at pre_out for 0.5, 1, 2.5 fC (ns) | 42, 67, 117 | 40, 63, 113 | 43, 67, 114 |
+| disc_out time for 0.5, 1, 2.5 fC (ns) | 74, 100, 147 | 68, 94, 141 | 81, 103, 144 |
 | 0.2 fC in the whole circuit: peak over the threshold (mV), time above it (ns) | P02TT | P02SS | P02FF |
-| Baseline settled within 5 mV after enable (us) | SETTT | SETSS | SETFF |
-| Active current by block: bias, replica, preamplifier, driver, discriminator (uA) | ONTT | | ONFF |
-| Off current by block, the preamplifier's with the sensor's 1 nA through Rs (nA) | OFFTT | | OFFFF |
+| Baseline settled within 5 mV after enable (us) | 8.8 | 11.5 | 9.0 |
+| Active current by block: bias, replica, preamplifier, driver, discriminator (uA) | 1.93, 1.73, 15.0, 9.39, 14.6 | | 2.54, 2.30, 19.9, 12.5, 19.5 |
+| Off current by block, the preamplifier's with the sensor's 1 nA through Rs (nA) | 0.23, 0.12, 1.04, 0.01, 0.03 | | 1.36, 2.15, 1.93, 0.19, 0.76 |
 
-The discharge slope grows with charge below about 80 mV of pulse height, because Mfb in weak inversion adds Idis (1 - exp(-v/Ut)) to its rest current; the Design failures document gives the detail under Discharge slope below 80 mV. disc_out stays high longer than the pulse stays over the threshold, by the hysteresis, and longest at ff.
+The discharge slope grows with charge below about 80 mV of pulse height, because Mfb in weak inversion adds Idis (1 - exp(-v/Ut)) to its rest current; the Design failures document gives the detail under Discharge slope below 80 mV. disc_out stays high longer than the pulse stays over the threshold, by the hysteresis of about 1.3 mV. The active power at ff, which the specification does not bound, is 71.5 uW.
 
 The sequencer's short Icarus test (`make test`) passes its 46 checks.
 
@@ -124,7 +124,7 @@ The preamplifier and the discriminator are drawn by short klayout.db scripts in 
 | Block | Area (um2) | Extracted wiring (fF) | Matching |
 |---|---|---|---|
 | necpix_preamp | 2983 | 118 | The four Q1 instances side by side with Mfb, Mref and Cf beside them and a short base node under a grounded Metal3 plate; a grounded line between the base and the cell edge where pre_out, enb and vbp leave |
-| necpix_disc | 4951 | 181 | The pre_out device against the th_global and th_local devices common-centroid in four rows with dummies at the ends; the mirror interdigitated |
+| necpix_disc | 5249 | 184 | The pre_out device against the th_global and th_local devices common-centroid in four rows with dummies at the ends; the mirror interdigitated |
 
 The extracted preamplifier gives about 9% less gain at pre_out than its schematic, from 1.2 fF of coupling between the base and the output nets. Cc's TopMetal1 top plate is on the base, so the level above must keep digital wires off TopMetal2 over it. pre_out and feedback are separate pins of the preamplifier, which necpix_analog joins, so that the stability bench can open the loop.
 
