@@ -165,7 +165,9 @@ circuits were being closed, as the table below it says.
        switch across Rs holds the sensor at vdda for a few microseconds after
        enable, so the coupling capacitor no longer drifts back through Rs.
      - function bench at every corner, printing the 0.2 fC pulse's peak over
-       the threshold and time above it. Run C: RE_FUNC
+       the threshold and time above it. Run E: 0 errors at every corner; at ss
+       0.2 fC peaks 5.6 mV over the threshold, stays above it 27 ns and
+       gives a 57 ns hit
    * - C3
      - The threshold offset held by 4% on CI's draw (0.0577 fC), and repair C1
        raised it by the gain ratio to 0.063 fC.

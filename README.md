@@ -37,11 +37,11 @@ The preamplifier and the discriminator are drawn, and every figure below comes f
 | No hit while vdda ramps, while waking or after arming | 0 | 0 | 0 | 0 | | | met |
 | Analog active power (uW) | at most 70, tt | 51.2 | | | tt | 27% | met |
 | Analog power-down current (nA) | at most 100, ff | | | 6.4 | ff | 94% | met |
-| Whole circuit at tt: wrong or missing hits, baseline faults | 0 | FT | | | | | met |
-| Whole circuit at every corner | 0 | FT | FS | FF | | | met |
+| Whole circuit at tt: wrong or missing hits, baseline faults | 0 | 0 | | | | | met |
+| Whole circuit at every corner | 0 | 0 | 0 | 0 | | | met |
 | Least loop phase margin (deg) | at least 45 | 74.8 | 76.2 | 89.8 | tt | 66% | met |
-| Bias start-up to within 5% (us) | at most 10 | UTT | USS | UFF | UW | UM | met |
-| Preamplifier alone: gain at pre_out, 1 fC (mV/fC) | at least 41 | 53.8 | 49.3 | 57.9 | ss | 20% | met |
+| Bias start-up to within 5% (us) | at most 10 | 2.2 | 3.4 | 1.4 | ss | 66% | met |
+| Preamplifier alone: gain at pre_out, 1 fC (mV/fC) | at least 41 | 53.7 | 49.2 | 57.8 | ss | 20% | met |
 | Discriminator alone: delay at 5 mV of overdrive (ns) | at most 14 | 11.2 | 13.0 | 9.8 | ss | 7% | met |
 | Model gain against the transistors | at most 5% | | | | | | open: no model yet |
 | Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack 0 ns or more, 0 violations | | | | | | open: not built yet |
@@ -57,7 +57,7 @@ The two block rows are the project's own, each on one drawn block with its neigh
 | Slope at mid-fall for 0.5, 1, 2.5 fC (mV/ns) | 0.60, 0.94, 1.56 | 0.60, 0.93, 1.51 | 0.62, 1.00, 1.70 |
 | Time over the threshold at pre_out for 0.5, 1, 2.5 fC (ns) | 42, 67, 117 | 40, 63, 113 | 43, 67, 114 |
 | disc_out time for 0.5, 1, 2.5 fC (ns) | 74, 100, 147 | 68, 94, 141 | 81, 103, 144 |
-| 0.2 fC in the whole circuit: peak over the threshold (mV), time above it (ns) | P02TT | P02SS | P02FF |
+| 0.2 fC in the whole circuit: peak over the threshold (mV), time above it (ns) | 4.8, 21 | 5.6, 27 | 6.5, 25 |
 | Baseline settled within 5 mV after enable (us) | 8.8 | 11.5 | 9.0 |
 | Active current by block: bias, replica, preamplifier, driver, discriminator (uA) | 1.93, 1.73, 15.0, 9.39, 14.6 | | 2.54, 2.30, 19.9, 12.5, 19.5 |
 | Off current by block, the preamplifier's with the sensor's 1 nA through Rs (nA) | 0.23, 0.12, 1.04, 0.01, 0.03 | | 1.36, 2.15, 1.93, 0.19, 0.76 |
@@ -133,21 +133,21 @@ The extracted preamplifier gives about 9% less gain at pre_out than its schemati
 
 ## Benches
 
-| Bench | What it runs | CPU at tt |
+| Bench | What it runs | Wall time at tt, run E |
 |---|---|---|
-| gain | A 1 fC pulse for the threshold, then 1 fC from the operating point; charge, baseline and peaks at pre_out and aout | 19 s |
-| noise | The gain transient, then .noise at aout from 1 kHz to 10 GHz with the sensor leakage's shot noise, and again without it | 20 s |
-| linearity | A 1 fC pulse for the threshold, then eight charges from 0.2 to 4 fC, 2.5 us apart; least-squares INL to 2.5 and 4 fC; slope at mid-fall, time over the threshold at pre_out and disc_out time at 0.5, 1 and 2.5 fC | 154 s |
-| offset | One mismatch sample: th_global falls at 10 mV/us through the trip, then two 1 fC pulses with the threshold above the trip, the second for the sample's gain at pre_out; 30 samples at tt | 50 s a sample |
-| wake | Whole circuit: vdda falls to 0 and ramps up again with enable low, then enable at 2 us with wake_count 0; threshold set 3 us before arming; settling, arming and every hit | 137 s |
-| power | Whole circuit, powered down to 2 us, then on; vdda current averaged over 1.4 us off and 2 us on, and every block's share through a 0 V source on its supply pin | 114 s |
-| function | Whole circuit: 2.5 fC powered down and waking, 2.5 fC 20 ns before arming, then 0.05, 0.2, 1 and 2.5 fC armed; each armed pulse's peak over the threshold and time above it |
-| preamp_gain | The drawn preamplifier alone with its neighbours as schematics: gain at pre_out for 1 fC (signoff/preamp.toml) |
-| disc_delay | The drawn discriminator alone with the bias and its next cell: delay from a 5 mV step over the threshold, trip point and hysteresis (signoff/disc.toml) | 152 s |
-| stability | Loop gain of the preamplifier and the replica by double injection, 1 kHz to 10 GHz, with the threshold 6 mV above the baseline | 3.5 s |
-| startup | Bias rails from enable and from a 10 us vdda ramp, to within 5%; a final unit current under half of its 1 uA fails | 116 s |
+| gain | A 1 fC pulse for the threshold, then 1 fC from the operating point; charge, baseline and peaks at pre_out and aout | 115 s |
+| noise | The gain transient, then .noise at aout from 1 kHz to 10 GHz with the sensor leakage's shot noise, and again without it | 140 s |
+| linearity | A 1 fC pulse for the threshold, then eight charges from 0.2 to 4 fC, 2.5 us apart; least-squares INL to 2.5 and 4 fC; slope at mid-fall, time over the threshold at pre_out and disc_out time at 0.5, 1 and 2.5 fC | 817 s |
+| offset | One mismatch sample: th_global falls at 10 mV/us through the trip, then two 1 fC pulses with the threshold above the trip, the second for the sample's gain at pre_out; 30 samples at tt | 286 s a sample |
+| wake | Whole circuit: vdda falls to 0 and ramps up again with enable low, then enable at 2 us with wake_count 0; threshold set 3 us before arming; settling, arming and every hit | 558 s |
+| power | Whole circuit, powered down to 2 us, then on; vdda current averaged over 1.4 us off and 2 us on, and every block's share through a 0 V source on its supply pin | 478 s |
+| function | Whole circuit: 2.5 fC powered down and waking, 2.5 fC 20 ns before arming, then 0.05, 0.2, 1 and 2.5 fC armed; each armed pulse's peak over the threshold and time above it | 644 s |
+| preamp_gain | The drawn preamplifier alone with its neighbours as schematics: gain at pre_out for 1 fC (signoff/preamp.toml) | 77 s |
+| disc_delay | The drawn discriminator alone with the bias and its next cell: delay from a 5 mV step over the threshold, trip point and hysteresis (signoff/disc.toml) | 56 s |
+| stability | Loop gain of the preamplifier and the replica by double injection, 1 kHz to 10 GHz, with the threshold 6 mV above the baseline | 14 s |
+| startup | Bias rails from enable and from a 10 us vdda ramp, to within 5%; a final unit current under half of its 1 uA fails | 599 s |
 
-The CPU times are user time of one core for `signoff sim signoff/necpix.toml BENCH --corner tt`, measured with /usr/bin/time on this machine (run B, commit c4d59d1).
+The times are the wall time of each bench at tt in run E, with up to eight simulations sharing the machine's eight cores, so one alone runs faster. Run E took 49 minutes of wall time and 310 minutes of CPU for the three configurations, with a second offset draw sharing the machine for its first half.
 
 Charge is injected through a 5 fF cap_cmim from a 50 ohm source with 100 ps edges. Each deck measures that capacitor at its corner on a copy of it and scales the step to it, and the charge it prints is that capacitance times the step across the injection capacitor. Steps accumulate instead of returning, because a slow return would inject the opposite charge into the sensor bias network. The threshold sits at its operating point in every bench: th_global, with th_local tied to it, 0.1 fC above the settled baseline, where the discriminator fires on a pulse. A threshold parked far away turns the input pair's pre_out device off and removes its load, which raised the gain at tt by 8%. The front-end benches start from the DC operating point, take the pre_out gain of a 1 fC pulse with the threshold 6 mV above the baseline, and then set it 0.1 fC above (the offset bench 0.1 fC above its sample's trip). The function deck stops 4 us before arming to set th_global 6 mV above the baseline for its 1 fC gain pulse, stops again 1 us before arming to set it 0.1 fC above the settled baseline from that gain, and resumes. The wake, power, startup and stability benches, which inject no charge, use 6 mV (about 0.1 fC). ENC is an estimate from the small-signal noise at the operating point, because devices are silent in an ngspice transient. Loop gains are measured by Middlebrook's double injection between two ports that necpix_analog joins (pre_out and feedback on the preamplifier, collector and sense on the replica). The beta-multiplier bias has no amplifier, so it has no loop of its own beyond its start-up.
 
