@@ -107,7 +107,9 @@ whose circuits are the same.
      - minor
      - The threshold is set in the same pass (stop, alter, resume), and the
        longest bench is budgeted at 7 minutes of one core.
-     - CPU time of each bench at tt in the README (run B): at most 154 s
+     - Wall time of each bench at tt in the README (run E, eight runs
+       sharing the cores): at most 817 s (linearity); run B, one core: at
+       most 154 s
    * - R10
      - A fixed 0.2 V step on the 5 fF injection capacitor gives 1.099 fC at
        ss and 0.910 fC at ff.
