@@ -11,56 +11,21 @@ name=${1:?configuration name}
 shift
 config=build/crossed/${name}_crossed.toml
 mkdir -p build/crossed
-{ echo "include = \"signoff/$name.toml\""; cat <<'TOML'
+echo "include = \"signoff/$name.toml\"" > "$config"
 
-[[corner]]
-name = "ss_hot"
-process = "ss"
-vdd = 1.14
-temp = 60
-res = "wcs"
-cap = "wcs"
-hbt = "wcs"
+# corner NAME PROCESS VDD TEMP PASSIVES, the passives being res, cap and hbt
+corners=
+corner() {
+    printf '\n[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\n' "$1" "$2" "$3" "$4" >> "$config"
+    printf 'res = "%s"\ncap = "%s"\nhbt = "%s"\n' "$5" "$5" "$5" >> "$config"
+    corners=${corners:+$corners,}$1
+}
+corner ss_hot ss 1.14 60 wcs
+corner ff_low_hot ff 1.14 60 bcs
+corner ff_low_cold ff 1.14 0 bcs
+corner ss_passive_bcs ss 1.14 0 bcs
+corner ff_passive_wcs ff 1.26 60 wcs
 
-[[corner]]
-name = "ff_low_hot"
-process = "ff"
-vdd = 1.14
-temp = 60
-res = "bcs"
-cap = "bcs"
-hbt = "bcs"
-
-[[corner]]
-name = "ff_low_cold"
-process = "ff"
-vdd = 1.14
-temp = 0
-res = "bcs"
-cap = "bcs"
-hbt = "bcs"
-
-[[corner]]
-name = "ss_passive_bcs"
-process = "ss"
-vdd = 1.14
-temp = 0
-res = "bcs"
-cap = "bcs"
-hbt = "bcs"
-
-[[corner]]
-name = "ff_passive_wcs"
-process = "ff"
-vdd = 1.26
-temp = 60
-res = "wcs"
-cap = "wcs"
-hbt = "wcs"
-TOML
-} > "$config"
-
-corners=ss_hot,ff_low_hot,ff_low_cold,ss_passive_bcs,ff_passive_wcs
 benches=("$@")
 [ ${#benches[@]} -gt 0 ] || { echo "name at least one bench"; exit 1; }
 for bench in "${benches[@]}"; do
