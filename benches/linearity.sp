@@ -66,6 +66,7 @@ let count = 8
 let charge = vector(count)
 let height = vector(count)
 let pre_height = vector(count)
+let delay = vector(count)
 let k = 0
 while k < count
   let start = 3.5u + 2.5u * k
@@ -85,9 +86,12 @@ while k < count
   meas tran peak max v(aout) from=$&start to=$&t_end
   meas tran base_pre avg v(xdut.pre_out) from=$&t_base to=$&start
   meas tran peak_pre max v(xdut.pre_out) from=$&start to=$&t_end
+  let disc_at = -1
+  meas tran disc_at when v(disc_out)=$&half rise=1 from=$&start to=$&t_end
   let charge[k] = $cinj * abs(across_after - across_before) * 1e15
   let height[k] = (peak - base) * 1e3
   let pre_height[k] = (peak_pre - base_pre) * 1e3
+  let delay[k] = (disc_at - start) * 1e9
   let k = k + 1
 end
 let k = 0
@@ -98,6 +102,8 @@ while k < count
   echo "charge_fc_$&k = $&q"
   echo "aout_mv_$&k = $&a"
   echo "pre_out_mv_$&k = $&p"
+  let d = delay[k]
+  echo "disc_delay_ns_$&k = $&d"
   let k = k + 1
 end
 

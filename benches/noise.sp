@@ -71,6 +71,9 @@ set gain = "$&gain_mv_fc"
 delete all
 noise v(aout) vinj dec 20 1k 10g
 let vnoise_uv = onoise_total * 1e6
+setplot previous
+wrdata noise_density.txt onoise_spectrum
+setplot next
 let enc_e = onoise_total / ($gain * 1e-3 * 1.602176634e-4)
 print vnoise_uv
 set enc = "$&enc_e"

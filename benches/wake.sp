@@ -46,6 +46,7 @@ if armed_us > settle_us
   let wake_us = armed_us
 end
 let hits = hit_peak gt half
+wrdata wake_waveform.txt v(aout) v(xdut.xanalog.pre_out) v(xdut.armed) v(hit)
 print final settle_us armed_us hits
 print wake_us
 .endc
