@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 RTL := rtl/necpix_seq.sv
 COSIM := rtl/necpix_seq_cosim.sv
 
-.PHONY: all rtl layout test test-seq signoff function crossed check clean
+.PHONY: all rtl layout test test-seq test-fit signoff function crossed check clean
 
 all: rtl layout
 
@@ -39,7 +39,11 @@ test-seq: $(BUILD)/necpix_seq_short_tb.vvp
 	vvp -n $< | tee $(BUILD)/necpix_seq_short.log
 	python3 scripts/misses.py $(BUILD)/necpix_seq_short.log tests/seq_misses.txt
 
-test: test-seq
+# the erfc fit of a threshold scan
+test-fit:
+	/usr/bin/python3 -m pytest -q tests/test_scurve.py
+
+test: test-seq test-fit
 
 signoff: rtl layout
 	signoff run $(CONFIG)
