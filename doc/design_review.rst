@@ -98,8 +98,9 @@ whose circuits are the same.
      - minor
      - th_local is limited to th_global +-50 mV, and the datasheet will give
        the measured weight.
-     - not run yet: the th_local sweep of the offset bench is open in
-       ``signoff/pending``
+     - th_local bench on the extracted discriminator (signoff/disc.toml),
+       every corner, outside run E. The weight runs from 0.079 at -50 mV to
+       0.151 at +50 mV at ss and from 0.088 to 0.138 at ff
    * - R9
      - A whole-circuit run takes about 4.5 s of one core per simulated
        microsecond, so two passes to set the threshold double the longest

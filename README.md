@@ -64,7 +64,17 @@ The two block rows are the project's own, each on one drawn block with its neigh
 
 The discharge slope grows with charge below about 80 mV of pulse height, because Mfb in weak inversion adds Idis (1 - exp(-v/Ut)) to its rest current; the Design failures document gives the detail under Discharge slope below 80 mV. disc_out stays high longer than the pulse stays over the threshold, by the hysteresis of about 1.3 mV. The active power at ff, which the specification does not bound, is 71.5 uW.
 
-The sequencer's short Icarus test (`make test`) passes its 46 checks.
+The weight of th_local is not 1/9 over its whole range. The th_local bench runs the extracted discriminator alone with th_global 6 mV above the rest level and steps th_local away from it, and the weight is the shift of the trip over that step, both taken between the centres of trip and release on a slow ramp of pre_out. The weight grows with th_local, because the th_local device carries more of the tail current as its gate rises and its transconductance grows with that current. At the ends of the range the trim moves the trip by -3.9 mV and +7.5 mV at ss, against +-5.6 mV for a fixed 1/9. The figures come from `signoff sim signoff/disc.toml th_local --corner C` at each corner, outside run E:
+
+| th_local - th_global (mV) | -50 | -25 | -10 | +10 | +25 | +50 |
+|---|---|---|---|---|---|---|
+| Weight at tt | 0.083 | 0.097 | 0.106 | 0.117 | 0.127 | 0.144 |
+| Weight at ss | 0.079 | 0.094 | 0.105 | 0.119 | 0.130 | 0.151 |
+| Weight at ff | 0.088 | 0.099 | 0.107 | 0.117 | 0.125 | 0.138 |
+
+The same runs give a trip 1.1, 0.7 and 1.6 mV below th_global at tt, ss and ff, trip and release 1.7 to 1.9 mV apart on the 21 mV/us ramp (the discriminator's delay both ways included), and the centre of a last period at th_local = th_global within 2 uV of the first.
+
+The sequencer's short Icarus test (`make test`) passes its 46 checks, and the 38 tests of the erfc fit pass (`make test-fit`, 11 s).
 
 ## Use
 
@@ -72,9 +82,13 @@ The main job runs the whole circuit at the typical corner, with the sequencer's 
 
     make function
 
-The tests build the sequencer and both layouts, run the sequencer's Icarus test, then run the sign-off whole on every configuration in signoff/ (necpix, preamp and disc) and print the open items:
+The tests build the sequencer and both layouts, run the sequencer's Icarus test and the tests of the erfc fit, then run the sign-off whole on every configuration in signoff/ (necpix, preamp and disc) and print the open items:
 
     make check
+
+The erfc fit reads a threshold scan, hits over injections against charge or threshold, as CSV with the columns value, hits and injections, and prints the 50% point and the width in the unit of the value column. It maximises the binomial likelihood, gives the errors from the Fisher information, and finds the edge (hits rising with charge, falling with threshold) unless it is given. An empty, truncated or garbled scan, values out of order, hits above injections, negative counts, a scan that never crosses 50% or crosses it both ways, too few points, or hits that do not follow an erfc end with a message and exit status 1:
+
+    /usr/bin/python3 model/scurve.py scan.csv [--edge rising|falling]
 
 The crossed corners of the supply, temperature and process ranges run outside CI, one bench at a time:
 
@@ -90,8 +104,9 @@ The sign-off command `signoff` must be on the PATH, with ngspice 45, Icarus Veri
 | rtl/ | The sequencer, necpix_seq.sv, and the wrapper that ngspice's d_cosim loads |
 | benches/ | ngspice decks, one for each bench of signoff/necpix.toml, with the shared fixtures |
 | layout/ | The klayout.db scripts of the drawn preamplifier and discriminator |
+| model/ | The erfc fit of a threshold scan, scurve.py |
 | scripts/ | The test log reader and the crossed-corner run |
-| tests/ | The sequencer's short Icarus test, its list of known misses, and the planted faults in tests/faults |
+| tests/ | The sequencer's short Icarus test and its list of known misses, the erfc fit's tests with their scans in tests/cases, and the planted faults in tests/faults |
 | signoff/ | The locked limits, the configuration and the pending list |
 | doc/ | The design review table, the design failures met, and the layout pictures that the layout scripts draw |
 
@@ -101,7 +116,7 @@ The sign-off command `signoff` must be on the PATH, with ngspice 45, Icarus Veri
 |---|---|---|
 | sensor | in | Sensor cathode, biased to vdda through a 1 Mohm rhigh inside the macro |
 | th_global | in | Global threshold, 0.6 to 1.1 V, absolute |
-| th_local | in | Local threshold, th_global +-50 mV, 1/9 weight |
+| th_local | in | Local threshold, th_global +-50 mV, weight 1/9 near th_global and 0.08 to 0.15 over the range |
 | enable | in | 1 powers up; 0 powers down and clears the sequencer at once. Must be held low until vdda, vddd and clk are valid |
 | wake_count_11 to wake_count_0 | in | Clock cycles from the bias turning on to arming, clamped to 640 and 3968; static from 100 ns before enable rises until armed |
 | clk | in | 40 MHz |
@@ -144,6 +159,7 @@ The extracted preamplifier gives about 9% less gain at pre_out than its schemati
 | function | Whole circuit: 2.5 fC powered down and waking, 2.5 fC 20 ns before arming, then 0.05, 0.2, 1 and 2.5 fC armed; each armed pulse's peak over the threshold and time above it | 644 s |
 | preamp_gain | The drawn preamplifier alone with its neighbours as schematics: gain at pre_out for 1 fC (signoff/preamp.toml) | 77 s |
 | disc_delay | The drawn discriminator alone with the bias and its next cell: delay from a 5 mV step over the threshold, trip point and hysteresis (signoff/disc.toml) | 56 s |
+| th_local | The drawn discriminator alone with the bias and its next cell: trip and release on a 21 mV/us ramp of pre_out at th_local - th_global of 0, +-10, +-25 and +-50 mV, and the weight of th_local at each (signoff/disc.toml, no row, so `signoff run` leaves it out) | 130 s, outside run E |
 | stability | Loop gain of the preamplifier and the replica by double injection, 1 kHz to 10 GHz, with the threshold 6 mV above the baseline | 14 s |
 | startup | Bias rails from enable and from a 10 us vdda ramp, to within 5%; a final unit current under half of its 1 uA fails | 599 s |
 
@@ -153,4 +169,4 @@ Charge is injected through a 5 fF cap_cmim from a 50 ohm source with 100 ps edge
 
 ## Tools
 
-The project needs `signoff`, the tested sign-off command of this machine (`signoff help`), ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, KLayout's Python module for the layout scripts, GNU make and Python 3, and the IHP SG13G2 kit under PDK_ROOT. signoff runs KLayout's DRC, Magic's extraction and Netgen's LVS on the drawn blocks. CI installs make and Python from Debian's packages.
+The project needs `signoff`, the tested sign-off command of this machine (`signoff help`), ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, KLayout's Python module for the layout scripts, GNU make and Python 3, and the IHP SG13G2 kit under PDK_ROOT. signoff runs KLayout's DRC, Magic's extraction and Netgen's LVS on the drawn blocks. CI installs make, Python, numpy, scipy and pytest from Debian's packages.
