@@ -4,11 +4,12 @@ CONFIG := signoff/necpix.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
 
 RTL := rtl/necpix_seq.sv
 COSIM := rtl/necpix_seq_cosim.sv
 
-.PHONY: all rtl layout test test-seq signoff function crossed check clean
+.PHONY: all rtl layout test test-seq test-figures logic flow gatesim signoff function crossed check clean
 
 all: rtl layout
 
@@ -30,16 +31,49 @@ $(BUILD)/necpix_disc.gds: layout/necpix_disc.py
 	@mkdir -p $(BUILD) doc
 	$(PYTHON_EXE) layout/necpix_disc.py
 
-$(BUILD)/necpix_seq_short_tb.vvp: $(RTL) tests/necpix_seq_short_tb.sv
+# sequencer bench against its reference model, and the reset test
+$(BUILD)/necpix_seq_tb.vvp: $(RTL) tests/necpix_seq_model.sv tests/necpix_seq_tb.sv
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -o $@ $^
+
+$(BUILD)/necpix_seq_reset_tb.vvp: $(RTL) tests/necpix_seq_reset_tb.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $^
 
 # a listed miss is printed and does not fail; any other failure does
-test-seq: $(BUILD)/necpix_seq_short_tb.vvp
-	vvp -n $< | tee $(BUILD)/necpix_seq_short.log
-	python3 scripts/misses.py $(BUILD)/necpix_seq_short.log tests/seq_misses.txt
+test-seq: $(BUILD)/necpix_seq_tb.vvp $(BUILD)/necpix_seq_reset_tb.vvp
+	vvp -n $(BUILD)/necpix_seq_tb.vvp > $(BUILD)/necpix_seq_tb.log
+	python3 scripts/misses.py $(BUILD)/necpix_seq_tb.log tests/seq_misses.txt
+	vvp -n $(BUILD)/necpix_seq_reset_tb.vvp | tee $(BUILD)/necpix_seq_reset_tb.log
+	grep -qx 'reset_unknowns = 0' $(BUILD)/necpix_seq_reset_tb.log
 
-test: test-seq
+# the flow's figure reader
+test-figures:
+	/usr/bin/python3 -m pytest -q tests/test_flow_figures.py
+
+test: test-seq test-figures
+
+# the sequencer's sign-off benches, run as signoff runs them
+logic:
+	scripts/logic_bench.sh
+
+flow:
+	flow/run.sh
+
+# the routed netlist of make flow in the same two benches, without delays
+GATE_NETLIST := $(BUILD)/flow/results/ihp-sg13g2/necpix_seq/base/6_final.v
+CELL_MODELS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_udp.v sg13g2_stdcell.v)
+
+gatesim:
+	@test -f $(GATE_NETLIST) || { echo "no routed netlist: run make flow first"; exit 1; }
+	iverilog -g2012 -o $(BUILD)/necpix_seq_gate_tb.vvp $(CELL_MODELS) $(GATE_NETLIST) \
+		tests/necpix_seq_model.sv tests/necpix_seq_tb.sv 2> $(BUILD)/gatesim_build.log
+	iverilog -g2012 -o $(BUILD)/necpix_seq_gate_reset_tb.vvp $(CELL_MODELS) $(GATE_NETLIST) \
+		tests/necpix_seq_reset_tb.sv 2>> $(BUILD)/gatesim_build.log
+	vvp -n $(BUILD)/necpix_seq_gate_tb.vvp > $(BUILD)/necpix_seq_gate_tb.log
+	python3 scripts/misses.py $(BUILD)/necpix_seq_gate_tb.log tests/seq_misses.txt
+	vvp -n $(BUILD)/necpix_seq_gate_reset_tb.vvp | tee $(BUILD)/necpix_seq_gate_reset_tb.log
+	grep -qx 'reset_unknowns = 0' $(BUILD)/necpix_seq_gate_reset_tb.log
 
 signoff: rtl layout
 	signoff run $(CONFIG)

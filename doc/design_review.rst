@@ -58,9 +58,10 @@ whose circuits are the same.
      - armed rises at count expiry whatever disc_out does. A latch passes
        armed only while disc_out is low and hit is disc_out and the latch, so
        a pulse under way at arming is dropped whole.
-     - sequencer test (disc_out rising 5 to 60 ns before arming, disc_out
-       stuck high), 46 checks passed; function bench (2.5 fC 20 ns before
-       arming), no hit at any corner in run A
+     - logic bench against its reference model (disc_out rising 60 to 2 ns
+       before arming and 2 to 60 ns after it, disc_out high through expiry),
+       no failure; function bench (2.5 fC 20 ns before arming), no hit at
+       any corner in run A
    * - R5
      - A wake count of 0 arms about 100 ns after enable while the baseline
        is still moving, 4095 cycles wake later than 100 us, and a count that
@@ -69,9 +70,10 @@ whose circuits are the same.
      - The count is sampled on the synchronised enable edge and clamped to
        WAKE_MIN and 3968 cycles. wake_count must be static from 100 ns before
        enable rises until armed.
-     - sequencer test (counts 0, 1, WAKE_MIN - 1, WAKE_MIN, 1600, 3968,
-       4095); wake bench with wake_count 0, every corner. Run A: armed at
-       16.1 us, baseline settled at 12.4 us at ss, no hit
+     - logic bench (counts 0, 1, WAKE_MIN - 1, WAKE_MIN, WAKE_MIN + 1,
+       1600, 3968, 3969, 4095), no failure; wake bench with wake_count 0,
+       every corner. Run A: armed at 16.1 us, baseline settled at 12.4 us
+       at ss, no hit
    * - R6
      - The kit draws a 10% area mismatch for each npn13G2 instance. One
        instance gives 2.8 mV of VBE sigma and 0.064 to 0.071 fC of threshold

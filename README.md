@@ -44,7 +44,11 @@ The preamplifier and the discriminator are drawn, and every figure below comes f
 | Preamplifier alone: gain at pre_out, 1 fC (mV/fC) | at least 41 | 53.7 | 49.2 | 57.8 | ss | 20% | met |
 | Discriminator alone: delay at 5 mV of overdrive (ns) | at most 14 | 11.2 | 13.0 | 9.8 | ss | 7% | met |
 | Model gain against the transistors | at most 5% | | | | | | open: no model yet |
-| Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack 0 ns or more, 0 violations | | | | | | open: not built yet |
+| Sequencer bench against its reference model, failures | 0 | 0 | | | | | met |
+| Sequencer outputs unknown after reset | 0 | 0 | | | | | met |
+| Sequencer worst setup slack, slow and fast, 5% derate (ns) | at least 0 | 1.59 | | | slow | | met |
+| Sequencer worst hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.092 | | | fast | | met |
+| Sequencer routing violations | 0 | 0 | | | | | met |
 
 The two block rows are the project's own, each on one drawn block with its neighbours as schematics: the preamplifier's gain at pre_out, which gives the specification's 35 mV/fC at aout through a follower gain of 0.85, and the discriminator's delay at 5 mV of overdrive, which a 0.2 fC pulse needs at ss. Both configurations also pass DRC with zero errors and LVS. The delay row holds 7% at ss, under the 10% of margin aimed at for every row; a 5 mV pulse of 12 ns still fires there with about 2 ns in hand. Its baseline sigma is 2.2 mV and the discriminator's own offset sigma 1.9 mV, against 3.2 and 1.8 mV on the first cut. One more 30-sample draw (`signoff sim signoff/necpix.toml offset --samples 30 --seed 2`) was started and stopped after 8 samples to leave the cores to run E, so its figure is not given; those 8 samples have a sigma of 0.039 fC. Other figures that the benches print in run E:
 
@@ -64,7 +68,7 @@ The two block rows are the project's own, each on one drawn block with its neigh
 
 The discharge slope grows with charge below about 80 mV of pulse height, because Mfb in weak inversion adds Idis (1 - exp(-v/Ut)) to its rest current; the Design failures document gives the detail under Discharge slope below 80 mV. disc_out stays high longer than the pulse stays over the threshold, by the hysteresis of about 1.3 mV. The active power at ff, which the specification does not bound, is 71.5 uW.
 
-The sequencer's short Icarus test (`make test`) passes its 46 checks.
+The five sequencer rows are not from run E. They come from `signoff sim signoff/necpix.toml logic` and `signoff sim signoff/necpix.toml flow` on the sources of the commit that added the bench and the flow. The flow times the standard cells' own slow corner (1.08 V, 125 C) and fast corner (1.32 V, -40 C), and signoff records both figures under tt. The setup figure is the margin of the 2 ns bound on disc_out to hit; the clocked paths have 16.1 ns of setup slack at slow.
 
 ## Use
 
@@ -72,15 +76,21 @@ The main job runs the whole circuit at the typical corner, with the sequencer's 
 
     make function
 
-The tests build the sequencer and both layouts, run the sequencer's Icarus test, then run the sign-off whole on every configuration in signoff/ (necpix, preamp and disc) and print the open items:
+The tests build the sequencer and both layouts, run the sequencer's Icarus bench and reset test and the tests of the flow's figure reader (`make test`, a few seconds), then run the sign-off whole on every configuration in signoff/ (necpix, preamp and disc) and print the open items:
 
     make check
+
+The sequencer's two sign-off benches can be run alone. `make logic` runs the bench and the reset test in build/logic, and `make flow` runs the OpenROAD flow in build/flow, in about 3 minutes on 2 cores. After `make flow`, `make gatesim` runs the routed netlist in both benches with the kit's cell models and no delays:
+
+    make logic
+    make flow
+    make gatesim
 
 The crossed corners of the supply, temperature and process ranges run outside CI, one bench at a time:
 
     make crossed
 
-The sign-off command `signoff` must be on the PATH, with ngspice 45, Icarus Verilog, Magic, Netgen, KLayout with its Python module (PYTHON_EXE, default python3) and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Until every part of the specification is built, `signoff run` ends SIGNOFF OPEN, with every open item in signoff/pending.
+The sign-off command `signoff` must be on the PATH, with ngspice 45, Icarus Verilog, Yosys, OpenROAD, Magic, Netgen, KLayout with its Python module (PYTHON_EXE, default python3) and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Until every part of the specification is built, `signoff run` ends SIGNOFF OPEN, with every open item in signoff/pending.
 
 ## Files
 
@@ -90,8 +100,9 @@ The sign-off command `signoff` must be on the PATH, with ngspice 45, Icarus Veri
 | rtl/ | The sequencer, necpix_seq.sv, and the wrapper that ngspice's d_cosim loads |
 | benches/ | ngspice decks, one for each bench of signoff/necpix.toml, with the shared fixtures |
 | layout/ | The klayout.db scripts of the drawn preamplifier and discriminator |
-| scripts/ | The test log reader and the crossed-corner run |
-| tests/ | The sequencer's short Icarus test, its list of known misses, and the planted faults in tests/faults |
+| flow/ | The sequencer's configuration, constraints and track and routing settings for the stock OpenROAD flow, the script that runs it, the timing report and the reader of its figures |
+| scripts/ | The logic bench's command, the test log reader and the crossed-corner run |
+| tests/ | The sequencer's Icarus bench, its reference model and list of known misses, the reset test, the tests of the flow's figure reader with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | The locked limits, the configuration and the pending list |
 | doc/ | The design review table, the design failures met, and the layout pictures that the layout scripts draw |
 
@@ -114,6 +125,41 @@ enable must stay low while the supplies ramp. With enable high and vdda still of
 ## Sequencer
 
 bias_en rises on the third clock edge after enable, through a two-stage synchroniser. wake_count is sampled on the same edge and clamped to WAKE_MIN (640 cycles, 16 us) and 3968 cycles, and armed rises when the count expires, whatever the discriminator is doing. A latch passes armed only while disc_out is low, and hit is disc_out and the latch, so a pulse that is under way at arming is dropped whole and a threshold below the baseline cannot stop the macro from arming. A falling enable clears bias_en, armed and the latch at once. The recommended wake_count is 1600 (40 us). WAKE_MIN is at least the slowest settling plus 25%: the baseline comes within 5 mV of its final value 11.5 us after enable at ss and 11.7 us at the slowest crossing of the ranges (slow MOS at 1.14 V and 60 C, run D), so 16 us leaves 36%.
+
+### Verification
+
+The testbench tests/necpix_seq_tb.sv drives the RTL beside a reference model, tests/necpix_seq_model.sv, which shares no code or registers with it. The model counts the rising clock edges since enable last changed, holds the clamp limits as numbers, and passes a hit only for a disc_out edge later than the arming time. The bench compares bias_en, armed and hit with the model 0.2 ns after every input or output event, and the number of rising edges of each at the end of every case. Its 91 cases cover:
+
+- wake_count 0, 1, 639, 640, 641, 1600, 3968, 3969 and 4095, each with a pulse while waking and one after arming, and arming within 100 us
+- enable high for 2, 10 and 20 ns at six phases of the clock, and a glitch followed within a clock by a lasting rise
+- enable low for 10, 20 and 5 ns during the synchroniser, during the count and after arming, at six phases, then a full wake-up
+- disc_out rising 60 to 2 ns before arming and 2 to 60 ns after it, for 30 and 150 ns, then a second pulse
+- disc_out high through expiry, released after arming or held through power-down
+- enable falling during a hit, and wake_count changing after its sampling edge
+
+Each mismatch prints a FAIL line, and the bench ends with `failures = N`. A failure listed in tests/seq_misses.txt is a known miss, which `make test` prints without failing; the list is empty. The sign-off row counts every failure, listed or not. The planted fault tests/faults/seq_hit_latch_bypass.patch gates hit with armed instead of the latch. The bench catches it with 42 failures, and `signoff run --only faults` passes on it.
+
+The reset test, tests/necpix_seq_reset_tb.sv, powers the sequencer up five times, each instance from unknown registers: all inputs unknown and then known at once, enable low while the clock is still unknown, the clock running before enable is driven, all inputs floating and then enable low, and disc_out unknown while enable is low. From one clock period after enable falls, every output is checked after each event and every 5 ns through two wake-ups. Any X or Z counts in `reset_unknowns = N`.
+
+### Implementation
+
+flow/run.sh runs the stock OpenROAD flow (platform ihp-sg13g2 under FLOW_HOME) on the RTL with flow/config.mk and flow/constraint.sdc, all outputs in the run folder. It then reads the routed database in OpenROAD with both Liberty corners and the extracted parasitics (flow/report.tcl). flow/figures.py prints the worst setup and hold slack over the two corners, and the routing violations, which are the detailed router's final count plus the antenna violations of check_antennas. The flow repairs both corners (CORNERS slow fast) with 0.1 ns of hold and setup margin. The constraints set a 25 ns clock with 0.25 ns of uncertainty and a 5% derate, early and late, on every cell and wire. The clock tree leaves have at most 8 sinks. The tracks are on the cells' grid, and the fill has no decap cells and is placed before detailed routing.
+
+| Result | Value |
+|---|---|
+| Cells after synthesis | 164, 2346 um2: 17 sg13g2_dfrbpq_1, 1 sg13g2_dlhq_1 |
+| Cells after routing, fill aside | 217, 2956 um2 at 39% utilization |
+| Worst setup slack on clk, slow | 16.1 ns |
+| disc_out to hit, slow, against 2 ns | 0.41 ns |
+| Worst hold slack, fast | 0.092 ns |
+| Routing violations, antenna violations | 0, 0 |
+| Flow time, 2 cores | 190 s |
+
+Yosys maps every register with the clear on a falling enable to sg13g2_dfrbpq_1, with enable on RESET_B. The latch's clear becomes logic around a plain latch: sg13g2_dlhq_1 with GATE = NAND(disc_out, enable) and D = AND(enable, armed), so with enable low the latch is transparent and holds 0. The routed netlist passes the bench and the reset test in Icarus with the kit's cell models, without delays (`make gatesim`).
+
+Registers to registers, wake_count (5 ns input delay) and bias_en and armed (5 ns output delay) are timed against clk, and disc_out to hit against a 2 ns bound. Three things are left untimed, as check_setup in the report lists. enable is a false path, so the recovery and removal of the 17 clears are not timed. This is safe because the second synchroniser stage and the counter hold their cleared values until the first stage has settled. The latch has no clock at its gate, so its D input is an unconstrained endpoint and the path from clk through armed and the latch to hit is not timed. hit has no output delay and is bounded only from disc_out. A disc_out edge that arrives while armed is changing at the latch, a few hundred picoseconds after the arming clock edge, can leave the latch undecided for that one pulse. The zero-delay benches don't show this.
+
+### In the whole circuit
 
 In ngspice the sequencer runs as its RTL in Icarus through d_cosim. Its outputs are buffered by kit standard cells at transistor level, so every analog switch sees a real CMOS edge. The clock reaches the sequencer's bridge from its pin with a 3 fF load and no cell, because a transistor-level clock buffer took most of the time steps of a whole-circuit run.
 
@@ -146,11 +192,13 @@ The extracted preamplifier gives about 9% less gain at pre_out than its schemati
 | disc_delay | The drawn discriminator alone with the bias and its next cell: delay from a 5 mV step over the threshold, trip point and hysteresis (signoff/disc.toml) | 56 s |
 | stability | Loop gain of the preamplifier and the replica by double injection, 1 kHz to 10 GHz, with the threshold 6 mV above the baseline | 14 s |
 | startup | Bias rails from enable and from a 10 us vdda ramp, to within 5%; a final unit current under half of its 1 uA fails | 599 s |
+| logic | The sequencer's Icarus bench against its reference model, and the reset test; no corners | 4 s, alone |
+| flow | The sequencer through the stock OpenROAD flow, then timing at the slow and fast corners on the extracted wiring and the routing counts; no corners | 193 s, alone on 2 cores |
 
-The times are the wall time of each bench at tt in run E, with up to eight simulations sharing the machine's eight cores, so one alone runs faster. Run E took 49 minutes of wall time and 310 minutes of CPU for the three configurations, with a second offset draw sharing the machine for its first half.
+The times are the wall time of each bench at tt in run E, the logic and flow benches aside, with up to eight simulations sharing the machine's eight cores, so one alone runs faster. Run E took 49 minutes of wall time and 310 minutes of CPU for the three configurations, with a second offset draw sharing the machine for its first half.
 
 Charge is injected through a 5 fF cap_cmim from a 50 ohm source with 100 ps edges. Each deck measures that capacitor at its corner on a copy of it and scales the step to it, and the charge it prints is that capacitance times the step across the injection capacitor. Steps accumulate instead of returning, because a slow return would inject the opposite charge into the sensor bias network. The threshold sits at its operating point in every bench: th_global, with th_local tied to it, 0.1 fC above the settled baseline, where the discriminator fires on a pulse. A threshold parked far away turns the input pair's pre_out device off and removes its load, which raised the gain at tt by 8%. The front-end benches start from the DC operating point, take the pre_out gain of a 1 fC pulse with the threshold 6 mV above the baseline, and then set it 0.1 fC above (the offset bench 0.1 fC above its sample's trip). The function deck stops 4 us before arming to set th_global 6 mV above the baseline for its 1 fC gain pulse, stops again 1 us before arming to set it 0.1 fC above the settled baseline from that gain, and resumes. The wake, power, startup and stability benches, which inject no charge, use 6 mV (about 0.1 fC). ENC is an estimate from the small-signal noise at the operating point, because devices are silent in an ngspice transient. Loop gains are measured by Middlebrook's double injection between two ports that necpix_analog joins (pre_out and feedback on the preamplifier, collector and sense on the replica). The beta-multiplier bias has no amplifier, so it has no loop of its own beyond its start-up.
 
 ## Tools
 
-The project needs `signoff`, the tested sign-off command of this machine (`signoff help`), ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, KLayout's Python module for the layout scripts, GNU make and Python 3, and the IHP SG13G2 kit under PDK_ROOT. signoff runs KLayout's DRC, Magic's extraction and Netgen's LVS on the drawn blocks. CI installs make and Python from Debian's packages.
+The project needs `signoff`, the tested sign-off command of this machine (`signoff help`), ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, Yosys 0.69 with its built-in slang frontend, OpenROAD 26Q2 with the OpenROAD flow scripts under FLOW_HOME, KLayout's Python module for the layout scripts, GNU make, Python 3 with pytest for the tests of the flow's figure reader, and the IHP SG13G2 kit under PDK_ROOT. signoff runs KLayout's DRC, Magic's extraction and Netgen's LVS on the drawn blocks. CI installs make, Python and pytest from Debian's packages.
