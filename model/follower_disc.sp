@@ -1,0 +1,46 @@
+necpix model extraction: follower and discriminator in dc
+* header.spice, cells.spice and levels.spice (the baseline and threshold from
+* the pulse deck) are read from the run folder, where this deck is run
+.include header.spice
+.include cells.spice
+.include benches/fixture.sp
+.include levels.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vlevel level 0 {vdd}
+xenable en enb level vdda 0 enable_drive
+
+xbias vdda 0 en enb vbp vbn ina necpix_bias
+rina ina 0 100k
+
+* pre_out swept around the baseline from about the preamplifier's output resistance
+vbase base_source 0 {baseline}
+vpre pre_source base_source 0
+rpre pre_source pre_out 15k
+
+* threshold at its operating point, th_local tied to it
+vth th_source 0 {threshold}
+rthg th_source th_global 10k
+rthl th_source th_local 10k
+
+xdriver vdda 0 enb vbn pre_out aout necpix_driver
+xdisc vdda 0 en enb vbn pre_out th_global th_local disc_out necpix_disc
+caout aout 0 200f
+xnext disc_in disc_out vddd 0 sg13g2_buf_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* follower over the pulse range
+dc vpre -0.1 0.5 2m
+wrdata follower.txt v(pre_out) v(aout)
+
+* trip rising, then release falling; each sweep starts from the last point
+dc vpre -10m 25m 0.05m
+wrdata trip.txt v(pre_out) v(disc_out)
+dc vpre 25m -10m -0.05m
+wrdata release.txt v(pre_out) v(disc_out)
+.endc
+.end
