@@ -8,9 +8,9 @@ PYTHON_EXE ?= python3
 RTL := rtl/necpix_seq.sv
 COSIM := rtl/necpix_seq_cosim.sv
 
-.PHONY: all rtl layout test test-seq signoff function crossed check clean
+.PHONY: all rtl layout model test test-seq signoff function crossed model-sweeps check clean
 
-all: rtl layout
+all: rtl layout model
 
 rtl: $(BUILD)/necpix_seq.vvp
 
@@ -30,6 +30,13 @@ $(BUILD)/necpix_disc.gds: layout/necpix_disc.py
 	@mkdir -p $(BUILD) doc
 	$(PYTHON_EXE) layout/necpix_disc.py
 
+# behavioural model for ngspice
+model: $(BUILD)/necpix_frontend.osdi
+
+$(BUILD)/necpix_frontend.osdi: model/necpix_frontend.va
+	@mkdir -p $(BUILD)
+	openvaf model/necpix_frontend.va -o $@
+
 $(BUILD)/necpix_seq_short_tb.vvp: $(RTL) tests/necpix_seq_short_tb.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $^
@@ -41,7 +48,7 @@ test-seq: $(BUILD)/necpix_seq_short_tb.vvp
 
 test: test-seq
 
-signoff: rtl layout
+signoff: rtl layout model
 	signoff run $(CONFIG)
 
 # the whole circuit at the typical corner
@@ -53,8 +60,18 @@ crossed: rtl layout
 	scripts/crossed_corners.sh necpix stability startup gain wake function
 	scripts/crossed_corners.sh disc disc_delay
 
+# sweeps on the model at one corner, outside CI; the model bench gives the
+# parameters and the noise bench the noise that the threshold scan adds
+MODEL_CORNER ?= tt
+MODEL_RUN := $(BUILD)/runs/model-sweeps-$(MODEL_CORNER)
+model-sweeps: rtl layout model
+	signoff sim $(CONFIG) model noise --corner $(MODEL_CORNER) -j 2 --out $(MODEL_RUN)
+	OPENBLAS_NUM_THREADS=1 python3 model/sweeps.py --corner $(MODEL_CORNER) --out $(BUILD)/model \
+		--parameters $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/model_parameters.json \
+		--noise $(MODEL_RUN)/spec/values.csv
+
 # every configuration is run whole, and any that fails fails the check
-check: rtl layout test
+check: rtl layout model test
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \

@@ -21,8 +21,14 @@ class MeasureError(Exception):
 def run_ngspice(deck, folder, log_name):
     """Run a deck in batch mode in folder; any error in its log is fatal."""
     log = Path(folder) / log_name
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+
+    # signoff's start-up file sets one thread; elsewhere the folder gets its own
+    if "SPICE_USERINIT_DIR" not in environment:
+        (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder)
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise MeasureError(f"ngspice on {Path(deck).name} exited with {done.returncode}, see {log}")
