@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 RTL := rtl/necpix_seq.sv
 COSIM := rtl/necpix_seq_cosim.sv
 
-.PHONY: all rtl layout model test test-seq signoff function crossed model-sweeps check clean
+.PHONY: all rtl layout model test test-seq test-model signoff function crossed model-sweeps check clean
 
 all: rtl layout model
 
@@ -46,7 +46,11 @@ test-seq: $(BUILD)/necpix_seq_short_tb.vvp
 	vvp -n $< | tee $(BUILD)/necpix_seq_short.log
 	python3 scripts/misses.py $(BUILD)/necpix_seq_short.log tests/seq_misses.txt
 
-test: test-seq
+# measurement code of the model bench; pytest and numpy come from Debian
+test-model:
+	OPENBLAS_NUM_THREADS=1 /usr/bin/python3 -m pytest -q tests/test_model_measure.py
+
+test: test-seq test-model
 
 signoff: rtl layout model
 	signoff run $(CONFIG)

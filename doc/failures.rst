@@ -258,6 +258,53 @@ TopMetal1 width at the settling capacitor
    1.26 um wide, sized to the via's enclosure instead of the layer's 1.64 um
    minimum (TM1.a).
 
+Model
+-----
+
+The entries below come from runs of the model bench with both blocks
+extracted.
+
+Discharge past Idis
+   The first model held the feedback discharge at Idis above its knee. On the
+   transistors the falling rate of a 10 fC pulse keeps rising with its height,
+   from 1.2 mV/ns at 40 mV to 3.3 mV/ns at 300 mV at tt, as if Mfb had an
+   output resistance of about 9 Mohm in saturation. An Idis taken from the
+   slope at mid-fall read 39 nA, and the model's 1 fC pulse fell too early. The
+   model now adds that resistance, and the bench fits the falling rate against
+   the height as a line between 15% and 60% of the large pulse. The model's
+   time over the threshold at 1 fC is still about 6% long (71 against 67 ns
+   at tt), because just after the peak the transistors fall faster.
+
+Baseline after a large pulse
+   After 10 fC the sensor bias pulls the baseline down by 3.3 mV at tt, and it
+   recovers with Rs and the coupling capacitor in about 1.6 us. Against the
+   baseline before the pulse, the falling rate near the end of the fall read
+   high. The bench measures the fall against the baseline 0.5 to 0.7 us after
+   the pulse.
+
+Soft limit at the headroom
+   A limit of the form v/(1 + (v/H)^n)^(1/n), of the fourth and then the
+   eighth order, lowered the slope of a 300 mV pulse by up to 8% and threw off
+   the fitted discharge. The limit is a smooth clip 10 mV wide, which leaves
+   the pulse unchanged up to about 30 mV under the headroom.
+
+Discriminator kick on aout
+   When the discriminator fires, vbn, which also biases the follower's sink,
+   dips by about 3 mV at tt and comes back in about 60 ns. The sink current
+   falls, and aout rises up to 3.3 mV above what the follower's DC curve gives
+   for the same pre_out, so the charge gain at aout at 1 fC reads about 2%
+   above the follower's DC gain times the gain at pre_out. The model takes its
+   follower from the DC curve and reads 1.9% under the transistors at tt for
+   this reason. The circuit is unchanged. A vbn of its own for the driver, or
+   more capacitance on vbn, would remove the kick, and that is open.
+
+Convergence at a threshold change
+   A first extraction deck stopped at 1.9 us, moved the threshold and resumed.
+   With a 0.5 ns step limit ngspice stopped with 'Too many iterations without
+   convergence' after the change, while at 0.2 and 1 ns it ran. The deck now
+   runs the 1 fC calibration pulse alone, then the whole schedule again with
+   the threshold set, through alterparam and reset as the gain bench does.
+
 Benches and whole circuit
 -------------------------
 
