@@ -205,7 +205,7 @@ def main():
     parser.add_argument("--noise", required=True, help="spec/values.csv of a noise bench run at the same corner")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
-    folder = Path(args.out)
+    folder = Path(args.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     extraction = json.loads(Path(args.parameters).read_text())

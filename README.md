@@ -43,7 +43,7 @@ The preamplifier and the discriminator are drawn, and every figure below comes f
 | Bias start-up to within 5% (us) | at most 10 | 2.2 | 3.4 | 1.4 | ss | 66% | met |
 | Preamplifier alone: gain at pre_out, 1 fC (mV/fC) | at least 41 | 53.7 | 49.2 | 57.8 | ss | 20% | met |
 | Discriminator alone: delay at 5 mV of overdrive (ns) | at most 14 | 11.2 | 13.0 | 9.8 | ss | 7% | met |
-| Model gain against the transistors | at most 5% | | | | | | open: no model yet |
+| Model gain at aout, 1 fC, against the transistors (%) | at most 5 | 1.90 | 0.67 | 2.21 | ff | 56% | met |
 | Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack 0 ns or more, 0 violations | | | | | | open: not built yet |
 
 The two block rows are the project's own, each on one drawn block with its neighbours as schematics: the preamplifier's gain at pre_out, which gives the specification's 35 mV/fC at aout through a follower gain of 0.85, and the discriminator's delay at 5 mV of overdrive, which a 0.2 fC pulse needs at ss. Both configurations also pass DRC with zero errors and LVS. The delay row holds 7% at ss, under the 10% of margin aimed at for every row; a 5 mV pulse of 12 ns still fires there with about 2 ns in hand. Its baseline sigma is 2.2 mV and the discriminator's own offset sigma 1.9 mV, against 3.2 and 1.8 mV on the first cut. One more 30-sample draw (`signoff sim signoff/necpix.toml offset --samples 30 --seed 2`) was started and stopped after 8 samples to leave the cores to run E, so its figure is not given; those 8 samples have a sigma of 0.039 fC. Other figures that the benches print in run E:
@@ -64,7 +64,9 @@ The two block rows are the project's own, each on one drawn block with its neigh
 
 The discharge slope grows with charge below about 80 mV of pulse height, because Mfb in weak inversion adds Idis (1 - exp(-v/Ut)) to its rest current; the Design failures document gives the detail under Discharge slope below 80 mV. disc_out stays high longer than the pulse stays over the threshold, by the hysteresis of about 1.3 mV. The active power at ff, which the specification does not bound, is 71.5 uW.
 
-The sequencer's short Icarus test (`make test`) passes its 46 checks.
+The model row's figures come from single runs of the model bench (`signoff sim signoff/necpix.toml model --corner tt`, and ss and ff), not from run E. The Model section gives the model's parameters and sweeps.
+
+The sequencer's short Icarus test (`make test`) passes its 46 checks, and the model's measurement tests pass their 14 cases.
 
 ## Use
 
@@ -72,13 +74,17 @@ The main job runs the whole circuit at the typical corner, with the sequencer's 
 
     make function
 
-The tests build the sequencer and both layouts, run the sequencer's Icarus test, then run the sign-off whole on every configuration in signoff/ (necpix, preamp and disc) and print the open items:
+The tests build the sequencer, both layouts and the model, run the sequencer's Icarus test and the model's measurement tests, then run the sign-off whole on every configuration in signoff/ (necpix, preamp and disc) and print the open items:
 
     make check
 
 The crossed corners of the supply, temperature and process ranges run outside CI, one bench at a time:
 
     make crossed
+
+The sweeps on the model run outside CI at one corner (tt, ss or ff) and write build/model:
+
+    make model-sweeps MODEL_CORNER=tt
 
 The sign-off command `signoff` must be on the PATH, with ngspice 45, Icarus Verilog, Magic, Netgen, KLayout with its Python module (PYTHON_EXE, default python3) and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Until every part of the specification is built, `signoff run` ends SIGNOFF OPEN, with every open item in signoff/pending.
 
@@ -90,8 +96,9 @@ The sign-off command `signoff` must be on the PATH, with ngspice 45, Icarus Veri
 | rtl/ | The sequencer, necpix_seq.sv, and the wrapper that ngspice's d_cosim loads |
 | benches/ | ngspice decks, one for each bench of signoff/necpix.toml, with the shared fixtures |
 | layout/ | The klayout.db scripts of the drawn preamplifier and discriminator |
+| model/ | The Verilog-A model, its extraction bench (a Python driver and three decks) and the sweeps on it |
 | scripts/ | The test log reader and the crossed-corner run |
-| tests/ | The sequencer's short Icarus test, its list of known misses, and the planted faults in tests/faults |
+| tests/ | The sequencer's short Icarus test, its list of known misses, the tests of the model's measurement code, and the planted faults in tests/faults |
 | signoff/ | The locked limits, the configuration and the pending list |
 | doc/ | The design review table, the design failures met, and the layout pictures that the layout scripts draw |
 
@@ -146,11 +153,52 @@ The extracted preamplifier gives about 9% less gain at pre_out than its schemati
 | disc_delay | The drawn discriminator alone with the bias and its next cell: delay from a 5 mV step over the threshold, trip point and hysteresis (signoff/disc.toml) | 56 s |
 | stability | Loop gain of the preamplifier and the replica by double injection, 1 kHz to 10 GHz, with the threshold 6 mV above the baseline | 14 s |
 | startup | Bias rails from enable and from a 10 us vdda ramp, to within 5%; a final unit current under half of its 1 uA fails | 599 s |
+| model | Whole circuit: 1 fC for the threshold, then 1, 0.2 and 10 fC; driver and discriminator in DC; then the model on the same pulses until its figures agree; gain at aout at 1 fC, model against transistors (command model/extract.py) | 96 s, outside run E |
 
 The times are the wall time of each bench at tt in run E, with up to eight simulations sharing the machine's eight cores, so one alone runs faster. Run E took 49 minutes of wall time and 310 minutes of CPU for the three configurations, with a second offset draw sharing the machine for its first half.
 
 Charge is injected through a 5 fF cap_cmim from a 50 ohm source with 100 ps edges. Each deck measures that capacitor at its corner on a copy of it and scales the step to it, and the charge it prints is that capacitance times the step across the injection capacitor. Steps accumulate instead of returning, because a slow return would inject the opposite charge into the sensor bias network. The threshold sits at its operating point in every bench: th_global, with th_local tied to it, 0.1 fC above the settled baseline, where the discriminator fires on a pulse. A threshold parked far away turns the input pair's pre_out device off and removes its load, which raised the gain at tt by 8%. The front-end benches start from the DC operating point, take the pre_out gain of a 1 fC pulse with the threshold 6 mV above the baseline, and then set it 0.1 fC above (the offset bench 0.1 fC above its sample's trip). The function deck stops 4 us before arming to set th_global 6 mV above the baseline for its 1 fC gain pulse, stops again 1 us before arming to set it 0.1 fC above the settled baseline from that gain, and resumes. The wake, power, startup and stability benches, which inject no charge, use 6 mV (about 0.1 fC). ENC is an estimate from the small-signal noise at the operating point, because devices are silent in an ngspice transient. Loop gains are measured by Middlebrook's double injection between two ports that necpix_analog joins (pre_out and feedback on the preamplifier, collector and sense on the replica). The beta-multiplier bias has no amplifier, so it has no loop of its own beyond its start-up.
 
+## Model
+
+model/necpix_frontend.va describes the signal path for the records too long for the transistors. OpenVAF compiles it into build/necpix_frontend.osdi (`make model`), and ngspice loads it with pre_osdi. Electrons leaving the input iin, which is held near vss, wait at the amplifier's input and move onto the effective feedback capacitance cf with the time constant rise_time. The feedback removes them at idis (1 - exp(-v/knee)) + v/saturation_resistance, where v is the stored pulse and the knee follows from rest_resistance, so a small pulse decays with cf times rest_resistance and a large one falls at about idis/cf, faster as it grows. pre_out is the baseline plus the stored pulse, clipped smoothly at the headroom. aout follows with the follower's gain and offset. disc_out comes from a tanh comparison of pre_out with (8 th_global + th_local)/9 plus disc_offset, on a state node that the hysteresis holds on its side and decision_time delays. The model is continuous in time and has no event functions.
+
+The model bench takes the parameters at each corner from the same whole analog circuit as the gain bench, with the threshold 0.1 fC above the settled baseline: 1 fC for the gain at pre_out, the 10 to 90% rise and the discriminator's delay, 0.2 fC for the decay at rest, and 10 fC for the headroom and the falling rate against height between 15% and 60% of it. A DC sweep of the driver and the discriminator, with pre_out from a source, gives the follower's gain over the 1 fC swing, its offset, the trip and the hysteresis. The model then runs the same pulses, and cf, idis, saturation_resistance, rest_resistance, rise_time, headroom and decision_time are each scaled by the ratio of the transistor figure to the model's until all agree within 0.5%. The follower is not fitted to the pulse, so gain_error_pct compares the gain at aout at 1 fC through the follower's DC curve. Each run leaves model_parameters.json in its run folder. The transistor part is a 1.3 us and a 5.5 us transient with a 1 ns step limit and three DC sweeps.
+
+| Parameter (figure of the model bench) | tt | ss | ff |
+|---|---|---|---|
+| Effective feedback capacitance, cf_ff (fF) | 15.5 | 16.5 | 14.5 |
+| Discharge current, idis_na (nA) | 14.9 | 14.3 | 18.6 |
+| Rest resistance, rest_mohm (Mohm) | 1.13 | 0.93 | 1.38 |
+| Saturation resistance, saturation_mohm (Mohm) | 8.7 | 7.7 | 10.2 |
+| Rise time constant, rise_ns (ns) | 2.75 | 3.14 | 2.47 |
+| Headroom above the baseline, headroom_mv (mV) | 410 | 338 | 483 |
+| Baseline, baseline_mv (mV) | 725 | 757 | 681 |
+| Follower gain, follower_gain | 0.869 | 0.870 | 0.867 |
+| Follower offset, follower_offset_mv (mV) | 314 | 367 | 259 |
+| Discriminator offset, disc_offset_mv (mV) | -1.79 | -1.49 | -2.33 |
+| Hysteresis, hysteresis_mv (mV) | 1.09 | 0.89 | 1.13 |
+| Decision time constant, decision_ns (ns) | 8.5 | 10.1 | 7.3 |
+| Gain at aout, 1 fC, transistors and model (mV/fC) | 46.19, 45.31 | 41.86, 41.57 | 49.93, 48.82 |
+| Time over the threshold at pre_out, 1 fC, transistors and model (ns) | 66.8, 71.1 | 63.5, 67.9 | 66.7, 71.6 |
+
+cf, idis and the resistances are seen from the injected charge, which reaches Cf through Cc, so idis is not the 20 nA that the replica sets. The model reads 0.7 to 2.2% under the transistors at aout, because the discriminator kicks vbn when it fires and lifts aout by up to 3 mV (Design failures, Discriminator kick on aout), and its time over the threshold at 1 fC is 6 to 7% long.
+
+`make model-sweeps` runs the model and noise benches at MODEL_CORNER, then model/sweeps.py on that corner's parameters. It writes, in build/model, charge_sweep_CORNER.csv (17 charges from 0.1 to 10 fC: peaks at pre_out and aout, gain, time over the threshold at pre_out and disc_out time), tot_curve_CORNER.csv (40 charges), threshold_scan_CORNER.csv (columns value, hits and injections, as the erfc fit takes them) and summary_CORNER.txt, which also lists every step that failed; the target then fails. The charge sweep and the time-over-threshold curve keep the threshold 0.1 fC above the baseline. The threshold scan sets it 0.2 fC above, injects each of 21 charges from 0.1 to 0.3 fC 100 times, and adds a gaussian noise current (trrandom with fixed seeds, 0.5 ns steps) sized so that the rms at aout equals the ENC of the noise bench times the model's gain. The scan's mean and width below are read from the 16, 50 and 84% points by interpolation, not fitted.
+
+| Model sweep | tt | ss | ff |
+|---|---|---|---|
+| Gain at aout, 1 fC (mV/fC) | 45.3 | 41.6 | 48.8 |
+| Peak-amplitude INL, 0.2 to 2.5 fC (%) | 1.02 | 1.15 | 0.93 |
+| Charge at which the peak falls 5% under that line (fC) | 7.6 | 6.8 | 8.5 |
+| Largest peak at aout (mV) | 356 | 294 | 419 |
+| Time over the threshold, slope over 0.5 to 2.5 fC and 2.5 to 10 fC (ns/fC) | 41.7, 17.7 | 41.2, 17.0 | 38.4, 17.5 |
+| Noise rms at aout, from the ENC (e-) of the noise bench (mV) | 1.00 (138) | 0.92 (138) | 1.12 (143) |
+| Hits without charge, 100 windows | 0 | 0 | 0 |
+| Scan with the threshold 0.2 fC above the baseline: mean (fC), width (e-) | 0.201, 186 | 0.212, 201 | 0.180, 148 |
+
+The scan is wider than the ENC, partly because a 0.2 fC pulse has about 9% less gain than 1 fC; the rest of the difference has not been analysed. The model's INL is above the transistors' (0.69% at tt), because its small pulses lose a little more height while they rise.
+
 ## Tools
 
-The project needs `signoff`, the tested sign-off command of this machine (`signoff help`), ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, KLayout's Python module for the layout scripts, GNU make and Python 3, and the IHP SG13G2 kit under PDK_ROOT. signoff runs KLayout's DRC, Magic's extraction and Netgen's LVS on the drawn blocks. CI installs make and Python from Debian's packages.
+The project needs `signoff`, the tested sign-off command of this machine (`signoff help`), ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, OpenVAF for the model, KLayout's Python module for the layout scripts, GNU make and Python 3 with numpy (and pytest for the model's tests), and the IHP SG13G2 kit under PDK_ROOT. signoff runs KLayout's DRC, Magic's extraction and Netgen's LVS on the drawn blocks. CI installs make, Python, numpy and pytest from Debian's packages.
