@@ -1,4 +1,3 @@
-`include "constants.vams"
 `include "disciplines.vams"
 
 module necpix_frontend(iin, th_global, th_local, pre_out, aout, disc_out, vdd, vss);
@@ -40,7 +39,8 @@ module necpix_frontend(iin, th_global, th_local, pre_out, aout, disc_out, vdd, v
         I(waiting) <+ ddt(cf * V(waiting)) + transfer - collected;
 
         // feedback discharge: rest_resistance for small pulses, idis for large ones,
-        // to which the feedback device's output resistance adds a slope
+        // to which the feedback device's output resistance adds a slope; the floor
+        // keeps the knee finite if saturation_resistance is set under rest_resistance
         knee = idis / max(1 / rest_resistance - 1 / saturation_resistance, 0.01 / rest_resistance);
         discharge = idis * (1 - exp(-V(stored) / knee)) + V(stored) / saturation_resistance;
         I(stored) <+ ddt(cf * V(stored)) + discharge - transfer;
