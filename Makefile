@@ -9,9 +9,9 @@ PDK_ROOT ?= /opt/pdk
 RTL := rtl/necpix_seq.sv
 COSIM := rtl/necpix_seq_cosim.sv
 
-.PHONY: all rtl layout test test-seq test-fit test-figures logic flow gatesim signoff function crossed check clean
+.PHONY: all rtl layout model test test-seq test-fit test-figures test-model logic flow gatesim signoff function crossed model-sweeps check clean
 
-all: rtl layout
+all: rtl layout model
 
 rtl: $(BUILD)/necpix_seq.vvp
 
@@ -30,6 +30,13 @@ $(BUILD)/necpix_preamp.gds: layout/necpix_preamp.py
 $(BUILD)/necpix_disc.gds: layout/necpix_disc.py
 	@mkdir -p $(BUILD) doc
 	$(PYTHON_EXE) layout/necpix_disc.py
+
+# behavioural model for ngspice
+model: $(BUILD)/necpix_frontend.osdi
+
+$(BUILD)/necpix_frontend.osdi: model/necpix_frontend.va
+	@mkdir -p $(BUILD)
+	openvaf model/necpix_frontend.va -o $@
 
 # sequencer bench against its reference model, and the reset test
 $(BUILD)/necpix_seq_tb.vvp: $(RTL) tests/necpix_seq_model.sv tests/necpix_seq_tb.sv
@@ -55,7 +62,11 @@ test-fit:
 test-figures:
 	/usr/bin/python3 -m pytest -q tests/test_flow_figures.py
 
-test: test-seq test-fit test-figures
+# measurement code of the model bench; pytest and numpy come from Debian
+test-model:
+	OPENBLAS_NUM_THREADS=1 /usr/bin/python3 -m pytest -q tests/test_model_measure.py
+
+test: test-seq test-fit test-figures test-model
 
 # the sequencer's sign-off benches, run as signoff runs them
 logic:
@@ -79,7 +90,9 @@ gatesim:
 	vvp -n $(BUILD)/necpix_seq_gate_reset_tb.vvp | tee $(BUILD)/necpix_seq_gate_reset_tb.log
 	grep -qx 'reset_unknowns = 0' $(BUILD)/necpix_seq_gate_reset_tb.log
 
-signoff: rtl layout
+test: test-seq test-model
+
+signoff: rtl layout model
 	signoff run $(CONFIG)
 
 # the whole circuit at the typical corner
@@ -91,8 +104,18 @@ crossed: rtl layout
 	scripts/crossed_corners.sh necpix stability startup gain wake function
 	scripts/crossed_corners.sh disc disc_delay
 
+# sweeps on the model at one corner, outside CI; the model bench gives the
+# parameters and the noise bench the noise that the threshold scan adds
+MODEL_CORNER ?= tt
+MODEL_RUN := $(BUILD)/runs/model-sweeps-$(MODEL_CORNER)
+model-sweeps: rtl layout model
+	signoff sim $(CONFIG) model noise --corner $(MODEL_CORNER) -j 2 --out $(MODEL_RUN)
+	OPENBLAS_NUM_THREADS=1 python3 model/sweeps.py --corner $(MODEL_CORNER) --out $(BUILD)/model \
+		--parameters $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/model_parameters.json \
+		--noise $(MODEL_RUN)/spec/values.csv
+
 # every configuration is run whole, and any that fails fails the check
-check: rtl layout test
+check: rtl layout model test
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
