@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 RTL := rtl/necpix_seq.sv
 COSIM := rtl/necpix_seq_cosim.sv
 
-.PHONY: all rtl layout model test test-seq test-fit test-figures test-model logic flow gatesim signoff function crossed model-sweeps check clean
+.PHONY: all rtl layout model test test-seq test-fit test-figures test-model logic flow gatesim signoff function crossed model-sweeps datasheet check clean
 
 all: rtl layout model
 
@@ -110,9 +110,17 @@ MODEL_CORNER ?= tt
 MODEL_RUN := $(BUILD)/runs/model-sweeps-$(MODEL_CORNER)
 model-sweeps: rtl layout model
 	signoff sim $(CONFIG) model noise --corner $(MODEL_CORNER) -j 2 --out $(MODEL_RUN)
-	OPENBLAS_NUM_THREADS=1 python3 model/sweeps.py --corner $(MODEL_CORNER) --out $(BUILD)/model \
+	OPENBLAS_NUM_THREADS=1 /usr/bin/python3 model/sweeps.py --corner $(MODEL_CORNER) --out $(BUILD)/model \
 		--parameters $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/model_parameters.json \
 		--noise $(MODEL_RUN)/spec/values.csv
+
+# the datasheet's curves, outside CI: the supply rejection, the model sweeps
+# at every corner, and the CI benches' outputs from a whole run of make check
+DATASHEET_RUN := $(BUILD)/runs/datasheet
+datasheet: rtl layout model
+	signoff sim $(CONFIG) supply --corner tt,ss,ff -j 3 --out $(DATASHEET_RUN)
+	for corner in tt ss ff; do $(MAKE) model-sweeps MODEL_CORNER=$$corner || exit 1; done
+	/usr/bin/python3 scripts/datasheet_plots.py doc $(BUILD)/model $(DATASHEET_RUN) $(BUILD)/signoff/necpix
 
 # every configuration is run whole, and any that fails fails the check
 check: rtl layout model test

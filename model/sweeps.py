@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy
 
+import scurve
 from measure import MeasureError, crossing, mean_between, peak_after, prepare_model, read_table, run_ngspice
 
 ELECTRON_FC = 1.602176634e-4
@@ -178,16 +179,12 @@ def threshold_scan(folder, corner, setup, target_rms):
     write_csv(folder / f"threshold_scan_{corner}.csv", ["value", "hits", "injections"],
               [(q, h, INJECTIONS) for q, h in zip(SCAN_CHARGES, hits)])
 
-    # quick 16, 50 and 84% points by interpolation, not a fit
-    share = numpy.maximum.accumulate(numpy.array(hits) / INJECTIONS)
-    points = {}
-    for level in (0.16, 0.5, 0.84):
-        above = numpy.nonzero(share >= level)[0]
-        points[level] = float(numpy.interp(level, share[above[0] - 1:above[0] + 1], SCAN_CHARGES[above[0] - 1:above[0] + 1])) \
-            if len(above) and above[0] > 0 else float("nan")
+    fit = scurve.fit_scan(scurve.make_scan(SCAN_CHARGES, hits, [INJECTIONS] * len(hits), name=f"threshold scan {corner}"),
+                          edge="rising")
     return {"scan_threshold_mv": (threshold - setup["baseline"]) * 1e3, "noise_rms_target_mv": target_rms * 1e3,
-            "noise_rms_mv": rms * 1e3, "pedestal_hits": pedestal_hits, "scan_mean_fc": points[0.5],
-            "scan_width_fc": (points[0.84] - points[0.16]) / 2, "scan_width_e": (points[0.84] - points[0.16]) / 2 / ELECTRON_FC}
+            "noise_rms_mv": rms * 1e3, "pedestal_hits": pedestal_hits, "scan_mean_fc": fit.mean,
+            "scan_mean_error_fc": fit.mean_error, "scan_sigma_fc": fit.sigma, "scan_sigma_error_fc": fit.sigma_error,
+            "scan_sigma_e": fit.sigma / ELECTRON_FC}
 
 
 def read_enc(values):
@@ -223,15 +220,17 @@ def main():
     for name, step, more in steps:
         try:
             results |= step(folder, args.corner, setup, *more)
-        except (MeasureError, ValueError, IndexError) as error:
+        except (MeasureError, scurve.ScanError, ValueError, IndexError) as error:
             failures.append(f"{name}: {error}")
             traceback.print_exc(file=sys.stderr)
+
+    if "scan_sigma_e" in results:
+        results["scan_sigma_over_enc"] = results["scan_sigma_e"] / enc
 
     lines = [f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}" for name, value in results.items()]
     lines += [f"failed: {failure}" for failure in failures]
     (folder / f"summary_{args.corner}.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    print(f"scan for the erfc fit: {folder / f'threshold_scan_{args.corner}.csv'} (value, hits, injections)")
     return 1 if failures else 0
 
 

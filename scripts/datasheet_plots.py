@@ -1,9 +1,11 @@
 """Draw the datasheet's curves from the bench runs and the model's sweeps.
 
-Usage: datasheet_plots.py RUNS MODEL OUT
-RUNS holds signoff's bench folders (BENCH/CORNER/ under spec/), MODEL the
-model sweeps' CSV files, OUT the folder for the PNG files.
+Usage: datasheet_plots.py OUT MODEL RUNS...
+OUT is the folder for the PNG files, MODEL holds the model sweeps' CSV files,
+and each of RUNS holds signoff's bench folders (spec/BENCH/CORNER/); a bench
+is read from the first of RUNS that has it.
 """
+import argparse
 import csv
 import pathlib
 import re
@@ -23,10 +25,11 @@ STYLE = {"tt": "-", "ss": "--", "ff": ":"}
 
 
 def run_file(runs, bench, corner, name):
-    path = runs / "spec" / bench / corner / name
-    if not path.is_file():
-        raise SystemExit(f"missing run output: {path}")
-    return path
+    for folder in runs:
+        path = folder / "spec" / bench / corner / name
+        if path.is_file():
+            return path
+    raise SystemExit(f"missing run output: spec/{bench}/{corner}/{name} in none of {', '.join(map(str, runs))}")
 
 
 def columns(path, count):
@@ -106,15 +109,69 @@ def wake(runs, out):
     save(fig, out, "wake.png")
 
 
-def main(runs, model, out):
-    runs, model, out = pathlib.Path(runs), pathlib.Path(model), pathlib.Path(out)
+def output_and_tot(runs, model, out):
+    gain, gain_axes = figure()
+    tot, tot_axes = figure()
+    for corner in CORNERS:
+        rows = read_csv(model / f"charge_sweep_{corner}.csv")
+        charge = [float(row["charge_fc"]) for row in rows]
+        gain_axes.plot(charge, [float(row["aout_peak_mv"]) for row in rows], STYLE[corner], label=f"model, {corner}")
+        rows = read_csv(model / f"tot_curve_{corner}.csv")
+        tot_axes.plot([float(row["charge_fc"]) for row in rows if row["tot_ns"]],
+                      [float(row["tot_ns"]) for row in rows if row["tot_ns"]], STYLE[corner], label=f"model, {corner}")
+
+        log = figures(run_file(runs, "linearity", corner, "run.log"))
+        points = [(log[f"charge_fc_{k}"], log[f"aout_mv_{k}"]) for k in range(8)]
+        gain_axes.plot(*zip(*points), "o", markersize=4, label=f"transistors, {corner}")
+        labels = ((1, "q0p5"), (2, "q1"), (5, "q2p5"))
+        points = [(log[f"charge_fc_{k}"], log[f"tot_ns_{label}"]) for k, label in labels]
+        tot_axes.plot(*zip(*points), "o", markersize=4, label=f"transistors, {corner}")
+        points = [(log[f"charge_fc_{k}"], log[f"disc_ns_{label}"]) for k, label in labels]
+        tot_axes.plot(*zip(*points), "x", markersize=5, label=f"disc_out, transistors, {corner}")
+    gain_axes.set_xlabel("charge (fC)")
+    gain_axes.set_ylabel("peak at aout (mV)")
+    gain_axes.legend(fontsize=7, ncol=2)
+    save(gain, out, "output_charge.png")
+    tot_axes.set_xlabel("charge (fC)")
+    tot_axes.set_ylabel("pre_out over the threshold (ns)")
+    tot_axes.legend(fontsize=7, ncol=2)
+    save(tot, out, "time_over_threshold.png")
+
+
+def threshold_scan(model, out):
+    fig, axes = figure()
+    for corner in CORNERS:
+        path = model / f"threshold_scan_{corner}.csv"
+        if not path.is_file():
+            raise SystemExit(f"missing model output: {path}")
+        scan = scurve.read_scan(str(path))
+        fit = scurve.fit_scan(scan, "rising")
+        share = scan.hits / scan.injections
+        line = axes.plot(scan.values, share, "o", markersize=3)[0]
+        fine = np.linspace(scan.values[0], scan.values[-1], 200)
+        axes.plot(fine, scurve.probability(fine, fit.mean, fit.sigma, "rising"), STYLE[corner], color=line.get_color(),
+                  label=f"{corner}: {fit.mean:.3f} fC, sigma {fit.sigma / 1.602176634e-4:.0f} e-")
+    axes.set_xlabel("charge (fC)")
+    axes.set_ylabel("hits over injections")
+    axes.legend(fontsize=8)
+    save(fig, out, "threshold_scan.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the datasheet's curves.")
+    parser.add_argument("out")
+    parser.add_argument("model")
+    parser.add_argument("runs", nargs="+")
+    options = parser.parse_args()
+    out, model = pathlib.Path(options.out), pathlib.Path(options.model)
+    runs = [pathlib.Path(folder) for folder in options.runs]
     out.mkdir(parents=True, exist_ok=True)
+    output_and_tot(runs, model, out)
+    threshold_scan(model, out)
     noise_density(runs, out)
     supply_rejection(runs, out)
     wake(runs, out)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        raise SystemExit(__doc__)
-    main(*sys.argv[1:])
+    main()
