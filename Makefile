@@ -114,11 +114,13 @@ model-sweeps: rtl layout model
 		--parameters $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/model_parameters.json \
 		--noise $(MODEL_RUN)/spec/values.csv
 
-# the datasheet's curves, outside CI: the supply rejection, the model sweeps
-# at every corner, and the CI benches' outputs from a whole run of make check
+# the datasheet's figures outside CI: the supply rejection, the th_local
+# weight and the model sweeps at every corner; the curves also read the CI
+# benches' outputs, so a whole run of make check comes first
 DATASHEET_RUN := $(BUILD)/runs/datasheet
 datasheet: rtl layout model
 	signoff sim $(CONFIG) supply --corner tt,ss,ff -j 3 --out $(DATASHEET_RUN)
+	signoff sim signoff/disc.toml th_local --corner tt,ss,ff -j 3 --out $(DATASHEET_RUN)-disc
 	for corner in tt ss ff; do $(MAKE) model-sweeps MODEL_CORNER=$$corner || exit 1; done
 	/usr/bin/python3 scripts/datasheet_plots.py doc $(BUILD)/model $(DATASHEET_RUN) $(BUILD)/signoff/necpix
 

@@ -98,11 +98,11 @@ whose circuits are the same.
    * - R8
      - The 1/9 weight of th_local holds only near th_local = th_global.
      - minor
-     - th_local is limited to th_global +-50 mV, and the datasheet will give
-       the measured weight.
+     - th_local is limited to th_global +-50 mV, and the datasheet gives
+       the measured weight. The pair is not degenerated.
      - th_local bench on the extracted discriminator (signoff/disc.toml),
-       every corner, outside run E. The weight runs from 0.079 at -50 mV to
-       0.151 at +50 mV at ss and from 0.088 to 0.138 at ff
+       every corner, in the datasheet's run G. The weight runs from 0.079 at
+       -50 mV to 0.151 at +50 mV at ss and from 0.088 to 0.138 at ff
    * - R9
      - A whole-circuit run takes about 4.5 s of one core per simulated
        microsecond, so two passes to set the threshold double the longest
@@ -110,9 +110,9 @@ whose circuits are the same.
      - minor
      - The threshold is set in the same pass (stop, alter, resume), and the
        longest bench is budgeted at 7 minutes of one core.
-     - Wall time of each bench at tt in the README (run E, eight runs
-       sharing the cores): at most 817 s (linearity); run B, one core: at
-       most 154 s
+     - Wall time of each bench at tt in the datasheet's Verification
+       section (the datasheet's run F, eight runs sharing the cores): at most
+       1009 s (linearity); run B, one core: at most 154 s
    * - R10
      - A fixed 0.2 V step on the 5 fF injection capacitor gives 1.099 fC at
        ss and 0.910 fC at ff.

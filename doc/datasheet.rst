@@ -1,0 +1,971 @@
+necpix charge front-end
+=======================
+
+necpix is a power-pulsed charge front-end hard macro for one pixel of a
+monolithic SiGe pixel detector chip in IHP SG13G2. It integrates the electrons
+that the sensor collects, gives an analog pulse proportional to their charge
+and a digital hit whose length grows with it, and powers down between spills.
+An npn13G2 common-emitter preamplifier integrates the charge on a small
+feedback capacitance. Its feedback resistor is a PMOS biased at a few nanoamps
+through a diode-connected reference on the output, so the same device carries
+the input transistor's base current and removes each pulse at a bounded
+current. A source follower drives the analog output, an NMOS-pair
+discriminator compares the preamplifier output with the threshold, and a
+switched bias generator with its own start-up feeds every block. A synchronous
+sequencer powers the analog blocks up and masks hits until a programmed wake
+count has expired.
+
+Block diagram
+-------------
+
+::
+
+     vdda -- Rs --+
+                  sensor -- Cc --+
+                                 |   +-------------------+  pre_out  +-------------+  disc_out
+                                 +-->| necpix_preamp     |-----+---->| necpix_disc |----------+
+                                     | Q1 (4 npn13G2),   |     |     +------^------+          |
+                                     | Cf, Mfb, Mref     |     |            | th_global,      |
+                                     +---------^---------+     |            | th_local        |
+                                               | ifb           |                              |
+                                     +---------+---------+  +--v------------+                 |
+                                     | necpix_replica    |  | necpix_driver |--> aout         |
+                                     +---------^---------+  +------^--------+    (200 fF)     |
+                                               | ina               | vbn                      |
+                                     +---------+-------------------+------+   en, enb  +------v-------+
+                                     | necpix_bias (switched, start-up)   |<-----------| necpix_seq   |--> hit
+                                     +------------------------------------+            +------^-------+
+                                                                             enable, wake_count, clk
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 62 20
+
+   * - Block
+     - Function
+     - Current at tt (uA)
+   * - necpix_bias
+     - Beta-multiplier reference with a start-up latch and enable switches.
+       It gives the load, follower, tail and nanoamp references, and pulls
+       every bias gate to its rail when off.
+     - 1.93
+   * - necpix_replica
+     - A scaled copy of Q1 whose base current, with a discharge current,
+       becomes the feedback current ifb. It tracks beta and temperature.
+     - 1.73
+   * - necpix_preamp
+     - Q1 as four npn13G2 instances, PMOS load, feedback cap_cmim, feedback
+       PMOS Mfb with its gate diode Mref on pre_out, coupling cap_cmim Cc,
+       sensor bias rhigh Rs and the switch that holds the sensor after enable
+     - 15.0
+   * - necpix_driver
+     - NMOS source follower into aout with its sink and a PMOS header
+     - 9.39
+   * - necpix_disc
+     - NMOS pair (pre_out against th_global and th_local), PMOS mirror, a
+       second stage whose trip tracks the mirror, hysteresis, an inverter and
+       a PMOS header
+     - 14.6
+   * - necpix_seq
+     - Enable synchroniser, 12-bit wake counter with a clamped count, bias_en,
+       armed and the hit latch (SystemVerilog)
+     - logic
+
+The currents are those of the power bench in run F (the Verification section
+lists the runs).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Function
+   * - sensor
+     - in
+     - Sensor cathode, biased to vdda through a 1 Mohm rhigh inside the macro
+   * - th_global
+     - in
+     - Global threshold, 0.6 to 1.1 V, absolute
+   * - th_local
+     - in
+     - Local threshold for trimming, th_global +-50 mV. Its weight is 1/9 near
+       th_global and 0.08 to 0.15 over the range (see Thresholds)
+   * - enable
+     - in
+     - 1 powers up. 0 powers down and clears the sequencer at once. Must be
+       held low until vdda, vddd and clk are valid
+   * - wake_count[11:0]
+     - in
+     - Clock cycles from the bias turning on to arming, clamped to 640 and
+       3968. Static from 100 ns before enable rises until armed
+   * - clk
+     - in
+     - 40 MHz
+   * - aout
+     - out
+     - Pulse proportional to charge, into 200 fF
+   * - hit
+     - out
+     - Discriminator output, masked until armed
+   * - vdda, vddd
+     - supply
+     - Analog and logic supplies, 1.14 to 1.26 V
+   * - vss
+     - ground
+     - Common ground and substrate
+
+Operation
+---------
+
+Power-down
+   With enable low every bias is off, the follower and discriminator headers
+   are open, pre_out and aout are held at vss and hit is 0. Rs keeps the
+   sensor at vdda, and the coupling node floats below Q1's base-emitter
+   voltage. The macro then draws 6.4 nA at ff and 60 C, of which 1 nA is the
+   sensor's leakage through Rs.
+
+Wake-up
+   When enable rises, bias_en rises on the third clock edge, through a
+   two-stage synchroniser, and wake_count is sampled on the same edge. The
+   bias starts within 2.2 us (3.4 us at ss), the replica delivers the feedback
+   current, and a switch holds the sensor at vdda for a few microseconds
+   while Mfb restores the coupling node. The baseline settles within 5 mV of
+   its final value 8.8 us after enable at tt and 11.5 us at ss. armed rises
+   when the clamped count expires, whatever the discriminator is doing. The
+   clamp at WAKE_MIN (640 cycles, 16 us) is the slowest settling seen plus
+   25% or more, so no setting arms on a moving baseline, and the clamp at 3968
+   cycles keeps the wake-up under 100 us. The recommended wake_count is 1600
+   (40 us). The least count that would be safe without the clamp is given in
+   the Further figures table.
+
+Thresholds
+   Both thresholds are absolute voltages. The system sets th_global from the
+   settled baseline, which it can read on aout through the follower's offset,
+   as in the threshold calibration of the FASER front-end (Martinelli et al.,
+   section 4.1). The benches set it 0.1 fC above the baseline (about 5 mV at
+   pre_out). The trip point at pre_out is (8 th_global + th_local)/9 near
+   th_local = th_global. Further away the weight of th_local grows with
+   th_local, because the th_local device takes more of the tail current as
+   its gate rises, so a trim of -50 and +50 mV moves the trip by -3.9 and
+   +7.5 mV at ss where a fixed 1/9 would give 5.6 mV each way.
+
+Hits
+   A charge Q raises pre_out by about Q/Cf. Mfb's gate follows pre_out
+   through Mref, so Mfb saturates and removes the charge at a bounded current,
+   and the pulse returns to the baseline in a time that grows with Q. The
+   latch of the sequencer passes armed only while disc_out is low, and hit is
+   disc_out and the latch, so a pulse that is under way at arming is dropped
+   whole and never cut short. A charge that arrives earlier before arming than
+   the discriminator's delay gives no hit. A falling enable clears bias_en,
+   armed and the latch at once.
+
+Supplies
+   enable must stay low while the supplies ramp. With enable high and vdda
+   still off, the sequencer would count and arm, and the preamplifier would
+   then start with its base discharged, so its output would sit at the rail
+   and give a hit for tens of microseconds. With vddd ramping and enable high,
+   the sequencer would never be cleared. Ripple on vdda reaches the input
+   through Rs and Cc as a current, so vdda must be quiet between 100 kHz and
+   10 MHz. 1 mV of ripple near 300 kHz equals 33 to 38 aC at pre_out, about
+   a third of the 0.1 fC threshold, and the transfer from vdda to aout peaks
+   there at up to +4.6 dB.
+
+Characteristics
+---------------
+
+Every row of the specification, with the project's own rows on the drawn
+blocks and the whole circuit. The corners are tt (1.20 V, 25 C), ss (1.14 V,
+0 C, resistors, capacitors and HBT at their worst case) and ff (1.26 V, 60 C,
+best case). The source says whether a figure comes from the extracted layout
+of the preamplifier and discriminator (with the bias, replica and driver as
+schematics with junction areas and estimated wire loads), from the schematics
+alone, from the model, or from the logic's own tools. The margin is taken at
+the worst corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 8 8 8 8 12 11
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Margin
+     - Source
+     - Run
+   * - Charge gain at 1 fC, aout into 200 fF (mV/fC)
+     - >= 35
+     - 46.2
+     - 41.9
+     - 49.9
+     - 20%
+     - extracted
+     - F
+   * - ENC, 1 kHz to 10 GHz, estimate from .noise (e-)
+     - <= 200
+     - 138
+     - 138
+     - 143
+     - 28%
+     - extracted
+     - F
+   * - ENC, stretch (e-)
+     - <= 130
+     - 138
+     - 138
+     - 143
+     - -10%, missed
+     - extracted
+     - F
+   * - Peak-amplitude INL, 0.2 to 2.5 fC (%)
+     - <= 3
+     - 0.69
+     - 0.72
+     - 0.54
+     - 76%
+     - extracted
+     - F
+   * - Peak-amplitude INL, 0.2 to 4 fC, stretch (%)
+     - <= 3
+     - 0.64
+     - 0.67
+     - 0.73
+     - 76%
+     - extracted
+     - F
+   * - Threshold offset sigma before trim, 30 samples at tt (fC)
+     - <= 0.06
+     - 0.049
+     -
+     -
+     - 19%
+     - extracted, mismatch
+     - F
+   * - Wake-up, enable to settled baseline and armed (us)
+     - <= 100
+     - 16.1
+     - 16.1
+     - 16.1
+     - 84%
+     - extracted
+     - F
+   * - Hits while vdda ramps, while waking or after arming at 6 mV
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - extracted
+     - F
+   * - Analog active power (uW)
+     - <= 70 at tt
+     - 51.2
+     -
+     -
+     - 27%
+     - extracted
+     - F
+   * - Analog power-down current (nA)
+     - <= 100 at ff
+     -
+     -
+     - 6.4
+     - 94%
+     - extracted
+     - F
+   * - Whole circuit at tt, wrong or missing hits and baseline faults
+     - 0
+     - 0
+     -
+     -
+     -
+     - extracted
+     - F
+   * - Whole circuit at every corner
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - extracted
+     - F
+   * - Least loop phase margin (deg)
+     - >= 45
+     - 74.8
+     - 76.2
+     - 89.8
+     - 66%
+     - extracted
+     - F
+   * - Bias start-up to within 5% (us)
+     - <= 10
+     - 2.2
+     - 3.4
+     - 1.4
+     - 66%
+     - extracted
+     - F
+   * - Model charge gain against the transistors (%)
+     - <= 5
+     - 1.90
+     - 0.67
+     - 2.21
+     - 56%
+     - model and extracted
+     - F
+   * - Preamplifier alone, gain at pre_out for 1 fC (mV/fC)
+     - >= 41
+     - 53.7
+     - 49.2
+     - 57.8
+     - 20%
+     - extracted
+     - F
+   * - Discriminator alone, delay at 5 mV of overdrive (ns)
+     - <= 14
+     - 11.2
+     - 13.0
+     - 9.8
+     - 7%
+     - extracted
+     - F
+   * - Sequencer bench against its reference model, failures
+     - 0
+     - 0
+     -
+     -
+     -
+     - RTL, Icarus
+     - F
+   * - Sequencer outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     -
+     - RTL, Icarus
+     - F
+   * - Sequencer worst setup slack, slow and fast, 5% derate (ns)
+     - >= 0
+     - 1.59
+     -
+     -
+     -
+     - routed, OpenROAD
+     - F
+   * - Sequencer worst hold slack, slow and fast, 5% derate (ns)
+     - >= 0
+     - 0.092
+     -
+     -
+     -
+     - routed, OpenROAD
+     - F
+   * - Sequencer routing violations
+     - 0
+     - 0
+     -
+     -
+     -
+     - routed, OpenROAD
+     - F
+
+The sequencer's figures are printed under tt, but the flow times the standard
+cells' own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. Its setup
+figure is the margin of a 2 ns bound from disc_out to hit. Clocked paths have
+16.1 ns of setup slack at slow. The preamplifier and discriminator rows are
+the project's own, each on one drawn block with its neighbours as schematics.
+The preamplifier's 41 mV/fC at pre_out gives the specification's 35 mV/fC at
+aout through a follower gain of 0.85, and the discriminator's delay at 5 mV is
+what a 0.2 fC pulse needs at ss. The delay row keeps 7% of margin at ss, under
+the 10% aimed at for every row. The only row missed is the ENC stretch row,
+which gates nothing.
+
+Further figures
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Source, run
+   * - Gain at pre_out, 1 fC (mV/fC)
+     - 52.1
+     - 47.6
+     - 56.2
+     - extracted, F
+   * - Threshold above the baseline, 0.1 fC (mV)
+     - 5.20
+     - 4.77
+     - 5.62
+     - extracted, F
+   * - Hit delay from the charge to disc_out, 0.2, 1 and 2.5 fC, which is
+       also the latest arrival before the arming edge that gives no hit (ns)
+     - 12.6, 6.1, 5.0
+     - 15.2, 7.2, 6.1
+     - 10.5, 5.2, 4.2
+     - extracted, F
+   * - Time over the threshold at pre_out, 0.5, 1 and 2.5 fC (ns)
+     - 42, 67, 117
+     - 40, 63, 113
+     - 43, 67, 114
+     - extracted, F
+   * - disc_out high, 0.5, 1 and 2.5 fC (ns)
+     - 74, 100, 147
+     - 68, 94, 141
+     - 81, 103, 144
+     - extracted, F
+   * - Slope at mid-fall, 0.5, 1 and 2.5 fC (mV/ns)
+     - 0.60, 0.94, 1.56
+     - 0.60, 0.93, 1.51
+     - 0.62, 1.00, 1.70
+     - extracted, F
+   * - Effective feedback capacitance (fF), specification near 22
+     - 15.5
+     - 16.5
+     - 14.5
+     - model from extracted, F
+   * - Rest resistance of the feedback (Mohm), specification a few hundred
+       kohm
+     - 1.13
+     - 0.93
+     - 1.38
+     - model from extracted, F
+   * - Supply rejection, vdda to aout at 10 kHz and at its peak, near
+       300 kHz (500 kHz at ff) (dB)
+     - -29.1, +4.6
+     - -31.4, +2.7
+     - -20.6, +4.3
+     - extracted, G
+   * - Charge equal to 1 mV of vdda ripple at pre_out, at 100 kHz, 1 MHz and
+       the peak (aC)
+     - 13.8, 21.6, 38
+     - 11.3, 15.2, 33
+     - 22.9, 33.8, 34
+     - extracted, G
+   * - Baseline settled within 5 mV after enable (us)
+     - 8.78
+     - 11.45
+     - 9.03
+     - extracted, F
+   * - Least safe wake_count without the clamp (cycles)
+     - 349
+     - 456
+     - 359
+     - extracted, F
+   * - Active power (uW)
+     - 51.2
+     -
+     - 71.5
+     - extracted, F
+   * - Off current by block: bias, replica, preamplifier (with the sensor's
+       1 nA), driver, discriminator (nA)
+     - 0.23, 0.12, 1.04, 0.01, 0.03
+     -
+     - 1.36, 2.15, 1.93, 0.19, 0.76
+     - extracted, F
+   * - ENC from the sensor leakage's shot noise alone (e-)
+     - 9.0
+     - 9.0
+     - 9.0
+     - extracted, F
+
+The hit delay runs from the injection edge to disc_out at half the supply, in
+the linearity bench. A charge that arrives that long or longer before the
+arming clock edge has raised disc_out before armed rises, so the latch stays
+closed and the pulse gives no hit. Every charge from 0.2 fC up that arrives
+15.2 ns or more before arming gives no hit at any corner. A
+charge that arrives inside that window, or after arming, gives a whole hit.
+An edge of disc_out within a few hundred picoseconds of the arming edge can
+leave the latch undecided for that pulse. The least safe wake_count is the
+count at which arming would meet the settled baseline, counted from bias_en,
+which rises 68 ns after enable in the benches. The clamp at 640 keeps every
+setting above it, 40% over the slowest corner.
+
+The effective feedback capacitance and the rest resistance are the model's
+parameters, seen from the injected charge (see Behavioural model). The
+specification describes a feedback capacitor near 22 fF and a resistor of a
+few hundred kilohms. A 22 fF feedback capacitance would miss 35 mV/fC at ss
+once pre_out carries the discriminator, so the cap_cmim is 3 fF and the rest
+comes from the Cbc of the four Q1 instances and the Mfb junctions. The rest
+resistance is about Ut/Idis with Idis near 20 nA, set as a compromise between
+the length of small pulses and the baseline's sensitivity to the feedback
+current's mismatch.
+
+The weight of th_local is measured on the extracted discriminator alone with
+th_global 6 mV above the rest level, as the shift of the trip over the step
+of th_local, both taken between the centres of trip and release on a slow
+ramp of pre_out (run G).
+
+.. list-table::
+   :header-rows: 1
+
+   * - th_local - th_global (mV)
+     - -50
+     - -25
+     - -10
+     - +10
+     - +25
+     - +50
+   * - Weight at tt
+     - 0.083
+     - 0.097
+     - 0.106
+     - 0.117
+     - 0.127
+     - 0.144
+   * - Weight at ss
+     - 0.079
+     - 0.094
+     - 0.105
+     - 0.119
+     - 0.130
+     - 0.151
+   * - Weight at ff
+     - 0.088
+     - 0.099
+     - 0.107
+     - 0.117
+     - 0.125
+     - 0.138
+
+Curves
+------
+
+Each curve is drawn by scripts/datasheet_plots.py (`make datasheet`) from the
+outputs of run F and run G.
+
+.. figure:: output_charge.png
+
+   Peak at aout against charge: the model from 0.1 to 10 fC (lines) and the
+   transistors from 0.2 to 4 fC (points). Model from extracted (run G) and
+   extracted (run F).
+
+.. figure:: time_over_threshold.png
+
+   Time of pre_out over the threshold against charge, on the model (lines) and
+   the transistors (points), with the time that disc_out stays high on the
+   transistors (crosses). Model (run G) and extracted (run F).
+
+.. figure:: wake.png
+
+   Wake-up at tt from enable: pre_out, aout and armed. Extracted, run F.
+
+.. figure:: threshold_scan.png
+
+   Threshold scan on the model with the threshold 0.2 fC above the baseline
+   and noise sized from the ENC, with its erfc fit. Model, run G.
+
+.. figure:: noise_density.png
+
+   Noise density at aout. Extracted, run F.
+
+.. figure:: supply_rejection.png
+
+   Transfer from vdda to aout. Extracted, run G.
+
+Behavioural model
+-----------------
+
+model/necpix_frontend.va describes the signal path for the records too long
+for the transistors. OpenVAF compiles it (`make model`), and ngspice loads it.
+Electrons leaving the input, which is held near vss, move onto the effective
+feedback capacitance cf with the time constant rise_time. The feedback removes
+them at idis (1 - exp(-v/knee)) + v/saturation_resistance, where v is the
+stored pulse and the knee follows from rest_resistance, so a small pulse
+decays with cf times rest_resistance and a large one falls at about idis/cf.
+pre_out is the baseline plus the stored pulse, clipped smoothly at the
+headroom. aout follows with the follower's gain and offset. disc_out comes
+from a tanh comparison of pre_out with the trip plus disc_offset, on a state
+node that the hysteresis holds on its side and decision_time delays. The model
+is continuous in time and uses no event functions.
+
+The model bench (command model/extract.py) takes the parameters at each corner
+from the whole analog circuit with the threshold 0.1 fC above the settled
+baseline: 1 fC for the gain at pre_out, the rise and the discriminator's
+delay, 0.2 fC for the decay at rest, and 10 fC for the headroom and the
+falling rate. A DC sweep of the driver and the discriminator gives the
+follower's gain, its offset, the trip and the hysteresis. The model then runs
+the same pulses, and cf, idis, the two resistances, rise_time, headroom and
+decision_time are scaled until the model's pulses agree within 0.5%. The
+follower is not fitted to the pulse, so gain_error_pct compares the gain at
+aout at 1 fC through the follower's DC curve.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Parameter (figure of the model bench, run F)
+     - tt
+     - ss
+     - ff
+   * - cf_ff, effective feedback capacitance (fF)
+     - 15.5
+     - 16.5
+     - 14.5
+   * - idis_na, discharge current seen from the input (nA)
+     - 14.9
+     - 14.3
+     - 18.6
+   * - rest_mohm, rest resistance (Mohm)
+     - 1.13
+     - 0.93
+     - 1.38
+   * - saturation_mohm, output resistance of the saturated feedback (Mohm)
+     - 8.7
+     - 7.7
+     - 10.2
+   * - rise_ns, rise time constant (ns)
+     - 2.75
+     - 3.14
+     - 2.47
+   * - headroom_mv, headroom above the baseline (mV)
+     - 410
+     - 338
+     - 483
+   * - follower_gain
+     - 0.869
+     - 0.870
+     - 0.867
+   * - follower_offset_mv (mV)
+     - 314
+     - 367
+     - 259
+   * - disc_offset_mv, trip against the threshold (mV)
+     - -1.79
+     - -1.49
+     - -2.33
+   * - hysteresis_mv (mV)
+     - 1.09
+     - 0.89
+     - 1.13
+   * - decision_ns, decision time constant (ns)
+     - 8.5
+     - 10.1
+     - 7.3
+   * - Gain at aout, 1 fC, transistors and model (mV/fC)
+     - 46.19, 45.31
+     - 41.86, 41.57
+     - 49.93, 48.82
+
+cf, idis and the resistances are seen from the injected charge, which reaches
+the feedback through Cc, so idis is not the 20 nA that the replica sets. The
+model reads 0.7 to 2.2% under the transistors at aout, because the
+discriminator kicks vbn when it fires and lifts aout by up to 3 mV. Its time
+over the threshold at 1 fC is 6 to 7% long, and the time that its disc_out
+stays high is shorter than the transistors' (about 80 against 100 ns at 1 fC,
+tt), because its discriminator releases at once when pre_out falls back
+through the hysteresis.
+
+`make model-sweeps MODEL_CORNER=C` runs the model and noise benches at one
+corner and then model/sweeps.py on its parameters (run G for tt, ss and ff).
+The charge sweep and the time-over-threshold curve keep the threshold 0.1 fC
+above the baseline. The threshold scan sets it 0.2 fC above, injects each of
+21 charges from 0.1 to 0.3 fC 100 times, and adds a gaussian noise current
+(trrandom with fixed seeds, 0.5 ns steps) sized so that the rms at aout
+equals the ENC of the noise bench times the model's gain. The scan goes
+through the erfc fit (model/scurve.py), which maximises the binomial
+likelihood and returns the mean and sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Model sweep (run G)
+     - tt
+     - ss
+     - ff
+   * - Gain at aout, 1 fC (mV/fC)
+     - 45.3
+     - 41.6
+     - 48.8
+   * - Peak-amplitude INL, 0.2 to 2.5 fC (%)
+     - 1.02
+     - 1.15
+     - 0.93
+   * - Charge at which the peak falls 5% under the line (fC)
+     - 7.6
+     - 6.8
+     - 8.5
+   * - Largest peak at aout (mV)
+     - 356
+     - 294
+     - 419
+   * - Time over the threshold, slope over 0.5 to 2.5 and 2.5 to 10 fC (ns/fC)
+     - 41.7, 17.7
+     - 41.2, 17.0
+     - 38.4, 17.5
+   * - Noise rms at aout (mV), from the ENC of the noise bench (e-)
+     - 1.00 (138)
+     - 0.92 (138)
+     - 1.12 (143)
+   * - Hits without charge, 100 windows
+     - 0
+     - 0
+     - 0
+   * - Scan mean (fC) and sigma (e-) from the erfc fit
+     - 0.200, 163
+     - 0.212, 189
+     - 0.184, 159
+   * - Scan sigma over the ENC
+     - 1.18
+     - 1.36
+     - 1.11
+
+The scan's sigma is 11 to 36% above the ENC. A 0.2 fC pulse has about 9%
+less gain than 1 fC, and the discriminator can fire on a noise excursion at
+any time while the pulse is near the threshold, not only at its peak. The
+share of each has not been measured. The model's INL is above the transistors',
+because its small pulses lose a little more height while they rise.
+
+Sequencer
+---------
+
+rtl/necpix_seq.sv is synchronous to clk, with every register cleared at once
+by a falling enable.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Signal
+     - Behaviour
+   * - bias_en
+     - Rises on the third clock edge after enable, through a two-stage
+       synchroniser, and falls with enable
+   * - wake_count
+     - Sampled on the edge that raises bias_en and clamped to WAKE_MIN (640)
+       and 3968
+   * - armed
+     - Rises when the clamped count has expired after bias_en, whatever
+       disc_out does
+   * - hit latch
+     - Passes armed only while disc_out is low, and holds it while disc_out is
+       high
+   * - hit
+     - disc_out and the latch
+
+The testbench tests/necpix_seq_tb.sv drives the RTL beside a reference model,
+tests/necpix_seq_model.sv, which shares no code or registers with it. The
+model counts the rising clock edges since enable last changed, holds the clamp
+limits as numbers, and passes a hit only for a disc_out edge later than the
+arming time. The bench compares bias_en, armed and hit with the model 0.2 ns
+after every input or output event, and the number of rising edges of each at
+the end of every case. Its 91 cases cover wake_count 0, 1, 639, 640, 641,
+1600, 3968, 3969 and 4095, enable glitches of 2 to 20 ns at six phases of the
+clock, enable falling during the synchroniser, the count and after arming,
+disc_out rising from 60 ns before arming to 60 ns after it, disc_out high
+through expiry, enable falling during a hit, and wake_count changing after
+its sampling edge. A failure listed in tests/seq_misses.txt is a known miss,
+which `make test` prints without failing. The list is empty, and the sign-off
+row counts every failure, listed or not. The reset test,
+tests/necpix_seq_reset_tb.sv, powers the sequencer up five times from unknown
+registers and inputs, and counts every unknown output from one clock period
+after enable falls.
+
+flow/run.sh runs the stock OpenROAD flow (platform ihp-sg13g2) on the RTL
+with flow/config.mk and flow/constraint.sdc, then times the routed design at
+both Liberty corners on the extracted parasitics (flow/report.tcl). The
+constraints set a 25 ns clock with 0.25 ns of uncertainty and a 5% derate,
+early and late, on every cell and wire.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Result (run F)
+     - Value
+   * - Cells after synthesis
+     - 164, 2346 um2, of which 17 sg13g2_dfrbpq_1 and 1 sg13g2_dlhq_1
+   * - Cells after routing, fill aside
+     - 217, 2956 um2 at 39% utilization
+   * - Worst setup slack on clk, slow
+     - 16.1 ns
+   * - disc_out to hit, slow, against 2 ns
+     - 0.41 ns
+   * - Worst hold slack, fast
+     - 0.092 ns
+   * - Routing and antenna violations
+     - 0, 0
+
+enable is a false path, so the recovery and removal of the 17 clears are not
+timed. This is safe because the second synchroniser stage and the counter hold
+their cleared values until the first stage has settled. The latch has no
+clock at its gate, so the path from clk through armed and the latch to hit is
+not timed, and hit is bounded only from disc_out. The routed netlist passes
+the bench and the reset test in Icarus with the kit's cell models and no
+delays (`make gatesim`, outside CI). In the whole-circuit benches the
+sequencer runs as its RTL in Icarus through ngspice's d_cosim, and its outputs
+are buffered by kit standard cells at transistor level, so every analog
+switch sees a real CMOS edge.
+
+Layout
+------
+
+The preamplifier and the discriminator are drawn by short klayout.db scripts
+in layout/, which place the kit's PCells and wire them with explicit paths and
+vias. Both pass DRC with zero errors and LVS, and every figure marked
+extracted comes from their Magic extraction (capacitance only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 62
+
+   * - Block
+     - Area (um2)
+     - Extracted wiring (fF)
+     - Matching
+   * - necpix_preamp
+     - 2983
+     - 118
+     - The four Q1 instances side by side with Mfb, Mref and Cf beside them,
+       and a short base node under a grounded Metal3 plate. A grounded line
+       runs between the base and the cell edge where pre_out, enb and vbp
+       leave.
+   * - necpix_disc
+     - 5249
+     - 184
+     - The pre_out device against the th_global and th_local devices in a
+       common centroid of four rows with dummies at the ends, and the mirror
+       interdigitated
+
+The extracted preamplifier gives about 9% less gain at pre_out than its
+schematic, from 1.2 fF of coupling between the base and the output nets. Cc's
+TopMetal1 top plate is on the base, so the level above must keep digital
+wires off TopMetal2 over it.
+
+.. figure:: necpix_preamp_layout.png
+
+   necpix_preamp, drawn by layout/necpix_preamp.py
+
+.. figure:: necpix_disc_layout.png
+
+   necpix_disc, drawn by layout/necpix_disc.py
+
+Verification
+------------
+
+Every row above is a row of signoff/necpix.limits.toml, signoff/preamp.toml or
+signoff/disc.toml, judged by `signoff run`. Only a last line of SIGNOFF PASS
+is signed off. The runs behind the figures are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Run
+     - What was run
+   * - F
+     - `bash .ci/run` on a clean clone of commit def3386 with an empty HOME,
+       which builds everything and runs `signoff run` whole on
+       signoff/necpix.toml, signoff/preamp.toml and signoff/disc.toml. All
+       three ended SIGNOFF PASS, in 54 minutes of wall time and 343 minutes
+       of CPU on eight cores, with the datasheet's run G sharing the machine
+       for its first half.
+   * - G
+     - The steps of `make datasheet` on the sources of commit def3386,
+       outside CI, each run as its own command: the supply bench and the
+       th_local bench at tt, ss and ff, then `make model-sweeps` at each
+       corner (the model and noise benches, then the sweeps on the model),
+       and scripts/datasheet_plots.py on these runs and run F.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 66 20
+
+   * - Bench
+     - What it runs
+     - Wall time at tt, run F
+   * - gain
+     - A 1 fC pulse for the threshold, then 1 fC from the operating point.
+       Charge, baseline and peaks at pre_out and aout
+     - 224 s
+   * - noise
+     - The gain transient, then .noise at aout from 1 kHz to 10 GHz with the
+       sensor leakage's shot noise, and again without it
+     - 238 s
+   * - linearity
+     - A 1 fC pulse for the threshold, then eight charges from 0.2 to 4 fC,
+       2.5 us apart. INL, slope at mid-fall, time over the threshold and hit
+       delay
+     - 1009 s
+   * - offset
+     - One mismatch sample: th_global falls through the trip, then two 1 fC
+       pulses for the sample's gain at pre_out. 30 samples at tt
+     - 369 s a sample
+   * - wake
+     - Whole circuit: vdda falls to 0 and ramps up again with enable low, then
+       enable with wake_count 0. Settling, arming and every hit
+     - 556 s
+   * - power
+     - Whole circuit, powered down and then on. vdda current averaged over a
+       window and each block's share through its supply pin
+     - 460 s
+   * - function
+     - Whole circuit: 2.5 fC powered down, waking and 20 ns before arming,
+       then 0.05, 0.2, 1 and 2.5 fC armed
+     - 585 s
+   * - stability
+     - Loop gain of the preamplifier and the replica by double injection
+     - 13 s
+   * - startup
+     - Bias rails from enable and from a 10 us vdda ramp, to within 5%
+     - 542 s
+   * - model
+     - Whole circuit at 1, 0.2 and 10 fC, DC sweeps of the driver and the
+       discriminator, then the model on the same pulses
+     - 88 s
+   * - logic
+     - The sequencer's bench against its reference model, and the reset test
+     - 3 s
+   * - flow
+     - The sequencer through the stock OpenROAD flow, then timing at the slow
+       and fast corners
+     - 186 s
+   * - preamp_gain
+     - The drawn preamplifier alone, gain at pre_out for 1 fC
+       (signoff/preamp.toml)
+     - 68 s
+   * - disc_delay
+     - The drawn discriminator alone, delay from a 5 mV step over the
+       threshold (signoff/disc.toml)
+     - 81 s
+   * - supply
+     - The gain transient for the threshold, then an AC sweep from vdda to
+       pre_out and aout (no row, run G)
+     - outside CI
+   * - th_local
+     - The drawn discriminator alone, trip and release on a slow ramp at
+       several th_local settings (no row, run G)
+     - outside CI
+
+Four planted faults are patches that signoff applies to a copy. Each fails
+its row. The replica without its Miller capacitor fails the phase margin, the
+bias's ina mirror drawn at its diode's length triples the discharge current
+that the model bench prints and fails the charge gain at ss, a missing via in
+the discriminator fails LVS, and a hit gated by armed instead of the latch
+fails the sequencer bench.
+
+Charge is injected through a 5 fF cap_cmim from a 50 ohm source with 100 ps
+edges. Each deck measures that capacitor at its corner and scales the step to
+it. The threshold sits at its operating point in every bench, 0.1 fC above the
+settled baseline. ENC is an estimate from the small-signal noise at the
+operating point, because devices are silent in an ngspice transient.
+
+Open items are listed in signoff/pending, which holds none. Three points
+stay open without a row. The ENC stretch row is missed by 10%. The
+discriminator kicks vbn when it fires, which lifts aout by up to 3 mV and
+adds about 2% to the gain at aout (Design failures, Discriminator kick on
+aout). A second 30-sample offset draw with another seed has not been run
+whole. The crossed corners of the specification's ranges (`make crossed`)
+were last run before the last changes to the discriminator, and the function
+bench was not run at them.
