@@ -177,8 +177,8 @@ Supplies
 Characteristics
 ---------------
 
-Every row of the specification, with the project's own rows on the drawn
-blocks and the whole circuit. The corners are tt (1.20 V, 25 C), ss (1.14 V,
+The table gives every row of the specification, with the project's own rows
+on the drawn blocks and the whole circuit. The corners are tt (1.20 V, 25 C), ss (1.14 V,
 0 C, resistors, capacitors and HBT at their worst case) and ff (1.26 V, 60 C,
 best case). The source says whether a figure comes from the extracted layout
 of the preamplifier and discriminator (with the bias, replica and driver as

@@ -106,16 +106,22 @@ def rise_time(time, signal, base, start, end):
     return crossing(time, signal, base + 0.9 * height, start, end=when) - crossing(time, signal, base + 0.1 * height, start, end=when)
 
 
-def decay_time(time, signal, reference, start, end, upper=0.5, lower=0.15):
-    """Time constant of an exponential tail, fitted in log between two shares of the height."""
+def falling_edge(time, signal, base, start, end, upper, lower):
+    """Times on the falling edge between two shares of the height above base, and the signal there."""
     top, when = peak_after(time, signal, start, end)
-    height = top - reference
+    height = top - base
     if height <= 0:
         raise MeasureError("the pulse has no height")
-    first = crossing(time, signal, reference + upper * height, when, rising=False, end=end)
-    last = crossing(time, signal, reference + lower * height, first, rising=False, end=end)
+    first = crossing(time, signal, base + upper * height, when, rising=False, end=end)
+    last = crossing(time, signal, base + lower * height, first, rising=False, end=end)
     grid = numpy.linspace(first, last, 200)
-    excess = numpy.interp(grid, time, signal) - reference
+    return grid, numpy.interp(grid, time, signal)
+
+
+def decay_time(time, signal, reference, start, end, upper=0.5, lower=0.15):
+    """Time constant of an exponential tail, fitted in log between two shares of the height."""
+    grid, level = falling_edge(time, signal, reference, start, end, upper, lower)
+    excess = level - reference
     slope = numpy.polyfit(grid, numpy.log(excess), 1)[0]
     if slope >= 0:
         raise MeasureError("the tail does not decay")
@@ -125,14 +131,7 @@ def decay_time(time, signal, reference, start, end, upper=0.5, lower=0.15):
 def fall_line(time, signal, base, start, end, upper=0.75, lower=0.25):
     """Falling rate against height on the falling edge between two shares of the height,
     as a straight line: rate = intercept + slope * (signal - base), in V/s and 1/s."""
-    top, when = peak_after(time, signal, start, end)
-    height = top - base
-    if height <= 0:
-        raise MeasureError("the pulse has no height")
-    first = crossing(time, signal, base + upper * height, when, rising=False, end=end)
-    last = crossing(time, signal, base + lower * height, first, rising=False, end=end)
-    grid = numpy.linspace(first, last, 200)
-    level = numpy.interp(grid, time, signal)
+    grid, level = falling_edge(time, signal, base, start, end, upper, lower)
     rate = -numpy.gradient(level, grid)
     slope, intercept = numpy.polyfit(level - base, rate, 1)
     return float(intercept), float(slope)

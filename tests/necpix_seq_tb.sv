@@ -105,6 +105,15 @@ module necpix_seq_tb;
         #(4 * PERIOD);
     endtask
 
+    // a pulse just after arming must give a hit; then power down
+    task automatic close_case(input realtime arm_time);
+        wait_until(arm_time + 30);
+        pulse(40);
+        #40;
+        power_down;
+        end_case;
+    endtask
+
     // wake_count is set well over 100 ns ahead of enable, which rises a
     // given time after a rising clock edge
     task automatic power_up(input int count, input realtime phase, output realtime arm_time);
@@ -171,11 +180,7 @@ module necpix_seq_tb;
         #5;
         enable = 1'b1;
         arm_time = arming_after($realtime, 640);
-        wait_until(arm_time + 30);
-        pulse(40);
-        #40;
-        power_down;
-        end_case;
+        close_case(arm_time);
     endtask
 
     // enable falls after a given number of clocks and rises again within a clock
@@ -191,11 +196,7 @@ module necpix_seq_tb;
         arm_time = arming_after($realtime, 640);
         #2000;
         pulse(50);
-        wait_until(arm_time + 30);
-        pulse(40);
-        #40;
-        power_down;
-        end_case;
+        close_case(arm_time);
     endtask
 
     // a first pulse around arming, then a second one well after it
@@ -257,11 +258,7 @@ module necpix_seq_tb;
         power_up(700, 9, arm_time);
         #(10 * PERIOD);
         wake_count = 12'd3000;
-        wait_until(arm_time + 30);
-        pulse(40);
-        #40;
-        power_down;
-        end_case;
+        close_case(arm_time);
     endtask
 
     // enable phases after a rising clock edge, and disc_out offsets from arming
