@@ -877,6 +877,18 @@ is signed off. The runs behind the figures are these.
        th_local bench at tt, ss and ff, then `make model-sweeps` at each
        corner (the model and noise benches, then the sweeps on the model),
        and scripts/datasheet_plots.py on these runs and run F.
+   * - H
+     - `make crossed` on the sources of commit c8abd7e, outside CI. It
+       runs the stability, gain, function, wake and startup benches and the
+       discriminator's delay bench at five crossings of the ranges, each at
+       1.14 V unless stated: ss at 60 C with wcs passives, ff at 60 C and at
+       0 C with bcs passives, ss at 0 C with bcs passives, and ff at 1.26 V
+       and 60 C with wcs passives.
+   * - I
+     - `signoff sim signoff/necpix.toml offset --samples 30 --seed 2` on the
+       sources of commit c8abd7e, outside CI, a second mismatch draw of the
+       offset row: sigma 0.042 fC, with a baseline sigma of 1.6 mV and a
+       discriminator offset sigma of 1.7 mV (run F's draw gives 0.049 fC).
 
 .. list-table::
    :header-rows: 1
@@ -961,11 +973,24 @@ it. The threshold sits at its operating point in every bench, 0.1 fC above the
 settled baseline. ENC is an estimate from the small-signal noise at the
 operating point, because devices are silent in an ngspice transient.
 
-Open items are listed in signoff/pending, which holds none. Three points
-stay open without a row. The ENC stretch row is missed by 10%. The
-discriminator kicks vbn when it fires, which lifts aout by up to 3 mV and
-adds about 2% to the gain at aout (Design failures, Discriminator kick on
-aout). A second 30-sample offset draw with another seed has not been run
-whole. The crossed corners of the specification's ranges (`make crossed`)
-were last run before the last changes to the discriminator, and the function
-bench was not run at them.
+Beyond the rows, the macro was run at five crossings of the specification's
+ranges (run H). Every row run there held: least phase margin 64.2 deg (ss
+with bcs passives), least gain 42.0 mV/fC, no function error and no hit while
+waking, start-up at most 2.9 us and discriminator delay at most 12.5 ns (ss
+at 1.14 V and 60 C). The slowest settling there is 11.7 us (ss at 1.14 V and
+60 C), so the least safe wake_count over every crossing is 467 and WAKE_MIN
+keeps 36%. A second mismatch draw of the offset row (run I) gives 0.042 fC.
+
+signoff/pending holds no open item. These points stay open without a row:
+
+- The ENC stretch row is missed by 10% (143 e- at ff against 130).
+- The discriminator kicks vbn when it fires, which lifts aout by up to 3 mV
+  and adds about 2% to the gain at aout (Design failures, Discriminator kick
+  on aout).
+- The discriminator's delay row keeps 7% of margin at ss, under the 10%
+  aimed at for every row.
+- A disc_out edge within a few hundred picoseconds of the arming clock edge
+  can leave the hit latch undecided for that pulse, which the zero-delay
+  logic benches can't show.
+- Ripple on vdda near 300 kHz reaches pre_out at up to twice its size (see
+  Supplies).
