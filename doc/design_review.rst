@@ -276,8 +276,12 @@ margin at a crossing), and the table gives the margins after that change. At
 the fast MOS, 1.14 V and 60 C the replica's summing mirror sat below 4 Ut of
 drain voltage, which cost loop gain but no row; it was lengthened (Design
 failures: Summing mirror headroom). The slowest settling, 11.7 us at ss_hot,
-sets WAKE_MIN: 640 cycles (16 us) leave 36% over it. The wake and start-up
-crossings ran before the last changes to the discriminator, on which neither
-the settling nor the start-up depends; the disc_delay crossings ran before its hysteresis was
-halved, which moved the ss delay by 0.2 ns at the specification's corners.
+sets WAKE_MIN: 640 cycles (16 us) leave 36% over it. The table's wake and
+start-up crossings ran before the last changes to the discriminator, and its
+disc_delay crossings before the hysteresis was halved. All five crossings
+were run again on the finished macro (commit c8abd7e, the datasheet's run H),
+with the function bench added: every row held, with 64.2 deg of least phase
+margin, 42.0 mV/fC of least gain, no function error, no hit while waking,
+11.7 us of slowest settling, 2.9 us of slowest start-up and 12.5 ns of
+longest discriminator delay, each at its worst crossing.
 
