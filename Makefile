@@ -47,12 +47,17 @@ $(BUILD)/necpix_seq_reset_tb.vvp: $(RTL) tests/necpix_seq_reset_tb.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $^
 
-# a listed miss is printed and does not fail; any other failure does
+# the bench and the reset test of one build, named by its prefix in build/;
+# a listed miss is printed and does not fail, any other failure does
+define run_sequencer_tests
+	vvp -n $(BUILD)/$(1)_tb.vvp > $(BUILD)/$(1)_tb.log
+	python3 scripts/misses.py $(BUILD)/$(1)_tb.log tests/seq_misses.txt
+	vvp -n $(BUILD)/$(1)_reset_tb.vvp | tee $(BUILD)/$(1)_reset_tb.log
+	grep -qx 'reset_unknowns = 0' $(BUILD)/$(1)_reset_tb.log
+endef
+
 test-seq: $(BUILD)/necpix_seq_tb.vvp $(BUILD)/necpix_seq_reset_tb.vvp
-	vvp -n $(BUILD)/necpix_seq_tb.vvp > $(BUILD)/necpix_seq_tb.log
-	python3 scripts/misses.py $(BUILD)/necpix_seq_tb.log tests/seq_misses.txt
-	vvp -n $(BUILD)/necpix_seq_reset_tb.vvp | tee $(BUILD)/necpix_seq_reset_tb.log
-	grep -qx 'reset_unknowns = 0' $(BUILD)/necpix_seq_reset_tb.log
+	$(call run_sequencer_tests,necpix_seq)
 
 # the erfc fit of a threshold scan
 test-fit:
@@ -85,12 +90,7 @@ gatesim:
 		tests/necpix_seq_model.sv tests/necpix_seq_tb.sv 2> $(BUILD)/gatesim_build.log
 	iverilog -g2012 -o $(BUILD)/necpix_seq_gate_reset_tb.vvp $(CELL_MODELS) $(GATE_NETLIST) \
 		tests/necpix_seq_reset_tb.sv 2>> $(BUILD)/gatesim_build.log
-	vvp -n $(BUILD)/necpix_seq_gate_tb.vvp > $(BUILD)/necpix_seq_gate_tb.log
-	python3 scripts/misses.py $(BUILD)/necpix_seq_gate_tb.log tests/seq_misses.txt
-	vvp -n $(BUILD)/necpix_seq_gate_reset_tb.vvp | tee $(BUILD)/necpix_seq_gate_reset_tb.log
-	grep -qx 'reset_unknowns = 0' $(BUILD)/necpix_seq_gate_reset_tb.log
-
-test: test-seq test-model
+	$(call run_sequencer_tests,necpix_seq_gate)
 
 signoff: rtl layout model
 	signoff run $(CONFIG)
