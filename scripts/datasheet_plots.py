@@ -8,7 +8,6 @@ is read from the first of RUNS that has it.
 import argparse
 import csv
 import pathlib
-import re
 import sys
 
 import matplotlib
@@ -19,6 +18,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 import scurve  # noqa: E402
+from measure import printed  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 STYLE = {"tt": "-", "ss": "--", "ff": ":"}
@@ -38,16 +38,6 @@ def columns(path, count):
     if data.ndim != 2 or data.shape[1] != 2 * count:
         raise SystemExit(f"{path}: expected {2 * count} columns, found {data.shape}")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
-
-
-def figures(path):
-    """The 'name = number' lines of a run log."""
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*([a-z_0-9]+)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
 
 
 def read_csv(path):
@@ -96,8 +86,8 @@ def supply_rejection(runs, out):
 
 def wake(runs, out):
     time, (aout, pre_out, armed, hit) = columns(run_file(runs, "wake", "tt", "wake_waveform.txt"), 4)
-    log = figures(run_file(runs, "wake", "tt", "run.log"))
-    enable_at = np.interp(0.5 * armed.max(), armed, time) - log["armed_us"] * 1e-6
+    log = run_file(runs, "wake", "tt", "run.log").read_text()
+    enable_at = np.interp(0.5 * armed.max(), armed, time) - printed(log, "armed_us") * 1e-6
     fig, axes = figure()
     start = time >= enable_at - 1e-6
     axes.plot((time[start] - enable_at) * 1e6, pre_out[start], label="pre_out")
@@ -120,13 +110,13 @@ def output_and_tot(runs, model, out):
         tot_axes.plot([float(row["charge_fc"]) for row in rows if row["tot_ns"]],
                       [float(row["tot_ns"]) for row in rows if row["tot_ns"]], STYLE[corner], label=f"model, {corner}")
 
-        log = figures(run_file(runs, "linearity", corner, "run.log"))
-        points = [(log[f"charge_fc_{k}"], log[f"aout_mv_{k}"]) for k in range(8)]
+        log = run_file(runs, "linearity", corner, "run.log").read_text()
+        points = [(printed(log, f"charge_fc_{k}"), printed(log, f"aout_mv_{k}")) for k in range(8)]
         gain_axes.plot(*zip(*points), "o", markersize=4, label=f"transistors, {corner}")
         labels = ((1, "q0p5"), (2, "q1"), (5, "q2p5"))
-        points = [(log[f"charge_fc_{k}"], log[f"tot_ns_{label}"]) for k, label in labels]
+        points = [(printed(log, f"charge_fc_{k}"), printed(log, f"tot_ns_{label}")) for k, label in labels]
         tot_axes.plot(*zip(*points), "o", markersize=4, label=f"transistors, {corner}")
-        points = [(log[f"charge_fc_{k}"], log[f"disc_ns_{label}"]) for k, label in labels]
+        points = [(printed(log, f"charge_fc_{k}"), printed(log, f"disc_ns_{label}")) for k, label in labels]
         tot_axes.plot(*zip(*points), "x", markersize=5, label=f"disc_out, transistors, {corner}")
     gain_axes.set_xlabel("charge (fC)")
     gain_axes.set_ylabel("peak at aout (mV)")
