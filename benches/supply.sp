@@ -44,8 +44,8 @@ ac dec 10 1k 100meg
 let to_pre = abs(v(xdut.pre_out))
 let to_aout = abs(v(aout))
 wrdata supply_rejection.txt to_pre to_aout
+let pre_gain = $pre_gain
 foreach frequency 10k 100k 1meg 10meg
-  let pre_gain = $pre_gain
   meas ac pre_ratio find to_pre at=$frequency
   meas ac aout_ratio find to_aout at=$frequency
   let psrr_aout_db = 20 * log10(aout_ratio)

@@ -166,6 +166,8 @@ def threshold_scan(folder, corner, setup, target_rms):
         if abs(rms / target_rms - 1) < 0.01:
             break
         sigma *= target_rms / rms
+    else:
+        raise MeasureError(f"the noise at aout is {rms * 1e3:.4g} mV rms after three sizings, not the {target_rms * 1e3:.4g} mV of the ENC")
 
     def one(k):
         name = f"scan_{corner}_{k:02d}"
