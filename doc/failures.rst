@@ -137,6 +137,15 @@ ina compliance
    bias output's 0.2 V compliance. Stacked diodes lift it to 0.35 V at tt but
    only 0.17 V at ff and 60 C.
 
+Supply ripple through Rs
+   The supply bench found vdda reaching pre_out at up to twice its size near
+   300 kHz (+4.6 dB to aout at tt), against -29 dB at 10 kHz. Rs holds the
+   sensor at vdda, so ripple drives a current through Rs and Cc into the input
+   above the corner of Rs with the sensor and coupling capacitance, and the
+   feedback passes it as signal. 1 mV there equals 33 to 38 aC, about a third
+   of the 0.1 fC threshold. No fix was taken: the datasheet asks for a quiet
+   vdda between 100 kHz and 10 MHz. A filtered sensor bias would remove it.
+
 Discriminator
 -------------
 
