@@ -96,7 +96,7 @@ signoff: rtl layout model
 	signoff run $(CONFIG)
 
 # the whole circuit at the typical corner
-function: rtl
+function: rtl layout
 	signoff sim $(CONFIG) function --corner tt
 
 # the crossings of the specification's ranges, outside CI

@@ -11,10 +11,10 @@ necpix discriminator alone: delay at 5 mV of overdrive, trip and hysteresis
 .param t_step=6u t_ramp=7.5u
 
 vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+vddd vddd 0 {vddd}
 
 * enable from kit cells
-venable level_source 0 pwl(0 0 0.2u 0 0.2005u {vdd})
+venable level_source 0 pwl(0 0 0.2u 0 0.2005u {vddd})
 rlevel level_source level 100
 xenable en enb level vddd 0 enable_drive
 

@@ -5,9 +5,9 @@
 .include benches/fixture.sp
 
 vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-vlevel level 0 {vdd}
-xenable en enb level vdda 0 enable_drive
+vddd vddd 0 {vddd}
+vlevel level 0 {vddd}
+xenable en enb level vddd 0 enable_drive
 
 xdut vdda 0 en enb sensor th_global th_local aout disc_out necpix_analog
 xsensor sensor 0 sensor_diode

@@ -9,8 +9,9 @@ necpix preamplifier charge gain at pre_out, 1 fC
 .param vstep=0.2
 
 vdda vdda 0 {vdd}
-vlevel level 0 {vdd}
-xenable en enb level vdda 0 enable_drive
+vddd vddd 0 {vddd}
+vlevel level 0 {vddd}
+xenable en enb level vddd 0 enable_drive
 
 * the preamplifier with its neighbours, pre_out and feedback joined as in necpix_analog
 xbias vdda 0 en enb vbp vbn ina necpix_bias

@@ -7,8 +7,9 @@ necpix loop gain of the preamplifier and of the replica
 .param vac_pre=0 iac_pre=0 vac_rep=0 iac_rep=0 threshold=1.1
 
 vdda vdda 0 {vdd}
-vlevel level 0 {vdd}
-xenable en enb level vdda 0 enable_drive
+vddd vddd 0 {vddd}
+vlevel level 0 {vddd}
+xenable en enb level vddd 0 enable_drive
 vth th_source 0 {threshold}
 rthg th_source th_global 10k
 rthl th_source th_local 10k

@@ -8,8 +8,9 @@ necpix bias start-up from enable and from a supply ramp
 * sets the threshold.
 .param ramp=0 awake=0 threshold=1.1
 vdda vdda 0 pwl(0 {vdd*(1-ramp)} 1u {vdd*(1-ramp)} 11u {vdd})
-ben level 0 v = {ramp} > 0.5 ? v(vdda) : ((time > 1u || {awake} > 0.5) ? {vdd} : 0)
-xenable en enb level vdda 0 enable_drive
+vddd vddd 0 pwl(0 {vddd*(1-ramp)} 1u {vddd*(1-ramp)} 11u {vddd})
+ben level 0 v = {ramp} > 0.5 ? v(vddd) : ((time > 1u || {awake} > 0.5) ? {vddd} : 0)
+xenable en enb level vddd 0 enable_drive
 
 vth th_source 0 {threshold}
 rthg th_source th_global 10k
@@ -18,7 +19,7 @@ rthl th_source th_local 10k
 xdut vdda 0 en enb sensor th_global th_local aout disc_out necpix_analog
 xsensor sensor 0 sensor_diode
 caout aout 0 200f
-xdisc_load disc_buffered disc_out vdda 0 sg13g2_buf_1
+xdisc_load disc_buffered disc_out vddd 0 sg13g2_buf_1
 
 * monitor devices on the bias rails, one unit each, drains held at 0.6 V
 vmon_n monitor_n 0 0.6

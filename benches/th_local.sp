@@ -13,10 +13,10 @@ necpix discriminator alone: trip point against th_local at fixed th_global
 .param t_start=5u period=6u
 
 vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+vddd vddd 0 {vddd}
 
 * enable from kit cells
-venable level_source 0 pwl(0 0 0.2u 0 0.2005u {vdd})
+venable level_source 0 pwl(0 0 0.2u 0 0.2005u {vddd})
 rlevel level_source level 100
 xenable en enb level vddd 0 enable_drive
 

@@ -15,13 +15,13 @@
 .csparam t_arm={t_arm}
 
 vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+vddd vddd 0 {vddd}
 
-vclk clk_source 0 pulse(0 {vdd} 0 0.5n 0.5n 12n 25n)
+vclk clk_source 0 pulse(0 {vddd} 0 0.5n 0.5n 12n 25n)
 rclk clk_source clk 100
-venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable + 0.5n} {vdd})
+venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable + 0.5n} {vddd})
 renable enable_source enable 100
-xwake w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 0 wake_word word={wake_count} high={vdd}
+xwake w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 0 wake_word word={wake_count} high={vddd}
 
 xdut vdda vddd 0 sensor th_global th_local enable clk
 + w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 aout hit necpix

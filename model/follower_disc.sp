@@ -7,9 +7,9 @@ necpix model extraction: follower and discriminator in dc
 .include levels.spice
 
 vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-vlevel level 0 {vdd}
-xenable en enb level vdda 0 enable_drive
+vddd vddd 0 {vddd}
+vlevel level 0 {vddd}
+xenable en enb level vddd 0 enable_drive
 
 xbias vdda 0 en enb vbp vbn ina necpix_bias
 rina ina 0 100k
