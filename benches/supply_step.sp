@@ -55,7 +55,7 @@ op
 let first = v(xdut.pre_out) + 6m
 alter vth dc = $&first
 stop when time = 2u
-tran 0.1n 35u 0 5n
+tran 0.2n 35u 0 5n
 let across = v(inj) - v(sensor)
 meas tran first_before find across at=0.99u
 meas tran first_after find across at=1.05u
