@@ -1,7 +1,7 @@
 necpix recovery from a 50 fC overload
 .include benches/frontend.sp
 
-.param vstep=0.2 vbig=2 threshold=1.1 t_test=9u
+.param vstep=0.2 vbig=2 threshold=1.1 t_test=30u
 
 * threshold at its operating point, th_local tied to it
 vth th_source 0 {threshold}
@@ -31,7 +31,6 @@ let step = 1f / cinj
 let big = 50f / cbig
 alterparam vstep = $&step
 alterparam vbig = $&big
-alterparam t_test = 30u
 reset
 save v(aout) v(xdut.pre_out) v(disc_buffered) v(vddd) v(inj) v(inj_big) v(sensor)
 
@@ -55,6 +54,9 @@ resume
 
 meas tran supply find v(vddd) at=0.5u
 let half = supply / 2
+* The overload pulls the sensor node down by about 250 mV, and the charge
+* through the injector is only complete when that has returned, so it is read
+* 200 ns after the step.
 let across_big = v(inj_big) - v(sensor)
 meas tran big_before find across_big at=2.99u
 meas tran big_after find across_big at=3.2u
