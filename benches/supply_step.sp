@@ -4,8 +4,8 @@ necpix vdda steps of 10 mV in 100 ns while armed
 
 .param unit=0.2 supply_step=10m
 
-* frontend.sp with vdda through 1 ohm; up at 3 us and 19 us, back at 11 us
-* and 27 us
+* the fixture of frontend.sp with vdda through 1 ohm, since frontend.sp puts
+* an ideal source on the pin; up at 3 us and 19 us, back at 11 us and 27 us
 vdda supply_source 0 pwl(0 {vdd}
 + 3u {vdd} 3.1u {vdd + supply_step}
 + 11u {vdd + supply_step} 11.1u {vdd}
