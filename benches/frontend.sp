@@ -4,7 +4,8 @@
 .include spice/necpix_analog.sp
 .include benches/fixture.sp
 
-vdda vdda 0 {vdd}
+vdda supply_source 0 {vdd}
+rsupply supply_source vdda 1
 vddd vddd 0 {vddd}
 vlevel level 0 {vddd}
 xenable en enb level vddd 0 enable_drive

@@ -1,29 +1,11 @@
 necpix vdda steps of 10 mV in 100 ns while armed
-.include spice/necpix_analog.sp
-.include benches/fixture.sp
+.include benches/frontend.sp
 
 .param unit=0.2 supply_step=10m
 
-* the fixture of frontend.sp with vdda through 1 ohm, since frontend.sp puts
-* an ideal source on the pin; up at 3 us and 19 us, back at 11 us and 27 us
-vdda supply_source 0 pwl(0 {vdd}
-+ 3u {vdd} 3.1u {vdd + supply_step}
-+ 11u {vdd + supply_step} 11.1u {vdd}
-+ 19u {vdd} 19.1u {vdd + supply_step}
-+ 27u {vdd + supply_step} 27.1u {vdd})
-rsupply supply_source vdda 1
-vddd vddd 0 {vddd}
-vlevel level 0 {vddd}
-xenable en enb level vddd 0 enable_drive
-
-xdut vdda 0 en enb sensor th_global th_local aout disc_out necpix_analog
-xsensor sensor 0 sensor_diode
-caout aout 0 200f
-xdisc_load disc_buffered disc_out vddd 0 sg13g2_buf_1
-
-rinj inj_source inj 50
-vcal cal 0 dc 0 ac 1
-xinj inj sensor cal 0 injector
+* up at 3 us and 19 us, back at 11 us and 27 us, each in 100 ns
+.csparam supply_low={vdd}
+.csparam supply_high={vdd + supply_step}
 
 * threshold at its operating point, th_local tied to it
 vth th_source 0 1.1
@@ -47,6 +29,7 @@ set cinj = "$&cinj"
 let volts = 1f / cinj
 alterparam unit = $&volts
 reset
+alter @vdda[pwl] = [ 0 $&supply_low 3u $&supply_low 3.1u $&supply_high 11u $&supply_high 11.1u $&supply_low 19u $&supply_low 19.1u $&supply_high 27u $&supply_high 27.1u $&supply_low ]
 save v(xdut.pre_out) v(aout) v(disc_buffered) v(vdda) v(vddd) v(inj) v(sensor)
 
 * calibration pulse with the threshold 6 mV above the baseline; at 2 us the
