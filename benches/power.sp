@@ -11,8 +11,8 @@ vdriver vdda vdda_driver 0
 vdisc vdda vdda_disc 0
 
 xbias vdda_bias vss en enb vbp vbn ina necpix_bias
-xreplica vdda_replica vss enb vbp vbn ina ifb replica_collector replica_collector necpix_replica
-xpreamp vdda_preamp vss enb vbp ifb sensor pre_out pre_out necpix_preamp
+xreplica vdda_replica vss enb vbp vbn ina sink hold replica_collector replica_collector necpix_replica
+xpreamp vdda_preamp vss enb vbp ina sink hold sensor pre_out pre_out necpix_preamp
 xdriver vdda_driver vss enb vbn pre_out aout necpix_driver
 xdisc vdda_disc vss en enb vbn pre_out th_global th_local disc_out necpix_disc
 .ends

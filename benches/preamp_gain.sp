@@ -15,8 +15,8 @@ xenable en enb level vddd 0 enable_drive
 
 * the preamplifier with its neighbours, pre_out and feedback joined as in necpix_analog
 xbias vdda 0 en enb vbp vbn ina necpix_bias
-xreplica vdda 0 enb vbp vbn ina ifb replica_collector replica_collector necpix_replica
-xpreamp vdda 0 enb vbp ifb sensor pre_out pre_out necpix_preamp
+xreplica vdda 0 enb vbp vbn ina sink hold replica_collector replica_collector necpix_replica
+xpreamp vdda 0 enb vbp ina sink hold sensor pre_out pre_out necpix_preamp
 xdriver vdda 0 enb vbn pre_out aout necpix_driver
 xdisc vdda 0 en enb vbn pre_out th_global th_local disc_out necpix_disc
 

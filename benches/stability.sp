@@ -15,8 +15,8 @@ rthg th_source th_global 10k
 rthl th_source th_local 10k
 
 xbias vdda 0 en enb vbp vbn ina necpix_bias
-xreplica vdda 0 enb vbp vbn ina ifb collector sense necpix_replica
-xpreamp vdda 0 enb vbp ifb sensor pre_out feedback necpix_preamp
+xreplica vdda 0 enb vbp vbn ina sink hold collector sense necpix_replica
+xpreamp vdda 0 enb vbp ina sink hold sensor pre_out feedback necpix_preamp
 xdriver vdda 0 enb vbn pre_out aout necpix_driver
 xdisc vdda 0 en enb vbn pre_out th_global th_local disc_out necpix_disc
 

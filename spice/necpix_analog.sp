@@ -2,10 +2,10 @@
 
 * bias and feedback current
 xbias vdda vss en enb vbp vbn ina necpix_bias
-xreplica vdda vss enb vbp vbn ina ifb replica_collector replica_collector necpix_replica
+xreplica vdda vss enb vbp vbn ina sink hold replica_collector replica_collector necpix_replica
 
 * signal path
-xpreamp vdda vss enb vbp ifb sensor pre_out pre_out necpix_preamp
+xpreamp vdda vss enb vbp ina sink hold sensor pre_out pre_out necpix_preamp
 xdriver vdda vss enb vbn pre_out aout necpix_driver
 xdisc vdda vss en enb vbn pre_out th_global th_local disc_out necpix_disc
 

@@ -1,10 +1,12 @@
-.subckt necpix_preamp vdda vss enb vbp ifb sensor pre_out feedback
+.subckt necpix_preamp vdda vss enb vbp ina sink hold sensor pre_out feedback
 * pre_out carries the amplifier side of the output node and feedback the network
 * returned to the base; the level above joins them, and the stability bench opens
 * the loop between them
 
 * sensor bias and coupling
-xrs vdda sensor vss rhigh w=0.5u l=340u ; 1 mohm, low parallel noise
+* The element is a diode-connected pmos carrying the sensor's leakage. Its size is a window: narrower
+* drops too far at ss, wider or shorter falls under 20 mohm at ff, longer couples vdda into the sensor.
+xmsensor sensor sensor vdda vdda sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcc base sensor cap_cmim w=31.6u l=31.6u ; 1.5 pf, top plate on the base node
 
 * input transistor
@@ -83,19 +85,33 @@ xmfb9a base ifb string feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=
 xmfb9b string ifb feedback feedback sg13_lv_pmos w=0.3u l=0.6u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xcref ifb feedback cap_cmim w=6.3u l=6.3u ; 60 ff, keeps mfb vsg within a few mv during a pulse
 
+* ifb cascode
+* It sits beside cref so that ifb stays inside the block; the wire from the replica ends on its
+* source, which does not follow pre_out.
+xmcascode ifb ina sink vss sg13_lv_nmos w=0.6u l=16u as=0.18p ad=0.18p ps=2.4u pd=2.4u ; matches the replica's level diode
+
 * power-up charge
 * Conducts only while the output is well above vbp, that is while q1 is still off at power-up,
 * and charges the coupling capacitor far faster than mfb alone.
 xmstart base vbp feedback vdda sg13_lv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
-* sensor bias settling
-* The base rises by a few hundred mV at power-up and drags the sensor node above vdda through
-* cc, and rs alone would take tens of microseconds to bring it back. A switch across rs holds
-* the sensor at vdda until a vbp current has charged settle, a few microseconds after enable.
-xmsettle sensor settle vdda vdda sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmsetcharge settle vbp vdda vdda sg13_lv_pmos w=0.3u l=20u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; about 15 na
+* sensor hold
+* The base rises by about 0.7 v at power-up and drags the sensor up through cc. The switch ties the
+* sensor to hold, a copy of the element with 400 fingers carrying the replica's 400 na reference, so
+* it sinks that charge in a few microseconds and leaves the sensor at the element's own level when a
+* vbp current has charged settle.
+xmhold0 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u ; element fingers
+xmhold1 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u
+xmhold2 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u
+xmhold3 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u
+xmhold4 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u
+xmhold5 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u
+xmhold6 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u
+xmhold7 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u
+xmsettle sensor settle hold vdda sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsetcharge settle vbp vdda vdda sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; about 7 na
 xmsetreset settle enb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xcsettle settle vss cap_cmim w=6.3u l=6.3u ; 60 ff, about 3 us
+xcsettle settle vss cap_cmim w=7.75u l=7.75u ; 90 ff, about 9 us
 
 * power-down clamp
 xmclamp pre_out enb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u

@@ -1,4 +1,4 @@
-.subckt necpix_replica vdda vss enb vbp vbn ina ifb collector sense
+.subckt necpix_replica vdda vss enb vbp vbn ina sink hold collector sense
 * collector and sense are joined by the level above; the stability bench opens
 * the loop between them
 
@@ -43,12 +43,14 @@ xmc13 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6
 xmc14 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
 xmc15 ina gate vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u
 
-* summing node and cascoded ifb sink
-* The stacked diodes set the gate of the ifb sink's cascode.
+* summing node and ifb sink
+* The stacked diodes set the gate of the ifb sink's cascode, which sits in the preamplifier.
 xmlevel ina ina sum vss sg13_lv_nmos w=0.6u l=16u as=0.18p ad=0.18p ps=2.4u pd=2.4u
 xmsum sum sum vss vss sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.4u pd=2.4u ; 19 um2 against the baseline spread, long to keep sum above 4 ut
-xmcascode ifb ina mirror vss sg13_lv_nmos w=0.6u l=16u as=0.18p ad=0.18p ps=2.4u pd=2.4u
-xmifb mirror sum vss vss sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.4u pd=2.4u
+xmifb sink sum vss vss sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.4u pd=2.4u
+
+* sensor hold reference
+xmhold hold vbn vss vss sg13_lv_nmos w=1u l=8.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 400 na
 
 * power-down
 * Off, the collector is lifted to about vdda - vt rather than grounded: the level sense then turns
