@@ -14,8 +14,8 @@ MREF_STRINGS = 6
 MREF_SERIES = 6
 LOAD_FINGERS = 15
 LOAD_ROWS = 2
-RS_LENGTH = 340.0
-RS_BENDS = 9
+HOLD_COLUMNS = 8
+HOLD_FINGERS = 50
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "necpix_preamp.gds")
@@ -109,16 +109,14 @@ def fingers_per_row():
     return [LOAD_FINGERS // LOAD_ROWS + (1 if row < LOAD_FINGERS % LOAD_ROWS else 0) for row in range(LOAD_ROWS)]
 
 
-# sensor bias resistor, both terminals at the top
-# The kit's model counts 0.68 um of body for each bend and the extraction 1.18 um. The segments
-# take the mean, so that either length is within 0.7% of RS_LENGTH.
-model_bend = 2 / 1.85 * 0.46 + 0.18
-extracted_bend = 1.18
-rs_segment = (RS_LENGTH - RS_BENDS * (model_bend + extracted_bend) / 2) / (RS_BENDS + 1)
-rs_segment = round(rs_segment / 0.005) * 0.005
-rs_y = max(36.8, rs_segment + 3.3)
-rs = place("rhigh", {"w": "0.5u", "l": um(rs_segment), "b": RS_BENDS}, 7.8, rs_y, 180)
-rs_vdda, rs_sensor = boxes(rs, "metal1")
+# sensor hold columns, left of the coupling capacitor
+hold_pitch = 2.2
+hold_y = 2.0
+hold_left = 8.5 - (HOLD_COLUMNS - 1) * hold_pitch - 1.18
+hold_x = [hold_left + k * hold_pitch for k in range(HOLD_COLUMNS)]
+hold_top = hold_y + HOLD_FINGERS * 0.58 + 0.3
+hold_bus_y = hold_top + 0.5
+left = hold_left - 2.2
 
 # coupling capacitor, top plate on the base
 cc = place("cmim", {"w": "31.6u", "l": "31.6u"}, 10.0, 3.4)
@@ -158,7 +156,7 @@ vss_x = pre_out_x + 2.1
 right = vss_x + 1.2
 vbp_y = load_y[-1] + 4.1
 settle_y = load_y[-1] + 3.7
-rail_y = max(rs_y + 1.4, vbp_y + 5.7)
+rail_y = vbp_y + 5.7
 height = rail_y + 0.8
 
 # feedback capacitor under the base strap
@@ -213,19 +211,15 @@ box("nwell", 43.0, load_y[0] - 0.8, max(load_ends) + 0.76, settle_y + 0.61)
 box("nwell", 43.0, mstart_y - 0.4, 46.5, load_y[0] - 0.2)
 
 # rails
-wire("metal2", [(0.6, rail_y), (right, rail_y)], 0.8)
-wire("metal1", [(0.6, 0.7), (right, 0.7)], 0.8)
-pin("metal2", "vdda", 0.6, rail_y - 0.4, 1.2, rail_y + 0.4)
-pin("metal1", "vss", 0.6, 0.3, 1.2, 1.1)
+wire("metal2", [(left, rail_y), (right, rail_y)], 0.8)
+wire("metal1", [(left, 0.7), (right, 0.7)], 0.8)
+pin("metal2", "vdda", left, rail_y - 0.4, left + 0.6, rail_y + 0.4)
+pin("metal1", "vss", left, 0.3, left + 0.6, 1.1)
 stack(vss_x, 0.7, "metal1", "metal3")
 wire("metal3", [(vss_x, 0.7), (vss_x, settle_y - 1.2)], 0.4)
 
-# sensor bias
-x = rs_vdda.center().x
-wire("metal1", [(x, rs_vdda.center().y), (x, rail_y)], 0.3)
-stack(x, rail_y, "metal1", "metal2")
+# sensor tap on the coupling capacitor
 sensor_x, sensor_y = 9.1, cc_plate.top + 0.6
-wire("metal1", [(rs_sensor.center().x, rs_sensor.center().y), (sensor_x, rs_sensor.center().y), (sensor_x, sensor_y)], 0.26)
 stack(sensor_x, sensor_y, "metal1", "metal5")
 box("metal5", sensor_x - 0.2, cc_plate.top - 0.3, cc_plate.left + 0.4, sensor_y + 0.2)
 wire("metal3", [(sensor_x, sensor_y), (sensor_x, height)], 0.4)
@@ -299,8 +293,22 @@ vias("topvia1", ifb_plate, 2.51)
 stack(ifb_plate, 2.51, "metal2", "metal5")
 wire("metal2", [(ifb_x, 2.51), (ifb_plate, 2.51)], 0.3)
 stack(ifb_x, 2.51, "metal1", "metal2")
-wire("metal2", [(ifb_x, 0.0), (ifb_x, 2.51)], 0.3)
-pin("metal2", "ifb", ifb_x - 0.15, 0.0, ifb_x + 0.15, 0.4)
+
+# ifb cascode under the reference strings: drain to ifb on the left, gate and source to the pins on the right
+cascode_x, cascode_y = 48.4, 1.6
+place("nmos", {"w": "0.6u", "l": "16u", "ng": 1}, cascode_x, cascode_y)
+box("metal1", ifb_x - 0.2, cascode_y + 0.17, cascode_x + 0.3, cascode_y + 1.11)
+cascode_gate = cascode_x + 16.05
+box("poly", cascode_gate - 0.3, cascode_y + 0.7, cascode_x + 16.34, cascode_y + 1.3)
+contact(cascode_gate, cascode_y + 1.15, "poly")
+stack(cascode_gate, cascode_y + 1.15, "metal1", "metal3")
+wire("metal3", [(cascode_gate, 0.0), (cascode_gate, cascode_y + 1.15)], 0.4)
+pin("metal3", "ina", cascode_gate - 0.2, 0.0, cascode_gate + 0.2, 0.4)
+sink_x = cascode_x + 17.0
+wire("metal1", [(cascode_x + 16.53, cascode_y + 0.3), (sink_x, cascode_y + 0.3)], 0.26)
+stack(sink_x, cascode_y + 0.3, "metal1", "metal2")
+wire("metal2", [(sink_x, 0.0), (sink_x, cascode_y + 0.3)], 0.3)
+pin("metal2", "sink", sink_x - 0.15, 0.0, sink_x + 0.15, 0.4)
 stack(feedback_bus, 3.3, "metal1", "metal3")
 wire("metal3", [(feedback_bus, 0.0), (feedback_bus, 3.3)], 0.4)
 pin("metal3", "feedback", feedback_bus - 0.2, 0.0, feedback_bus + 0.2, 0.4)
@@ -361,41 +369,35 @@ wire("metal2", [(clamp_x + 0.59, enb_y), (right, enb_y)], 0.3)
 pin("metal2", "enb", right - 0.4, enb_y - 0.15, right, enb_y + 0.15)
 
 # sensor bias settling
-# The switch and its charging device share a vdda diffusion above the loads. The settle capacitor
+# The charging device sits above the loads and the switch by the sensor tap. The settle capacitor
 # and its reset sit at the far end of that row, away from the base.
-switch_x = 44.0
-charge_x = switch_x + 0.88
-charge_end = charge_x + 20.68
+charge_x = 44.88
+charge_end = charge_x + 20.74
 settle_cap_x = right - 7.5
 hub_x, hub_y = settle_cap_x - 1.7, settle_y + 1.9
 reset_x, reset_y = hub_x - 3.5, settle_y + 3.1
-place("pmos", {"w": "0.3u", "l": "0.5u", "ng": 1}, switch_x, settle_y)
-place("pmos", {"w": "0.3u", "l": "20u", "ng": 1}, charge_x, settle_y)
+place("pmos", {"w": "0.15u", "l": "20u", "ng": 1}, charge_x, settle_y)
 place("nmos", {"w": "0.3u", "l": "0.5u", "ng": 1}, reset_x, reset_y)
 place("ptap1", {"w": "1u", "l": "1u"}, reset_x + 1.6, reset_y - 0.35)
-place("cmim", {"w": "6.3u", "l": "6.3u"}, settle_cap_x, settle_y - 0.2)
+place("cmim", {"w": "7.75u", "l": "7.75u"}, settle_cap_x, settle_y - 0.2)
 
-# switch drain to the coupling capacitor's bottom plate
-stack(42.8, settle_y + 0.15, "metal1", "metal5")
-box("metal5", cc_plate.right - 0.3, settle_y - 0.15, 43.0, settle_y + 0.45)
-wire("metal1", [(42.8, settle_y + 0.15), (switch_x + 0.15, settle_y + 0.15)], 0.26)
-
-# shared source down to the load supply
+# source down to the load supply
 wire("metal1", [(charge_x + 0.15, settle_y + 0.15), (charge_x + 0.15, settle_y - 0.65), (supply_x, settle_y - 0.65)], 0.3)
 stack(supply_x, settle_y - 0.65, "metal1", "metal2")
 
 # charging gate to vbp below the row
 gate_x = charge_end - 0.7
-box("poly", gate_x - 0.15, settle_y - 0.7, gate_x + 0.15, settle_y - 0.18)
+box("poly", gate_x - 0.15, settle_y - 0.7, gate_x + 0.15, settle_y - 0.1)
 contact(gate_x, settle_y - 0.55, "poly")
 wire("metal1", [(gate_x, settle_y - 0.55), (vbp_x, settle_y - 0.55)], 0.26)
 stack(vbp_x, settle_y - 0.55, "metal1", "metal3")
 
 # settle: switch gate, charging drain and reset drain on one line to the capacitor's top plate
-switch_gate = switch_x + 0.59
-box("poly", switch_x + 0.34, settle_y + 0.48, switch_x + 0.84, settle_y + 0.95)
-contact(switch_gate, settle_y + 0.8, "poly")
-wire("metal1", [(switch_gate, settle_y + 0.8), (switch_gate, hub_y), (hub_x, hub_y)], 0.26)
+# The switch's gate line runs above the coupling capacitor, not over it, so that the settle edge
+# does not reach the sensor.
+settle_line_y = 37.0
+switch_gate_x = 8.25
+wire("metal1", [(hub_x, hub_y), (44.59, hub_y), (44.59, settle_line_y), (switch_gate_x, settle_line_y)], 0.26)
 wire("metal1", [(charge_end - 0.15, settle_y + 0.15), (charge_end - 0.15, hub_y)], 0.26)
 wire("metal1", [(reset_x + 0.15, reset_y + 0.15), (reset_x + 0.15, hub_y)], 0.26)
 stack(hub_x, hub_y, "metal1", "metal5")
@@ -416,6 +418,66 @@ box("poly", reset_x + 0.34, reset_y + 0.48, reset_x + 0.84, reset_y + 1.0)
 contact(reset_x + 0.59, reset_y + 0.85, "poly")
 stack(reset_x + 0.59, reset_y + 0.85, "metal1", "metal2")
 wire("metal2", [(reset_x + 0.59, reset_y + 0.85), (reset_x + 0.59, reset_y + 1.2), (right - 0.25, reset_y + 1.2), (right - 0.25, enb_y)], 0.3)
+
+# sensor hold: columns of element fingers, even diffusions to vdda and odd ones to hold
+for x in hold_x:
+    place("pmos", {"w": um(HOLD_FINGERS), "l": "0.2u", "ng": HOLD_FINGERS}, x + 1.0, hold_y, 90)
+    for i in range(HOLD_FINGERS + 1):
+        y = hold_y + 0.15 + i * 0.58
+        line = x + (0.22 if i % 2 == 0 else 0.78)
+        box("metal1", line - 0.2, y - 0.145, line + 0.2, y + 0.145)
+        vias("via1", line, y)
+    wire("metal2", [(x + 0.22, hold_y - 0.45), (x + 0.22, hold_top)], 0.26)
+    wire("metal2", [(x + 0.78, hold_y + 0.58), (x + 0.78, hold_bus_y)], 0.26)
+    box("poly", x - 0.48, hold_y + 0.34, x - 0.18, hold_bus_y + 0.15)
+    contact(x - 0.33, hold_bus_y, "poly")
+    wire("metal1", [(x - 0.33, hold_bus_y), (x + 0.78, hold_bus_y)], 0.26)
+    box("metal1", x + 0.58, hold_bus_y - 0.145, x + 0.98, hold_bus_y + 0.145)
+    vias("via1", x + 0.78, hold_bus_y)
+
+# the element and the switch above the columns, turned the same way
+element_x, switch_x, row_y = 4.5, 6.7, hold_bus_y + 1.4
+place("pmos", {"w": "1u", "l": "0.2u", "ng": 1}, element_x + 1.0, row_y, 90)
+place("pmos", {"w": "1u", "l": "0.3u", "ng": 1}, switch_x + 1.0, row_y, 90)
+box("nwell", left, hold_y - 0.55, 8.8, row_y + 1.4)
+for y in (3.0, (hold_y + hold_top) / 2, hold_top - 1.0):
+    place("ntap1", {"w": "1u", "l": "1u"}, left + 0.4, y)
+
+# vdda: column sources, element source and the well tap
+supply_left = left + 0.9
+wire("metal2", [(supply_left, rail_y), (supply_left, hold_y - 0.45), (hold_x[-1] + 0.22, hold_y - 0.45)], 0.3)
+for y in (3.5, (hold_y + hold_top) / 2 + 0.5, hold_top - 0.5):
+    stack(supply_left, y, "metal1", "metal2")
+box("metal1", element_x + 0.3, row_y + 0.005, element_x + 0.7, row_y + 0.295)
+vias("via1", element_x + 0.5, row_y + 0.15)
+box("metal2", element_x + 0.5 - 0.13, row_y + 0.15 - 0.2, element_x + 0.5 + 0.13, row_y + 0.15 + 0.2)
+wire("metal2", [(element_x + 0.5, row_y + 0.15), (element_x + 0.5, rail_y)], 0.26)
+
+# hold: column drains and gates, switch source, and the pin at the top
+wire("metal2", [(hold_x[0] + 0.78, hold_bus_y), (hold_x[-1] + 0.78, hold_bus_y)], 0.3)
+box("metal1", switch_x + 0.3, row_y + 0.005, switch_x + 0.7, row_y + 0.295)
+vias("via1", switch_x + 0.5, row_y + 0.15)
+box("metal2", switch_x + 0.5 - 0.13, row_y + 0.15 - 0.2, switch_x + 0.5 + 0.13, row_y + 0.15 + 0.2)
+wire("metal2", [(switch_x + 0.5, row_y + 0.15), (switch_x + 0.5, hold_bus_y)], 0.26)
+hold_pin_x = hold_x[1] + 0.78
+stack(hold_pin_x, hold_bus_y, "metal2", "metal3")
+wire("metal3", [(hold_pin_x, hold_bus_y), (hold_pin_x, height)], 0.4)
+pin("metal3", "hold", hold_pin_x - 0.2, height - 0.4, hold_pin_x + 0.2, height)
+
+# sensor: element gate and drain, switch drain, up to the tap
+box("poly", element_x - 0.6, row_y + 0.34, element_x, row_y + 0.54)
+contact(element_x - 0.45, row_y + 0.44, "poly")
+wire("metal1", [(element_x - 0.45, row_y + 0.44), (element_x - 0.45, row_y + 0.73), (element_x + 0.5, row_y + 0.73)], 0.26)
+box("metal1", element_x + 0.5, row_y + 0.65, switch_x + 0.5, row_y + 0.91)
+box("metal1", element_x + 1.2, row_y + 0.55, element_x + 1.6, row_y + 0.91)
+vias("via1", element_x + 1.4, row_y + 0.78)
+box("metal2", element_x + 1.4 - 0.13, row_y + 0.78 - 0.2, element_x + 1.4 + 0.13, row_y + 0.78 + 0.2)
+wire("metal2", [(element_x + 1.4, row_y + 0.78), (element_x + 1.4, sensor_y), (sensor_x, sensor_y)], 0.26)
+
+# switch gate to the settle line
+box("poly", switch_x + 1.1, row_y + 0.34, switch_gate_x + 0.15, row_y + 0.64)
+contact(switch_gate_x, row_y + 0.49, "poly")
+wire("metal1", [(switch_gate_x, row_y + 0.49), (switch_gate_x, settle_line_y)], 0.26)
 
 # ground shield over the base wiring, tied to the emitter line
 shield_end = q1_right - 1.45
