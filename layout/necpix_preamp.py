@@ -112,7 +112,7 @@ def fingers_per_row():
 # sensor hold columns, left of the coupling capacitor
 hold_pitch = 2.2
 hold_y = 2.0
-hold_left = 8.5 - (HOLD_COLUMNS - 1) * hold_pitch - 1.18
+hold_left = 5.5 - (HOLD_COLUMNS - 1) * hold_pitch - 1.18
 hold_x = [hold_left + k * hold_pitch for k in range(HOLD_COLUMNS)]
 hold_top = hold_y + HOLD_FINGERS * 0.58 + 0.3
 hold_bus_y = hold_top + 0.5
@@ -395,7 +395,7 @@ stack(vbp_x, settle_y - 0.55, "metal1", "metal3")
 # settle: switch gate, charging drain and reset drain on one line to the capacitor's top plate
 # The switch's gate line runs above the coupling capacitor, not over it, so that the settle edge
 # does not reach the sensor.
-settle_line_y = 37.0
+settle_line_y = rail_y
 switch_gate_x = 8.25
 wire("metal1", [(hub_x, hub_y), (44.59, hub_y), (44.59, settle_line_y), (switch_gate_x, settle_line_y)], 0.26)
 wire("metal1", [(charge_end - 0.15, settle_y + 0.15), (charge_end - 0.15, hub_y)], 0.26)
@@ -435,49 +435,47 @@ for x in hold_x:
     box("metal1", x + 0.58, hold_bus_y - 0.145, x + 0.98, hold_bus_y + 0.145)
     vias("via1", x + 0.78, hold_bus_y)
 
-# the element and the switch above the columns, turned the same way
-element_x, switch_x, row_y = 4.5, 6.7, hold_bus_y + 1.4
+# the element and the switch above the columns, turned the same way and sharing the sensor diffusion
+element_x, row_y = 1.5, hold_bus_y + 1.4
+switch_y = row_y + 0.58
 place("pmos", {"w": "1u", "l": "0.2u", "ng": 1}, element_x + 1.0, row_y, 90)
-place("pmos", {"w": "1u", "l": "0.3u", "ng": 1}, switch_x + 1.0, row_y, 90)
-box("nwell", left, hold_y - 0.55, 8.8, row_y + 1.4)
+place("pmos", {"w": "1u", "l": "0.3u", "ng": 1}, element_x + 1.0, switch_y, 90)
+box("nwell", left, hold_y - 0.55, hold_x[-1] + 1.5, switch_y + 1.4)
 for y in (3.0, (hold_y + hold_top) / 2, hold_top - 1.0):
     place("ntap1", {"w": "1u", "l": "1u"}, left + 0.4, y)
 
-# vdda: column sources, element source and the well tap
+# vdda: column sources, the well taps and the element's source
 supply_left = left + 0.9
 wire("metal2", [(supply_left, rail_y), (supply_left, hold_y - 0.45), (hold_x[-1] + 0.22, hold_y - 0.45)], 0.3)
-for y in (3.5, (hold_y + hold_top) / 2 + 0.5, hold_top - 0.5):
+for y in (3.5, (hold_y + hold_top) / 2 + 0.5, hold_top - 0.5, row_y + 0.15):
     stack(supply_left, y, "metal1", "metal2")
-box("metal1", element_x + 0.3, row_y + 0.005, element_x + 0.7, row_y + 0.295)
-vias("via1", element_x + 0.5, row_y + 0.15)
-box("metal2", element_x + 0.5 - 0.13, row_y + 0.15 - 0.2, element_x + 0.5 + 0.13, row_y + 0.15 + 0.2)
-wire("metal2", [(element_x + 0.5, row_y + 0.15), (element_x + 0.5, rail_y)], 0.26)
+wire("metal1", [(supply_left, row_y + 0.15), (element_x + 0.5, row_y + 0.15)], 0.16)
 
-# hold: column drains and gates, switch source, and the pin at the top
+# hold: column drains and gates, and the switch's source over the left
 wire("metal2", [(hold_x[0] + 0.78, hold_bus_y), (hold_x[-1] + 0.78, hold_bus_y)], 0.3)
-box("metal1", switch_x + 0.3, row_y + 0.005, switch_x + 0.7, row_y + 0.295)
-vias("via1", switch_x + 0.5, row_y + 0.15)
-box("metal2", switch_x + 0.5 - 0.13, row_y + 0.15 - 0.2, switch_x + 0.5 + 0.13, row_y + 0.15 + 0.2)
-wire("metal2", [(switch_x + 0.5, row_y + 0.15), (switch_x + 0.5, hold_bus_y)], 0.26)
+hold_turn = element_x - 1.0
+box("metal1", element_x + 0.3, switch_y + 0.685, element_x + 0.7, switch_y + 0.975)
+vias("via1", element_x + 0.5, switch_y + 0.83)
+wire("metal2", [(element_x + 0.5, switch_y + 0.83), (hold_turn, switch_y + 0.83), (hold_turn, hold_bus_y)], 0.26)
+box("metal2", element_x + 0.37, switch_y + 0.63, element_x + 0.63, switch_y + 1.03)
 hold_pin_x = hold_x[1] + 0.78
 stack(hold_pin_x, hold_bus_y, "metal2", "metal3")
 wire("metal3", [(hold_pin_x, hold_bus_y), (hold_pin_x, height)], 0.4)
 pin("metal3", "hold", hold_pin_x - 0.2, height - 0.4, hold_pin_x + 0.2, height)
 
-# sensor: element gate and drain, switch drain, up to the tap
+# sensor: element gate to the shared diffusion, then over to the tap
 box("poly", element_x - 0.6, row_y + 0.34, element_x, row_y + 0.54)
-contact(element_x - 0.45, row_y + 0.44, "poly")
-wire("metal1", [(element_x - 0.45, row_y + 0.44), (element_x - 0.45, row_y + 0.73), (element_x + 0.5, row_y + 0.73)], 0.26)
-box("metal1", element_x + 0.5, row_y + 0.65, switch_x + 0.5, row_y + 0.91)
-box("metal1", element_x + 1.2, row_y + 0.55, element_x + 1.6, row_y + 0.91)
-vias("via1", element_x + 1.4, row_y + 0.78)
-box("metal2", element_x + 1.4 - 0.13, row_y + 0.78 - 0.2, element_x + 1.4 + 0.13, row_y + 0.78 + 0.2)
-wire("metal2", [(element_x + 1.4, row_y + 0.78), (element_x + 1.4, sensor_y), (sensor_x, sensor_y)], 0.26)
+contact(element_x - 0.45, row_y + 0.58, "poly")
+wire("metal1", [(element_x - 0.45, row_y + 0.58), (element_x - 0.45, row_y + 0.73), (element_x + 0.7, row_y + 0.73)], 0.26)
+box("metal1", element_x + 0.5, row_y + 0.585, element_x + 0.9, row_y + 0.875)
+vias("via1", element_x + 0.7, row_y + 0.73)
+box("metal2", element_x + 0.5, row_y + 0.6, element_x + 0.9, row_y + 0.86)
+wire("metal2", [(element_x + 0.7, row_y + 0.73), (sensor_x - 1.7, row_y + 0.73), (sensor_x - 1.7, sensor_y), (sensor_x, sensor_y)], 0.26)
 
 # switch gate to the settle line
-box("poly", switch_x + 1.1, row_y + 0.34, switch_gate_x + 0.15, row_y + 0.64)
-contact(switch_gate_x, row_y + 0.49, "poly")
-wire("metal1", [(switch_gate_x, row_y + 0.49), (switch_gate_x, settle_line_y)], 0.26)
+box("poly", element_x + 1.1, switch_y + 0.34, switch_gate_x + 0.15, switch_y + 0.64)
+contact(switch_gate_x, switch_y + 0.49, "poly")
+wire("metal1", [(switch_gate_x, switch_y + 0.49), (switch_gate_x, settle_line_y)], 0.26)
 
 # ground shield over the base wiring, tied to the emitter line
 shield_end = q1_right - 1.45

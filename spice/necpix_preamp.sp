@@ -6,7 +6,7 @@
 * sensor bias and coupling
 * The element is a diode-connected pmos carrying the sensor's leakage. Its size is a window: narrower
 * drops too far at ss, wider or shorter falls under 20 mohm at ff, longer couples vdda into the sensor.
-xmsensor sensor sensor vdda vdda sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsensor sensor sensor vdda vdda sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xcc base sensor cap_cmim w=31.6u l=31.6u ; 1.5 pf, top plate on the base node
 
 * input transistor
@@ -108,7 +108,7 @@ xmhold4 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=7
 xmhold5 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u
 xmhold6 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u
 xmhold7 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u
-xmsettle sensor settle hold vdda sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsettle sensor settle hold vdda sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.19p ps=2.68u pd=1.38u ; shares the sensor diffusion with the element
 xmsetcharge settle vbp vdda vdda sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; about 7 na
 xmsetreset settle enb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xcsettle settle vss cap_cmim w=7.75u l=7.75u ; 90 ff, about 9 us
