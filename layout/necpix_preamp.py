@@ -14,8 +14,8 @@ MREF_STRINGS = 6
 MREF_SERIES = 6
 LOAD_FINGERS = 15
 LOAD_ROWS = 2
-HOLD_COLUMNS = 8
-HOLD_FINGERS = 50
+HOLD_FINGERS = 40
+HOLD_WIDTH = 10.0
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "necpix_preamp.gds")
@@ -110,10 +110,8 @@ def fingers_per_row():
 
 
 # sensor hold columns, left of the coupling capacitor
-hold_pitch = 2.2
 hold_y = 2.0
-hold_left = 5.5 - (HOLD_COLUMNS - 1) * hold_pitch - 1.18
-hold_x = [hold_left + k * hold_pitch for k in range(HOLD_COLUMNS)]
+hold_left = 5.5 - HOLD_WIDTH
 hold_top = hold_y + HOLD_FINGERS * 0.58 + 0.3
 hold_bus_y = hold_top + 0.5
 left = hold_left - 2.2
@@ -290,9 +288,9 @@ ifb_plate = cref_x + 2.31
 box("topmetal1", ifb_plate - 0.81, 1.7, ifb_plate + 0.83, 4.1)
 box("metal5", ifb_plate - 0.31, 2.2, ifb_plate + 0.31, 2.82)
 vias("topvia1", ifb_plate, 2.51)
-stack(ifb_plate, 2.51, "metal2", "metal5")
-wire("metal2", [(ifb_x, 2.51), (ifb_plate, 2.51)], 0.3)
-stack(ifb_x, 2.51, "metal1", "metal2")
+stack(ifb_plate, 2.51, "metal4", "metal5")
+wire("metal4", [(ifb_x, 2.51), (ifb_plate, 2.51)], 0.3)
+stack(ifb_x, 2.51, "metal1", "metal4")
 
 # ifb cascode under the reference strings: drain to ifb on the left, gate and source to the pins on the right
 cascode_x, cascode_y = 48.4, 1.6
@@ -419,46 +417,46 @@ contact(reset_x + 0.59, reset_y + 0.85, "poly")
 stack(reset_x + 0.59, reset_y + 0.85, "metal1", "metal2")
 wire("metal2", [(reset_x + 0.59, reset_y + 0.85), (reset_x + 0.59, reset_y + 1.2), (right - 0.25, reset_y + 1.2), (right - 0.25, enb_y)], 0.3)
 
-# sensor hold: columns of element fingers, even diffusions to vdda and odd ones to hold
-for x in hold_x:
-    place("pmos", {"w": um(HOLD_FINGERS), "l": "0.2u", "ng": HOLD_FINGERS}, x + 1.0, hold_y, 90)
-    for i in range(HOLD_FINGERS + 1):
-        y = hold_y + 0.15 + i * 0.58
-        line = x + (0.22 if i % 2 == 0 else 0.78)
-        box("metal1", line - 0.2, y - 0.145, line + 0.2, y + 0.145)
-        vias("via1", line, y)
-    wire("metal2", [(x + 0.22, hold_y - 0.45), (x + 0.22, hold_top)], 0.26)
-    wire("metal2", [(x + 0.78, hold_y + 0.58), (x + 0.78, hold_bus_y)], 0.26)
-    box("poly", x - 0.48, hold_y + 0.34, x - 0.18, hold_bus_y + 0.15)
-    contact(x - 0.33, hold_bus_y, "poly")
-    wire("metal1", [(x - 0.33, hold_bus_y), (x + 0.78, hold_bus_y)], 0.26)
-    box("metal1", x + 0.58, hold_bus_y - 0.145, x + 0.98, hold_bus_y + 0.145)
-    vias("via1", x + 0.78, hold_bus_y)
+# sensor hold: wide element fingers, even diffusions to vdda and odd ones to hold
+hold_vdda, hold_drain = hold_left + 0.25 * HOLD_WIDTH, hold_left + 0.75 * HOLD_WIDTH
+place("pmos", {"w": um(HOLD_FINGERS * HOLD_WIDTH), "l": "0.2u", "ng": HOLD_FINGERS}, hold_left + HOLD_WIDTH, hold_y, 90)
+for i in range(HOLD_FINGERS + 1):
+    y = hold_y + 0.15 + i * 0.58
+    line = hold_vdda if i % 2 == 0 else hold_drain
+    box("metal1", line - 0.2, y - 0.145, line + 0.2, y + 0.145)
+    vias("via1", line, y)
+wire("metal2", [(hold_vdda, hold_y - 0.45), (hold_vdda, hold_top)], 0.26)
+wire("metal2", [(hold_drain, hold_y + 0.58), (hold_drain, hold_bus_y)], 0.26)
+box("poly", hold_left - 0.48, hold_y + 0.34, hold_left - 0.18, hold_bus_y + 0.15)
+contact(hold_left - 0.33, hold_bus_y, "poly")
+wire("metal1", [(hold_left - 0.33, hold_bus_y), (hold_drain, hold_bus_y)], 0.26)
+box("metal1", hold_drain - 0.2, hold_bus_y - 0.145, hold_drain + 0.2, hold_bus_y + 0.145)
+vias("via1", hold_drain, hold_bus_y)
 
 # the element and the switch above the columns, turned the same way and sharing the sensor diffusion
-element_x, row_y = 1.5, hold_bus_y + 1.4
+element_x, row_y = 1.5, 33.2
 switch_y = row_y + 0.58
 place("pmos", {"w": "1u", "l": "0.2u", "ng": 1}, element_x + 1.0, row_y, 90)
 place("pmos", {"w": "1u", "l": "0.3u", "ng": 1}, element_x + 1.0, switch_y, 90)
-box("nwell", left, hold_y - 0.55, hold_x[-1] + 1.5, switch_y + 1.4)
+box("nwell", left, hold_y - 0.55, hold_left + HOLD_WIDTH + 0.5, switch_y + 1.4)
 for y in (3.0, (hold_y + hold_top) / 2, hold_top - 1.0):
     place("ntap1", {"w": "1u", "l": "1u"}, left + 0.4, y)
 
 # vdda: column sources, the well taps and the element's source
 supply_left = left + 0.9
-wire("metal2", [(supply_left, rail_y), (supply_left, hold_y - 0.45), (hold_x[-1] + 0.22, hold_y - 0.45)], 0.3)
+wire("metal2", [(supply_left, rail_y), (supply_left, hold_y - 0.45), (hold_vdda, hold_y - 0.45)], 0.3)
 for y in (3.5, (hold_y + hold_top) / 2 + 0.5, hold_top - 0.5, row_y + 0.15):
     stack(supply_left, y, "metal1", "metal2")
 wire("metal1", [(supply_left, row_y + 0.15), (element_x + 0.5, row_y + 0.15)], 0.16)
 
 # hold: column drains and gates, and the switch's source over the left
-wire("metal2", [(hold_x[0] + 0.78, hold_bus_y), (hold_x[-1] + 0.78, hold_bus_y)], 0.3)
+wire("metal2", [(hold_left + 0.5, hold_bus_y), (hold_drain, hold_bus_y)], 0.3)
 hold_turn = element_x - 1.0
 box("metal1", element_x + 0.3, switch_y + 0.685, element_x + 0.7, switch_y + 0.975)
 vias("via1", element_x + 0.5, switch_y + 0.83)
 wire("metal2", [(element_x + 0.5, switch_y + 0.83), (hold_turn, switch_y + 0.83), (hold_turn, hold_bus_y)], 0.26)
 box("metal2", element_x + 0.37, switch_y + 0.63, element_x + 0.63, switch_y + 1.03)
-hold_pin_x = hold_x[1] + 0.78
+hold_pin_x = hold_left + 1.0
 stack(hold_pin_x, hold_bus_y, "metal2", "metal3")
 wire("metal3", [(hold_pin_x, hold_bus_y), (hold_pin_x, height)], 0.4)
 pin("metal3", "hold", hold_pin_x - 0.2, height - 0.4, hold_pin_x + 0.2, height)

@@ -97,17 +97,10 @@ xmstart base vbp feedback vdda sg13_lv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6
 
 * sensor hold
 * The base rises by about 0.7 v at power-up and drags the sensor up through cc. The switch ties the
-* sensor to hold, a copy of the element with 400 fingers carrying the replica's 400 na reference, so
+* sensor to hold, a copy of the element 400 times as wide carrying the replica's 400 na reference, so
 * it sinks that charge in a few microseconds and leaves the sensor at the element's own level when a
 * vbp current has charged settle.
-xmhold0 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u ; element fingers
-xmhold1 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u
-xmhold2 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u
-xmhold3 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u
-xmhold4 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u
-xmhold5 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u
-xmhold6 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u
-xmhold7 hold hold vdda vdda sg13_lv_pmos w=50u l=0.2u ng=50 as=9.6p ad=9.5p ps=70.2u pd=69u
+xmhold hold hold vdda vdda sg13_lv_pmos w=400u l=0.2u ng=40 as=79p ad=76p ps=436u pd=415u ; fingers ten times the element, for forty devices
 xmsettle sensor settle hold vdda sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.19p ps=2.68u pd=1.38u ; shares the sensor diffusion with the element
 xmsetcharge settle vbp vdda vdda sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; about 7 na
 xmsetreset settle enb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u

@@ -50,7 +50,7 @@ xmsum sum sum vss vss sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.4u pd=2.4
 xmifb sink sum vss vss sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.4u pd=2.4u
 
 * sensor hold reference
-xmhold hold vbn vss vss sg13_lv_nmos w=1u l=8.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 400 na
+xmhold hold vbn vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 400 na
 
 * power-down
 * Off, the collector is lifted to about vdda - vt rather than grounded: the level sense then turns
