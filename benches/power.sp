@@ -1,5 +1,6 @@
 necpix analog supply current, powered down and active
 .include benches/whole.sp
+.include spice/necpix_wires.sp
 
 * necpix_analog with a 0 V source on each block's vdda pin, in place of
 * spice/necpix_analog.sp; its instance lines must follow that file
@@ -15,6 +16,7 @@ xreplica vdda_replica vss enb vbp vbn ina sink hold replica_collector replica_co
 xpreamp vdda_preamp vss enb vbp ina sink hold sensor pre_out pre_out necpix_preamp
 xdriver vdda_driver vss enb vbn pre_out aout necpix_driver
 xdisc vdda_disc vss en enb vbn pre_out th_global th_local disc_out necpix_disc
+xwires vss pre_out sink hold vbp vbn ina en enb disc_out necpix_wires
 .ends
 
 * Powered down, the input pair carries no current whatever the threshold, so

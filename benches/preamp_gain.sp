@@ -5,6 +5,7 @@ necpix preamplifier charge gain at pre_out, 1 fC
 .include spice/necpix_disc.sp
 .include spice/necpix_preamp.sp
 .include benches/fixture.sp
+.include spice/necpix_wires.sp
 
 .param vstep=0.2
 
@@ -19,6 +20,7 @@ xreplica vdda 0 enb vbp vbn ina sink hold replica_collector replica_collector ne
 xpreamp vdda 0 enb vbp ina sink hold sensor pre_out pre_out necpix_preamp
 xdriver vdda 0 enb vbn pre_out aout necpix_driver
 xdisc vdda 0 en enb vbn pre_out th_global th_local disc_out necpix_disc
+xwires 0 pre_out sink hold vbp vbn ina en enb disc_out necpix_wires
 
 xsensor sensor 0 sensor_diode
 caout aout 0 200f

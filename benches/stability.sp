@@ -1,5 +1,6 @@
 necpix loop gain of the preamplifier and of the replica
 .include benches/fixture.sp
+.include spice/necpix_wires.sp
 
 * Each loop is opened between the two ports that necpix_analog joins, with a
 * voltage and a current probe, and the loop gain follows from the two ac runs
@@ -19,6 +20,7 @@ xreplica vdda 0 enb vbp vbn ina sink hold collector sense necpix_replica
 xpreamp vdda 0 enb vbp ina sink hold sensor pre_out feedback necpix_preamp
 xdriver vdda 0 enb vbn pre_out aout necpix_driver
 xdisc vdda 0 en enb vbn pre_out th_global th_local disc_out necpix_disc
+xwires 0 pre_out sink hold vbp vbn ina en enb disc_out necpix_wires
 
 xsensor sensor 0 sensor_diode
 caout aout 0 200f
