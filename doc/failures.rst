@@ -146,6 +146,38 @@ Supply ripple through Rs
    of the 0.1 fC threshold. No fix was taken: the datasheet asks for a quiet
    vdda between 100 kHz and 10 MHz. A filtered sensor bias would remove it.
 
+Supply step and overload through Rs
+   With the sensor biased from vdda through the 1 Mohm Rs, a 10 mV vdda step
+   in 100 ns moved pre_out by 9.6 to 25 mV across the corners and gave a false
+   hit at every corner, and 50 fC left pre_out 9 to 27 mV low for 2.2 to 2.5 us,
+   so 0.2 fC 1 us after the overload's time over threshold was missed. Rs and
+   Cc passed Cc dV into the base within about 1.6 us, and the charge left on
+   Cc returned through Rs with the same time constant. The sensor is now
+   biased by a diode-connected PMOS (1/0.2 um) carrying the sensor's leakage,
+   about 31 to 35 Mohm at 1 nA: 0.17, 0.27 and 0.06 V of drop at tt, ss and
+   ff, 2.5 fF from vdda to the sensor in the extracted layout. The overload's
+   undershoot fell to 1.3 mV at tt.
+
+Nanoamp hold reference
+   A hold copy of the element carrying a few nanoamps could not remove the
+   0.9 pC that the base's rise at enable drags onto the sensor through Cc. It
+   would have taken about a millisecond. The copy is 400 times the element's
+   width and carries 400 nA from the replica, and the switch releases about
+   9 us after enable.
+
+Hold switch at ss
+   A 0.3/0.5 um hold switch lost its gate drive as the settle node ramped
+   while the hold level sat at only 0.87 V, and left the sensor 8 to 15 mV
+   above the hold level at release. The switch is 1/0.3 um.
+
+Hold copy fingers
+   The first hold copy had 400 element-sized fingers. The extraction gives
+   each finger its own device, and a 22 us whole-circuit run took 364 s of CPU
+   instead of 100 s. The copy is forty 10 um fingers, whose narrow-width
+   offset (3 to 11 mV at equal current density) is centred by the length of
+   the 400 nA sink. The hold level sits within -8 to +5 mV of the element's
+   own level across the corners.
+
 Discriminator
 -------------
 
@@ -266,6 +298,12 @@ TopMetal1 width at the settling capacitor
    The tab joining the settling capacitor's top plate to its TopVia1 was
    1.26 um wide, sized to the via's enclosure instead of the layer's 1.64 um
    minimum (TM1.a).
+
+Sensor to vdda in the first element layout
+   The first layout of the sensor element gave 1.6 fF of wiring and 1.5 fF of
+   device capacitance from vdda to the sensor, over the 3 fF budget. The
+   element and the hold switch now share the sensor diffusion and the hold
+   copy sits 4 um from Cc, which gives 2.5 fF.
 
 Model
 -----
@@ -422,3 +460,13 @@ Supply ramp from zero
    stepping and the transient operating point both failed). The bench now
    starts at full supply, drops vdda to 0 and ramps it up again with enable
    low, which covers the same case.
+
+Time step at ss in the supply step bench
+   The supply step bench stopped with 'timestep too small' at 20.7 us in an
+   extracted npn13G2 at ss with a first tran argument of 0.1 ns. With 0.2 ns
+   it runs through. signoff reported the first run as not measured.
+
+Overload charge
+   The 25 fF overload injector delivered only 46.6 fC within 50 ns of its
+   step, because the overload pulls the sensor node down by about 250 mV. The
+   bench reads the injected charge 200 ns after the step (49.5 fC).
