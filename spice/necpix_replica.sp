@@ -59,7 +59,7 @@ xmhold hold vbn vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.
 * Off, the collector is held at vdda by a switch whose gate comes from a vdda inverter, so the
 * state at enable does not depend on vddd. xmboost then charges the base from the collector until
 * the collector falls to within a threshold of vbp, and the loop takes the collector down from above.
-xmreleasep release enb vdda vdda sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xmreleasep release enb vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; long: enb sits under vdda when off
 xmreleasen release enb vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xmoff collector release vdda vdda sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 * The base switch returns to vbn, not vss: on, its gate sits 0.3 v below its source and it leaks
