@@ -5,7 +5,7 @@
 * replica transistor, 1.25 ua
 xmir collector vbp vdda vdda sg13_lv_pmos w=2.5u l=2u as=0.75p ad=0.75p ps=5.6u pd=5.6u
 xqr collector qbase vss vss npn13G2
-xcm collector qbase cap_cmim w=13.2u l=13.2u ; 260 ff miller, 75 degrees at tt
+xcm collector qbase cap_cmim w=13.2u l=13.2u ; 260 ff miller, 71 degrees at tt
 
 * collector level sense
 * The tail current not taken by xmsense flows in the diode xmdiode, which xmb mirrors into the
