@@ -13,11 +13,12 @@ config=build/crossed/${name}_crossed.toml
 mkdir -p build/crossed
 echo "include = \"signoff/$name.toml\"" > "$config"
 
-# corner NAME PROCESS VDD TEMP PASSIVES, the passives being res, cap and hbt
+# corner NAME PROCESS VDD TEMP PASSIVES, the passives being res, cap and hbt;
+# vddd sits at the low end of its range, as in the locked ss and ff corners
 corners=
 corner() {
     printf '\n[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\n' "$1" "$2" "$3" "$4" >> "$config"
-    printf 'res = "%s"\ncap = "%s"\nhbt = "%s"\n' "$5" "$5" "$5" >> "$config"
+    printf 'res = "%s"\ncap = "%s"\nhbt = "%s"\nparams = {vddd = 1.14}\n' "$5" "$5" "$5" >> "$config"
     corners=${corners:+$corners,}$1
 }
 corner ss_hot ss 1.14 60 wcs
