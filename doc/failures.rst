@@ -178,6 +178,59 @@ Hold copy fingers
    the 400 nA sink. The hold level sits within -8 to +5 mV of the element's
    own level across the corners.
 
+Replica loop gain at ff
+   The baseline moved 2.6 mV at ff between arming and 1 ms after enable. The
+   level-sense PMOS drained into the gate node, which sits only 80 mV under
+   vdda at ff, so it ran in triode, the replica loop lost 23 dB of gain and
+   its crossover fell to 18 kHz, and ina and ifb were still settling at
+   arming. The sense now drains into a node one diode drop lower (xmshift),
+   which gives 196 kHz at ff and 0.36 mV of drift.
+
+Replica wake-up and vddd
+   At ss with vddd 1.26 V the whole circuit's hits were 175, 240 and 237 ns
+   long for 0.2, 1 and 2.5 fC against 57, 112 and 162 ns with equal
+   supplies. The discriminator alone changes by under 1.5% with vddd. While
+   off, an NMOS on enb lifted the replica's collector to enb less a
+   threshold, so the step at enable through the 260 fF Miller capacitor, and
+   with it the base's start, depended on vddd. The baseline then settled
+   about 0.7 us later, and the threshold, set while the baseline still rose,
+   sat 1.2 mV nearer the rest level, where the discriminator releases slowly.
+   The collector is now held at vdda through a PMOS driven by a vdda
+   inverter, and a PMOS from the collector to the base charges the base at
+   enable until the collector comes within a threshold of vbp. The hits
+   differ by under 1.3% between the two vddd values.
+
+Grounded replica start
+   Starting the replica with its collector and base grounded landed the base
+   just above VBE and under its final level at ff, from where the collector
+   could rise only at Ib/Cm, about 15 mV/us. Extra base capacitance made it
+   overshoot while vbp settled. The start from vdda above was kept.
+
+Supply step through the replica
+   Once the sensor no longer hangs on Rs, a 10 mV vdda step in 100 ns moves
+   pre_out by under 0.4 mV at once, but a rising step lifts it by 6.9 to
+   12.3 mV about 3 us later, and a falling one lowers it by 6 mV, at every
+   corner. The replica's collector sits one sense PMOS drop under vdda and
+   must follow the step, and the Miller capacitor holds it, so the loop
+   draws a charge of Cm dV (2.6 fC) from the base current, which the copies
+   carry into ina and ifb. ina falls about 30 mV and the feedback's
+   saturation current with it. A slow loop spreads the charge and lowers the
+   bump (1.3 mV at ff before the loop-gain repair, with 18 kHz of crossover),
+   but then the baseline is still settling at arming. Three further attempts
+   failed: 300 fF from the collector to vdda changed nothing (11.50 against
+   11.47 mV at tt), because the Miller capacitor and the transistor hold the
+   collector; a 60 fF Miller capacitor left 37 degrees of loop margin; and a
+   ground-referenced NMOS sense put the replica's operating point in
+   saturation (collector 0.06 to 0.34 V). The supply step row stays open.
+   A sense of the collector against a ground-referenced level with a start
+   that cannot land in saturation is the next candidate.
+
+Convergence at wake-up
+   With the new replica the baseline drift bench stopped with 'timestep too
+   small' in Q1 at ss as it turned on, about 2.7 us after enable, with a
+   0.2 us largest step. With 0.1 us it runs at every corner and at both ends
+   of vddd.
+
 Discriminator
 -------------
 
