@@ -27,10 +27,11 @@ whose circuits are the same.
        the preamplifier output and which carries ifb = (Ib + Idis)/10 from the
        replica, with a small capacitor from gate to output. Mfb saturates at
        Ib + Idis during a pulse.
-     - linearity bench, every corner. Run A: the discharge is bounded, but
-       the slope at mid-fall still grows with charge (0.65, 1.07 and
-       1.70 mV/ns at tt for 0.5, 1 and 2.5 fC) because Mfb is in weak
-       inversion below about 80 mV of pulse height
+     - Not covered by the linearity bench, whose run A showed the miss: the
+       slope at mid-fall grows with charge (0.65, 1.07 and 1.70 mV/ns at tt
+       for 0.5, 1 and 2.5 fC). Mfb is in weak inversion below about 80 mV of
+       pulse height, and its gate lagged pre_out across Cref (M3 and P3
+       below). Covered since by the tot_linearity row, every corner
    * - R2
      - A plain inverter after the input mirror trips at 0.56 to 0.60 V while
        the mirror diode moves from 0.60 V (ss) to 0.83 V (ff), so disc_out
@@ -285,3 +286,134 @@ margin, 42.0 mV/fC of least gain, no function error, no hit while waking,
 11.7 us of slowest settling, 2.9 us of slowest start-up and 12.5 ns of
 longest discriminator delay, each at its worst crossing.
 
+Review of the finished macro
+----------------------------
+
+The finished macro, with every row of the specification met, was reviewed by
+reading its circuits, benches, layouts and documents, with short runs at tt on
+the extracted core. The plan that followed (A baseline that holds) was then
+reviewed against the requirements alone. Run J is ``bash .ci/run`` on a clean
+clone of commit 5cb64d0 with the preamplifier and discriminator extracted. Run
+K is ``signoff sim signoff/necpix.toml`` with the supply_step, overload,
+tot_linearity, gain and stability benches at tt, ss and ff on commit fffc480,
+whose circuits are those of run J. Run L is the function bench at ss with
+vddd at 1.26 V and at 1.14 V on commit b18951e, whose replica is that of run
+J. Run M is the gain bench at tt at 20 and 30 C on commit 5cb64d0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - vdda falling 5 mV in 100 ns while armed raised pre_out 5.85 mV
+       against a 5.2 mV threshold, and disc_out stayed high 0.79 us. Rising,
+       pre_out dipped 5.25 mV for 1 us.
+     - serious
+     - Rs is replaced by a diode-connected PMOS carrying the sensor's
+       leakage (P1), so the step no longer reaches the input through Rs and
+       Cc. Not closed: a rising 10 mV step still lifts pre_out 6.9 to
+       12.3 mV about 3 us later through the replica loop (Design failures,
+       Supply step through the replica).
+     - supply_step row, every corner, open in ``signoff/pending``. Run K:
+       2 errors at every corner; the direct response is under 0.4 mV
+   * - M2
+     - 48 fC was followed by -15.8 mV at pre_out, below -5 mV for 3.2 us,
+       and 0.5 fC 1 us later gave no hit.
+     - serious
+     - The same sensor bias. The charge left on Cc no longer returns through
+       a 1 Mohm resistor.
+     - overload row, every corner. Run K: one hit, undershoot 1.1 to 1.8 mV,
+       0.2 fC hits 1 us after the time over threshold
+   * - M3
+     - Mid-fall slope 0.60, 0.94 and 1.56 mV/ns at 0.5, 1 and 2.5 fC (tt),
+       while R1 was recorded as covered.
+     - serious
+     - The ifb cascode moved into the preamplifier beside Cref (P3). Below
+       about 80 mV a pulse still decays with Cf Ut/Idis, which the datasheet
+       states.
+     - tot_linearity row, every corner, 1 to 4 fC with 10 fC printed. Run K:
+       1.33 to 1.50%
+   * - M4
+     - The baseline moves -0.98 mV/K and aout -0.40 mV/K, so 3.5 K of
+       cooling after calibration held disc_out high.
+     - moderate
+     - th_global is set by a threshold scan on hit, not through aout, and the
+       datasheet gives the drift and the recalibration it implies. A
+       baseline-tracking threshold generator is left to the matrix edge.
+     - Run M: -0.98 mV/K at pre_out, 0.018 fC/K with th_global fixed
+   * - M5
+     - The power-down current at ff rose from 6.4 to 22.6 nA with vddd at
+       1.14 V instead of 1.26 V.
+     - minor
+     - vddd is a corner parameter, 1.14 V at ss and ff, and every bench
+       feeds vddd, enable, the clock and wake_count from it.
+     - powerdown_current row at ff with vddd 1.14 V, and the current 2 to
+       4 us after a spill. Run J
+   * - M6
+     - The nets between the blocks carried no wire load, while ifb's
+       capacitance sets the discharge.
+     - minor
+     - Estimated loads from a floorplan of the assembly, with its placement
+       and lengths, in spice/necpix_wires.sp, which necpix_analog
+       instantiates. ifb no longer leaves the preamplifier.
+     - every row on necpix_analog. Run J
+   * - M7
+     - The untrimmed offset holds on CI's draw (0.0486 fC) but another draw
+       gave 0.0619 fC, and four draws pool to 0.050 fC.
+     - serious
+     - Not addressed here; it belongs to the threshold trim work.
+     - offset row, run J
+   * - M8
+     - At ss with vddd 1.26 V the hits were 175, 240 and 237 ns for 0.2, 1
+       and 2.5 fC against 57, 112 and 162 ns with equal supplies.
+     - moderate
+     - The discriminator alone does not depend on vddd (1.3% at most). The
+       replica's off state followed enb, so its start, and the baseline's
+       settling, depended on vddd. The replica's collector is now held at
+       vdda from a vdda inverter when off, and a PMOS charges its base at
+       enable.
+     - release_supply row of signoff/disc.toml at both vddd values, every
+       corner; baseline_drift row at both vddd values. Run L: 38.8, 97.6 and
+       162.6 ns against 39.3, 98.1 and 163.2 ns
+   * - P1
+     - A PMOS with its gate on its source carries picoamps, and one with a
+       fixed gate is a current source; a diode-connected PMOS works only in
+       a narrow window of sizes.
+     - serious
+     - The diode-connected element is 1/0.2 um, chosen from runs at three
+       corners: 0.171, 0.267 and 0.062 V of drop and 34.9, 30.8 and
+       33.6 Mohm at 1 nA at tt, ss and ff, 2.5 fF from vdda to the sensor
+       extracted.
+     - supply_step and overload rows; element runs listed in Design failures
+   * - P2
+     - A hold switch to vdda left the sensor 0.16 to 0.37 V above the
+       element's level and pre_out 1 mV high for half a millisecond.
+     - moderate
+     - The switch holds the sensor at a copy of the element, 400 times its
+       width, carrying 400 nA from the replica. The copy's level is within
+       -8 to +5 mV of the element's.
+     - baseline_drift row, arming to 1 ms after enable, every corner and
+       both vddd values; the planted hold_sink_length fault
+   * - P3
+     - Mfb carried 52 nA at the top of a 300 mV step against 45 nA at DC,
+       and more with every fF on ifb, because ifb lags pre_out across Cref.
+     - serious
+     - The ifb cascode sits in the preamplifier, so the wire from the replica
+       ends on its source. ifb keeps 3.7 fF to fixed nodes in the extracted
+       layout against a 60 fF Cref. No cascode on Mfb.
+     - tot_linearity row with the extracted preamplifier. Run K
+   * - P4
+     - A signed trim from one set of units has unequal steps.
+     - serious
+     - Not addressed here; it belongs to the threshold trim work.
+     - none yet
+   * - P5
+     - vddd could not be added to the corners in the project's configuration.
+     - wrong as stated
+     - vddd is a parameter of the locked corners, which signoff accepts.
+     - every bench reads {vddd}. Run J
