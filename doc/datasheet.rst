@@ -20,7 +20,7 @@ Block diagram
 
 ::
 
-     vdda -- Rs --+
+     vdda -- Ms --+
                   sensor -- Cc --+
                                  |   +-------------------+  pre_out  +-------------+  disc_out
                                  +-->| necpix_preamp     |-----+---->| necpix_disc |----------+
@@ -51,12 +51,15 @@ Block diagram
      - 1.93
    * - necpix_replica
      - A scaled copy of Q1 whose base current, with a discharge current,
-       becomes the feedback current ifb. It tracks beta and temperature.
+       becomes the feedback current ifb. It tracks beta and temperature, and
+       sinks the 400 nA of the sensor hold copy.
      - 1.73
    * - necpix_preamp
      - Q1 as four npn13G2 instances, PMOS load, feedback cap_cmim, feedback
-       PMOS Mfb with its gate diode Mref on pre_out, coupling cap_cmim Cc,
-       sensor bias rhigh Rs and the switch that holds the sensor after enable
+       PMOS Mfb with its gate diode Mref on pre_out and the cascode of its
+       current ifb, coupling cap_cmim Cc, the diode-connected PMOS Ms that
+       biases the sensor, and the switch that holds the sensor at a copy of
+       Ms after enable
      - 15.0
    * - necpix_driver
      - NMOS source follower into aout with its sink and a PMOS header
@@ -86,7 +89,8 @@ Ports
      - Function
    * - sensor
      - in
-     - Sensor cathode, biased to vdda through a 1 Mohm rhigh inside the macro
+     - Sensor cathode, biased from vdda by a diode-connected PMOS inside the
+       macro that carries the sensor's leakage
    * - th_global
      - in
      - Global threshold, 0.6 to 1.1 V, absolute
@@ -123,17 +127,18 @@ Operation
 
 Power-down
    With enable low every bias is off, the follower and discriminator headers
-   are open, pre_out and aout are held at vss and hit is 0. Rs keeps the
-   sensor at vdda, and the coupling node floats below Q1's base-emitter
-   voltage. The macro then draws 6.4 nA at ff and 60 C, of which 1 nA is the
+   are open, pre_out and aout are held at vss and hit is 0. Ms keeps the
+   sensor one PMOS drop under vdda, and the coupling node floats below Q1's
+   base-emitter voltage. The macro then draws 6.4 nA at ff and 60 C, of which 1 nA is the
    sensor's leakage through Rs.
 
 Wake-up
    When enable rises, bias_en rises on the third clock edge, through a
    two-stage synchroniser, and wake_count is sampled on the same edge. The
    bias starts within 2.2 us (3.4 us at ss), the replica delivers the feedback
-   current, and a switch holds the sensor at vdda for a few microseconds
-   while Mfb restores the coupling node. The baseline settles within 5 mV of
+   current, and a switch holds the sensor at the level of a copy of Ms, 400
+   times its width and carrying 400 nA, for about 9 us while Mfb restores
+   the coupling node, so the sensor is released at its own level. The baseline settles within 5 mV of
    its final value 8.8 us after enable at tt and 11.5 us at ss. armed rises
    when the clamped count expires, whatever the discriminator is doing. The
    clamp at WAKE_MIN (640 cycles, 16 us) is the slowest settling seen plus
@@ -143,11 +148,16 @@ Wake-up
    the Further figures table.
 
 Thresholds
-   Both thresholds are absolute voltages. The system sets th_global from the
-   settled baseline, which it can read on aout through the follower's offset,
-   as in the threshold calibration of the FASER front-end (Martinelli et al.,
-   section 4.1). The benches set it 0.1 fC above the baseline (about 5 mV at
-   pre_out). The trip point at pre_out is (8 th_global + th_local)/9 near
+   Both thresholds are absolute voltages. The system sets th_global by a
+   threshold scan on hit: with a fixed test charge, or with none, th_global
+   is stepped, the hits are counted at each step, and an erfc fitted to the
+   counts (model/scurve.py) gives the 50% point and the noise. The baseline
+   is the point where noise hits set in, and th_global is placed the wanted
+   charge above it, as in the threshold calibration of the FASER front-end
+   (Martinelli et al., section 4.1). aout is not used for this, because the
+   follower's offset drifts with temperature against pre_out (-0.40 against
+   -0.98 mV/K, run M). The benches set th_global 0.1 fC above the settled
+   baseline (about 5 mV at pre_out). The trip point at pre_out is (8 th_global + th_local)/9 near
    th_local = th_global. Further away the weight of th_local grows with
    th_local, because the th_local device takes more of the tail current as
    its gate rises, so a trim of -50 and +50 mV moves the trip by -3.9 and
@@ -163,16 +173,30 @@ Hits
    the discriminator's delay gives no hit. A falling enable clears bias_en,
    armed and the latch at once.
 
+Temperature
+   The baseline at pre_out falls 0.98 mV/K with Q1's VBE, while th_global
+   stays where it was set, so the threshold's charge grows by 0.018 fC/K
+   (113 e-/K) on warming and falls as much on cooling (tt, gain bench at 20
+   and 30 C, run M). A threshold set 0.1 fC above the baseline holds within
+   0.02 fC over 1 K, and 5.5 K of cooling brings it to the baseline, where
+   noise fires it. th_global must be scanned again whenever the temperature
+   has moved by more than about 1 K since the last scan.
+
 Supplies
    enable must stay low while the supplies ramp. With enable high and vdda
    still off, the sequencer would count and arm, and the preamplifier would
    then start with its base discharged, so its output would sit at the rail
    and give a hit for tens of microseconds. With vddd ramping and enable high,
-   the sequencer would never be cleared. Ripple on vdda reaches the input
-   through Rs and Cc as a current, so vdda must be quiet between 100 kHz and
-   10 MHz. 1 mV of ripple near 300 kHz equals 33 to 38 aC at pre_out, about
-   a third of the 0.1 fC threshold, and the transfer from vdda to aout peaks
-   there at up to +4.6 dB.
+   the sequencer would never be cleared. vdda no longer reaches the input
+   through a resistor, but it moves the replica's operating point, whose
+   loop must carry the replica's collector with vdda. Near 100 kHz, where
+   that loop crosses over, ripple reaches pre_out at about its own size
+   (+0.3 dB at tt) and 1 mV of it equals 19 to 21 aC, a fifth of the 0.1 fC
+   threshold. At 10 kHz it is 17 to 18 dB down and at 1 MHz 24 to 32 dB down
+   (supply bench, run N). A 10 mV step of vdda in 100 ns lifts pre_out by 7
+   to 12 mV about 3 us later, and a falling one lowers it by about 6 mV, so
+   such a step gives a false hit at a 0.1 fC threshold. vdda must be held
+   within a few millivolts while armed (supply step row, open).
 
 Characteristics
 ---------------
@@ -992,5 +1016,5 @@ signoff/pending holds no open item. These points stay open without a row:
 - A disc_out edge within a few hundred picoseconds of the arming clock edge
   can leave the hit latch undecided for that pulse, which the zero-delay
   logic benches can't show.
-- Ripple on vdda near 300 kHz reaches pre_out at up to twice its size (see
-  Supplies).
+- A 10 mV step of vdda gives a false hit through the replica loop, and
+  ripple near 100 kHz reaches pre_out at about its own size (see Supplies).

@@ -309,6 +309,15 @@ Hysteresis against the threshold
    baseline at ff. The delay at 5 mV of overdrive rose from 12.8 to 13.0 ns at
    ss.
 
+Release near the rest level
+   The discriminator fires 1.0 to 1.9 mV before its threshold and releases
+   1.2 mV lower, so it releases 2.2 to 3.1 mV under the threshold. On the
+   drawn discriminator alone at ss, 0.2 fC keeps disc_out high 35 ns with the
+   threshold 5 mV above the rest level, 86 ns at 2.5 mV and 425 ns at 2 mV.
+   A threshold set while the baseline still rose therefore gave long hits
+   (Replica wake-up and vddd). It is left as it is, because centring the trip
+   would cost delay, and the delay row keeps little margin at ss.
+
 Layouts
 -------
 
