@@ -26,8 +26,8 @@ let t_arm = t_enable + 16.075u
 let t_final = t_enable + 1m
 let t_stop = t_final + 0.6u
 stop when time = $&t_set
-* a 0.2 us largest step stopped with 'timestep too small' in Q1 at ss as it turned on
-tran 1n $&t_stop 0 0.1u
+* with a 0.1 us largest step or more the wake-up can stop with 'timestep too small' in an npn13G2
+tran 1n $&t_stop 0 20n
 let t_settled = t_set - 0.3u
 meas tran settled avg v(xdut.pre_out) from=$&t_settled to=$&t_set
 let threshold = settled + 6m

@@ -293,12 +293,14 @@ The finished macro, with every row of the specification met, was reviewed by
 reading its circuits, benches, layouts and documents, with short runs at tt on
 the extracted core. The plan that followed (A baseline that holds) was then
 reviewed against the requirements alone. Run J is ``bash .ci/run`` on a clean
-clone of commit 5cb64d0 with the preamplifier and discriminator extracted. Run
-K is ``signoff sim signoff/necpix.toml`` with the supply_step, overload,
-tot_linearity, gain and stability benches at tt, ss and ff on commit fffc480,
-whose circuits are those of run J. Run L is the function bench at ss with
-vddd at 1.26 V and at 1.14 V on commit b18951e, whose replica is that of run
-J. Run M is the gain bench at tt at 20 and 30 C on commit 5cb64d0.
+clone of the commit that follows this table, with the preamplifier and
+discriminator extracted. Run K is ``signoff sim signoff/necpix.toml`` with the
+supply_step, overload, tot_linearity, gain and stability benches at tt, ss and
+ff on commit fffc480, whose replica was later taken out; its supply_step,
+overload and tot_linearity figures at ss and ff with the replica of run J are
+those of the same benches on commit 4761f5f. Run L is the function bench at ss with
+vddd at 1.26 V and at 1.14 V on commit b18951e, with a replica that was later
+taken out. Run M is the gain bench at tt at 20 and 30 C on commit 5cb64d0.
 
 .. list-table::
    :header-rows: 1
@@ -373,13 +375,14 @@ J. Run M is the gain bench at tt at 20 and 30 C on commit 5cb64d0.
        and 2.5 fC against 57, 112 and 162 ns with equal supplies.
      - moderate
      - The discriminator alone does not depend on vddd (1.3% at most). The
-       replica's off state followed enb, so its start, and the baseline's
-       settling, depended on vddd. The replica's collector is now held at
-       vdda from a vdda inverter when off, and a PMOS charges its base at
-       enable.
+       replica's off state follows enb, so its start, and the baseline's
+       settling, depend on vddd. A replica whose collector is held at vdda
+       from a vdda inverter when off, with a PMOS that charges its base at
+       enable, closed it, but stopped ngspice in 3 of 30 offset samples and
+       was taken out again. Open.
      - release_supply row of signoff/disc.toml at both vddd values, every
-       corner; baseline_drift row at both vddd values. Run L: 38.8, 97.6 and
-       162.6 ns against 39.3, 98.1 and 163.2 ns
+       corner (discriminator alone). Run L, with the replica taken out:
+       38.8, 97.6 and 162.6 ns against 39.3, 98.1 and 163.2 ns
    * - P1
      - A PMOS with its gate on its source carries picoamps, and one with a
        fixed gate is a current source; a diode-connected PMOS works only in
@@ -397,8 +400,8 @@ J. Run M is the gain bench at tt at 20 and 30 C on commit 5cb64d0.
      - The switch holds the sensor at a copy of the element, 400 times its
        width, carrying 400 nA from the replica. The copy's level is within
        -8 to +5 mV of the element's.
-     - baseline_drift row, arming to 1 ms after enable, every corner and
-       both vddd values; the planted hold_sink_length fault
+     - baseline_drift row, arming to 1 ms after enable, every corner (open at
+       ff, see ``signoff/pending``); the planted hold_sink_length fault
    * - P3
      - Mfb carried 52 nA at the top of a 300 mV step against 45 nA at DC,
        and more with every fF on ifb, because ifb lags pre_out across Cref.

@@ -183,8 +183,12 @@ Replica loop gain at ff
    level-sense PMOS drained into the gate node, which sits only 80 mV under
    vdda at ff, so it ran in triode, the replica loop lost 23 dB of gain and
    its crossover fell to 18 kHz, and ina and ifb were still settling at
-   arming. The sense now drains into a node one diode drop lower (xmshift),
-   which gives 196 kHz at ff and 0.36 mV of drift.
+   arming. With the sense draining into a node one diode drop lower, the
+   crossover at ff rose to 196 kHz and the drift fell to 0.36 mV, but that
+   replica (commit 98d92a5) stopped ngspice with 'timestep too small' in the
+   replica's npn13G2 in 3 of 30 offset samples and in a run of the planted
+   hold fault, in CI on commit 5cb64d0. It was taken out again, so the drift
+   at ff stays at 2.7 mV and the row stays open.
 
 Replica wake-up and vddd
    At ss with vddd 1.26 V the whole circuit's hits were 175, 240 and 237 ns
@@ -195,10 +199,12 @@ Replica wake-up and vddd
    with it the base's start, depended on vddd. The baseline then settled
    about 0.7 us later, and the threshold, set while the baseline still rose,
    sat 1.2 mV nearer the rest level, where the discriminator releases slowly.
-   The collector is now held at vdda through a PMOS driven by a vdda
-   inverter, and a PMOS from the collector to the base charges the base at
-   enable until the collector comes within a threshold of vbp. The hits
-   differ by under 1.3% between the two vddd values.
+   Holding the collector at vdda through a PMOS driven by a vdda inverter,
+   with a PMOS from the collector to the base that charges the base at enable
+   until the collector comes within a threshold of vbp, made the hits differ
+   by under 1.3% between the two vddd values (commit b18951e). That replica
+   was taken out again for its convergence failures (Replica loop gain at
+   ff), so M8 stays open.
 
 Grounded replica start
    Starting the replica with its collector and base grounded landed the base
@@ -215,21 +221,23 @@ Supply step through the replica
    draws a charge of Cm dV (2.6 fC) from the base current, which the copies
    carry into ina and ifb. ina falls about 30 mV and the feedback's
    saturation current with it. A slow loop spreads the charge and lowers the
-   bump (1.3 mV at ff before the loop-gain repair, with 18 kHz of crossover),
-   but then the baseline is still settling at arming. Three further attempts
-   failed: 300 fF from the collector to vdda changed nothing (11.50 against
-   11.47 mV at tt), because the Miller capacitor and the transistor hold the
-   collector; a 60 fF Miller capacitor left 37 degrees of loop margin; and a
-   ground-referenced NMOS sense put the replica's operating point in
-   saturation (collector 0.06 to 0.34 V). The supply step row stays open.
+   bump (1.3 mV at ff, where the loop crosses over at 18 kHz), but then the
+   baseline is still settling at arming. Three further attempts, each on the
+   replica of commit b18951e, failed: 300 fF from the collector to vdda
+   changed nothing (11.50 against 11.47 mV at tt), because the Miller
+   capacitor and the transistor hold the collector; a 60 fF Miller capacitor
+   left 37 degrees of loop margin; and a ground-referenced NMOS sense put the
+   replica's operating point in saturation (collector 0.06 to 0.34 V). The supply step row stays open.
    A sense of the collector against a ground-referenced level with a start
    that cannot land in saturation is the next candidate.
 
 Convergence at wake-up
-   With the new replica the baseline drift bench stopped with 'timestep too
-   small' in Q1 at ss as it turned on, about 2.7 us after enable, with a
-   0.2 us largest step. With 0.1 us it runs at every corner and at both ends
-   of vddd.
+   The baseline drift bench stopped with 'timestep too small' in an npn13G2,
+   Q1 or the replica's, as it turned on after enable, with a largest step of
+   0.2 us at ss, with 0.1 us at ss with vddd at 1.26 V, and with 0.1 us at tt
+   under the planted hold fault. With 20 ns it runs at every corner, with the
+   fault too, in about 5 minutes of one core. The row runs at the corners' own
+   vddd.
 
 Discriminator
 -------------
