@@ -913,6 +913,29 @@ is signed off. The runs behind the figures are these.
        sources of commit c8abd7e, outside CI, a second mismatch draw of the
        offset row: sigma 0.042 fC, with a baseline sigma of 1.6 mV and a
        discriminator offset sigma of 1.7 mV (run F's draw gives 0.049 fC).
+   * - J
+     - `bash .ci/run` on a clean clone of commit 1c2f761 with an empty HOME,
+       which builds everything and runs `signoff run` whole on
+       signoff/necpix.toml, signoff/preamp.toml and signoff/disc.toml, with
+       the sensor bias element, the ifb cascode in the preamplifier, the
+       wire loads of the floorplan and vddd at its corner values.
+   * - K
+     - Single benches of signoff/necpix.toml outside CI while designing
+       (`signoff sim`), named where their figures are used. Commit 4761f5f
+       has the circuits of run J.
+   * - L
+     - The function bench at ss with vddd at 1.26 V and at 1.14 V on commit
+       b18951e, with a replica that was later taken out (Design failures,
+       Replica wake-up and vddd).
+   * - M
+     - The gain bench at tt at 20 and 30 C (`--at temp=20,30`) on the
+       circuits of run J.
+   * - N
+     - The supply bench at tt, ss and ff and `make model-sweeps` at each
+       corner, outside CI, on the circuits of commit 5cb64d0, whose replica
+       was later taken out, and scripts/datasheet_plots.py on these runs and
+       run J. The supply and sweep figures are those of that replica, which
+       differs from run J's in its wake-up and its loop gain at ff.
 
 .. list-table::
    :header-rows: 1
@@ -1005,9 +1028,20 @@ at 1.14 V and 60 C). The slowest settling there is 11.7 us (ss at 1.14 V and
 60 C), so the least safe wake_count over every crossing is 467 and WAKE_MIN
 keeps 36%. A second mismatch draw of the offset row (run I) gives 0.042 fC.
 
-signoff/pending holds no open item. These points stay open without a row:
+signoff/pending holds two rows of the project's own that are not met:
 
-- The ENC stretch row is missed by 10% (143 e- at ff against 130).
+- supply_step: a rising 10 mV step of vdda lifts pre_out by 7 to 12 mV about
+  3 us later through the replica loop and gives a false hit at tt and ss
+  (see Supplies, and Design failures, Supply step through the replica).
+- baseline_drift: at ff the baseline still moves 2.7 mV after arming,
+  because the replica loop crosses over at 18 kHz there (Design failures,
+  Replica loop gain at ff).
+
+These points stay open without a row:
+
+- The hit lengthens at ss when vddd is above vdda (design review, M8),
+  because the replica's wake-up follows enb's level. The discriminator alone
+  does not depend on vddd.
 - The discriminator kicks vbn when it fires, which lifts aout by up to 3 mV
   and adds about 2% to the gain at aout (Design failures, Discriminator kick
   on aout).
@@ -1016,5 +1050,4 @@ signoff/pending holds no open item. These points stay open without a row:
 - A disc_out edge within a few hundred picoseconds of the arming clock edge
   can leave the hit latch undecided for that pulse, which the zero-delay
   logic benches can't show.
-- A 10 mV step of vdda gives a false hit through the replica loop, and
-  ripple near 100 kHz reaches pre_out at about its own size (see Supplies).
+- Ripple near 100 kHz reaches pre_out at about its own size (see Supplies).
