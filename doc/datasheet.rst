@@ -849,12 +849,14 @@ extracted comes from their Magic extraction (capacitance only).
      - Extracted wiring (fF)
      - Matching
    * - necpix_preamp
-     - 2983
-     - 118
+     - 3376
+     - 158
      - The four Q1 instances side by side with Mfb, Mref and Cf beside them,
        and a short base node under a grounded Metal3 plate. A grounded line
        runs between the base and the cell edge where pre_out, enb and vbp
-       leave.
+       leave. The sensor element and the hold switch share the sensor
+       diffusion left of Cc, beside the hold copy's forty fingers, and the
+       ifb cascode sits under the reference strings.
    * - necpix_disc
      - 5249
      - 184
@@ -865,7 +867,11 @@ extracted comes from their Magic extraction (capacitance only).
 The extracted preamplifier gives about 9% less gain at pre_out than its
 schematic, from 1.2 fF of coupling between the base and the output nets. Cc's
 TopMetal1 top plate is on the base, so the level above must keep digital
-wires off TopMetal2 over it.
+wires off TopMetal2 over it. ifb keeps 3.5 fF to vss and 0.2 fF to ina in the
+extraction, against the 60 fF Cref that makes Mfb's gate follow pre_out, and
+the sensor 2.5 fF to vdda, of which 1.35 fF is wiring. The areas are those
+that signoff prints in run J, and the wiring is the sum of the extracted
+capacitors.
 
 .. figure:: necpix_preamp_layout.png
 

@@ -293,14 +293,11 @@ The finished macro, with every row of the specification met, was reviewed by
 reading its circuits, benches, layouts and documents, with short runs at tt on
 the extracted core. The plan that followed (A baseline that holds) was then
 reviewed against the requirements alone. Run J is ``bash .ci/run`` on a clean
-clone of the commit that follows this table, with the preamplifier and
-discriminator extracted. Run K is ``signoff sim signoff/necpix.toml`` with the
-supply_step, overload, tot_linearity, gain and stability benches at tt, ss and
-ff on commit fffc480, whose replica was later taken out; its supply_step,
-overload and tot_linearity figures at ss and ff with the replica of run J are
-those of the same benches on commit 4761f5f. Run L is the function bench at ss with
+clone of commit 1c2f761 with the preamplifier and discriminator extracted. Run
+N is the supply bench at tt, ss and ff on the circuits of commit 5cb64d0,
+whose replica was later taken out. Run L is the function bench at ss with
 vddd at 1.26 V and at 1.14 V on commit b18951e, with a replica that was later
-taken out. Run M is the gain bench at tt at 20 and 30 C on commit 5cb64d0.
+taken out. Run M is the gain bench at tt at 20 and 30 C on the circuits of run J.
 
 .. list-table::
    :header-rows: 1

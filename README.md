@@ -6,22 +6,11 @@ The datasheet, doc/datasheet.rst, describes the ports and the operation and give
 
 ## Status
 
-Every part of the specification is built. Run F, `bash .ci/run` on a clean clone of commit def3386 with an empty HOME, ended SIGNOFF PASS on all three configurations: signoff/necpix.toml (every row of the specification at tt, ss and ff with the preamplifier and discriminator extracted, the model against the transistors, the sequencer's bench, reset test and flow, and three planted faults caught), signoff/preamp.toml and signoff/disc.toml (DRC, LVS, one row on the drawn block, and for the discriminator a planted missing via caught). It took 54 minutes of wall time. signoff/pending holds no open item. The ENC stretch row is missed (143 e- at ff against 130), which gates nothing. The datasheet's Verification section lists what stays open without a row.
+Every part of the specification is built, and the work beyond it has started: the sensor is biased by a diode-connected PMOS in place of the 1 Mohm resistor, the feedback current's cascode sits in the preamplifier, the nets between the blocks carry wire loads from a floorplan, and vddd is a parameter of every corner. Run J, `bash .ci/run` on a clean clone of commit 1c2f761 with an empty HOME, ran `signoff run` whole on signoff/necpix.toml, signoff/preamp.toml and signoff/disc.toml. Two rows of the project's own stay open in signoff/pending, so signoff/necpix.toml ends SIGNOFF OPEN: supply_step (a rising 10 mV vdda step gives a false hit through the replica loop) and baseline_drift at ff (2.7 mV against 0.5 mV). The datasheet's Verification section lists what stays open without a row.
 
-The main rows at their worst corner, all from run F with the preamplifier and discriminator extracted from their layouts and the other blocks as schematics (the model row compares the model with those transistors). The datasheet gives every row at tt, ss and ff.
+The main rows at their worst corner, all from run J with the preamplifier and discriminator extracted from their layouts and the other blocks as schematics (the model row compares the model with those transistors). The datasheet gives every row at tt, ss and ff.
 
-| Row | Limit | Worst | Corner | Source |
-|---|---|---|---|---|
-| Charge gain at 1 fC, aout into 200 fF (mV/fC) | at least 35 | 41.9 | ss | extracted |
-| ENC, estimate from .noise (e-) | at most 200 | 143 | ff | extracted |
-| Peak-amplitude INL, 0.2 to 2.5 fC (%) | at most 3 | 0.72 | ss | extracted |
-| Threshold offset sigma, 30 samples (fC) | at most 0.06 | 0.049 | tt | extracted, mismatch |
-| Wake-up (us) | at most 100 | 16.1 | all | extracted |
-| Analog active power (uW) | at most 70 | 51.2 | tt | extracted |
-| Analog power-down current (nA) | at most 100 | 6.4 | ff | extracted |
-| Whole circuit, wrong or missing hits | 0 | 0 | all | extracted |
-| Model gain against the transistors (%) | at most 5 | 2.21 | ff | model |
-| Sequencer bench failures, worst setup and hold slack (ns) | 0, at least 0 | 0, 1.59, 0.092 | slow, fast | RTL and routed netlist |
+TABLE
 
 ## Use
 
@@ -61,7 +50,7 @@ The sign-off command `signoff` must be on the PATH, with ngspice 45, Icarus Veri
 
 | Path | Contents |
 |---|---|
-| spice/ | One subcircuit a file: necpix_bias, necpix_replica, necpix_preamp, necpix_driver, necpix_disc, and the levels above, necpix_analog and necpix |
+| spice/ | One subcircuit a file: necpix_bias, necpix_replica, necpix_preamp, necpix_driver, necpix_disc, the wire loads between them from a floorplan (necpix_wires), and the levels above, necpix_analog and necpix |
 | rtl/ | The sequencer, necpix_seq.sv, and the wrapper that ngspice's d_cosim loads |
 | benches/ | ngspice decks, one for each bench of signoff/necpix.toml, with the shared fixtures |
 | layout/ | The klayout.db scripts of the drawn preamplifier and discriminator |
