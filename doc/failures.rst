@@ -540,3 +540,15 @@ Overload charge
    The 25 fF overload injector delivered only 46.6 fC within 50 ns of its
    step, because the overload pulls the sensor node down by about 250 mV. The
    bench reads the injected charge 200 ns after the step (49.5 fC).
+
+Operating point of mismatch samples
+   In CI on commit 5cb64d0, 3 of the offset bench's 30 mismatch samples
+   stopped at their operating point ('timestep too small' at the initial
+   time point in the replica's npn13G2), and in CI on commit 1c2f761, with the
+   replica taken back to the one of commit 1d27afc, sample 5 stopped the same
+   way. CI's earlier runs on the circuits before the sensor bias and vddd
+   changes had no such failure. A failed sample voids the threshold offset
+   row, so CI fails. Not fixed: the next candidates are an initial condition
+   for the replica's loop nodes in the offset deck and a look at which of
+   the sensor element, the hold sink, the wire loads and the vddd-driven
+   enable moved the replica's operating point.
