@@ -6,11 +6,9 @@ The datasheet, doc/datasheet.rst, describes the ports and the operation and give
 
 ## Status
 
-Every part of the specification is built, and the work beyond it has started: the sensor is biased by a diode-connected PMOS in place of the 1 Mohm resistor, the feedback current's cascode sits in the preamplifier, the nets between the blocks carry wire loads from a floorplan, and vddd is a parameter of every corner. Run J, `bash .ci/run` on a clean clone of commit 1c2f761 with an empty HOME, ran `signoff run` whole on signoff/necpix.toml, signoff/preamp.toml and signoff/disc.toml. Two rows of the project's own stay open in signoff/pending, so signoff/necpix.toml ends SIGNOFF OPEN: supply_step (a rising 10 mV vdda step gives a false hit through the replica loop) and baseline_drift at ff (2.7 mV against 0.5 mV). The datasheet's Verification section lists what stays open without a row.
+Every part of the specification is built, and the work beyond it is under way: the sensor is biased by a diode-connected PMOS in place of the 1 Mohm resistor, the feedback current's cascode sits in the preamplifier, the nets between the blocks carry wire loads from a floorplan (spice/necpix_wires.sp), every bench feeds vddd from its corner, and four rows of the project's own guard the baseline (supply_step, overload, tot_linearity, baseline_drift). This state does not pass CI. In run J, `bash .ci/run` on a clean clone of commit 1c2f761, one of the offset bench's 30 mismatch samples stopped at its operating point in the replica's npn13G2, which voids the threshold offset row, so signoff/necpix.toml ends SIGNOFF FAIL (Design failures, Operating point of mismatch samples). signoff/disc.toml ends SIGNOFF PASS. Two rows of the project's own are open in signoff/pending: supply_step (a rising 10 mV vdda step gives a false hit through the replica loop) and baseline_drift at ff (2.7 mV against 0.5 mV).
 
-The main rows at their worst corner, all from run J with the preamplifier and discriminator extracted from their layouts and the other blocks as schematics (the model row compares the model with those transistors). The datasheet gives every row at tt, ss and ff.
-
-TABLE
+The last state that passed CI is commit 3ac484e (run F in the datasheet). The datasheet gives the figures of run J where they were measured, with their run.
 
 ## Use
 
