@@ -925,6 +925,9 @@ is signed off. The runs behind the figures are these.
        signoff/necpix.toml, signoff/preamp.toml and signoff/disc.toml, with
        the sensor bias element, the ifb cascode in the preamplifier, the
        wire loads of the floorplan and vddd at its corner values.
+       signoff/disc.toml ended SIGNOFF PASS. signoff/necpix.toml ended
+       SIGNOFF FAIL, because mismatch sample 5 of the offset bench stopped at
+       its operating point, so the threshold offset row has no figure.
    * - K
      - Single benches of signoff/necpix.toml outside CI while designing
        (`signoff sim`), named where their figures are used. Commit 4761f5f
