@@ -60,7 +60,7 @@ Block diagram
        current ifb, coupling cap_cmim Cc, the diode-connected PMOS Ms that
        biases the sensor, and the switch that holds the sensor at a copy of
        Ms after enable
-     - 15.0
+     - 15.36
    * - necpix_driver
      - NMOS source follower into aout with its sink and a PMOS header
      - 9.39
@@ -68,13 +68,13 @@ Block diagram
      - NMOS pair (pre_out against th_global and th_local), PMOS mirror, a
        second stage whose trip tracks the mirror, hysteresis, an inverter and
        a PMOS header
-     - 14.6
+     - 14.62
    * - necpix_seq
      - Enable synchroniser, 12-bit wake counter with a clamped count, bias_en,
        armed and the hit latch (SystemVerilog)
      - logic
 
-The currents are those of the power bench in run F (the Verification section
+The currents are those of the power bench in run J (the Verification section
 lists the runs).
 
 Ports
@@ -193,9 +193,10 @@ Supplies
    that loop crosses over, ripple reaches pre_out at about its own size
    (+0.3 dB at tt) and 1 mV of it equals 19 to 21 aC, a fifth of the 0.1 fC
    threshold. At 10 kHz it is 17 to 18 dB down and at 1 MHz 24 to 32 dB down
-   (supply bench, run N). A 10 mV step of vdda in 100 ns lifts pre_out by 7
-   to 12 mV about 3 us later, and a falling one lowers it by about 6 mV, so
-   such a step gives a false hit at a 0.1 fC threshold. vdda must be held
+   (supply bench, run N). A 10 mV step of vdda in 100 ns lifts pre_out by 10
+   and 14 mV at tt and ss about 3 us later (1.3 mV at ff, where the replica
+   loop is slow), and a falling one lowers it by about 6 mV, so such a step
+   gives a false hit at a 0.1 fC threshold (run J). vdda must be held
    within a few millivolts while armed (supply step row, open).
 
 Characteristics
@@ -224,52 +225,52 @@ the worst corner.
      - Run
    * - Charge gain at 1 fC, aout into 200 fF (mV/fC)
      - >= 35
-     - 46.2
-     - 41.9
-     - 49.9
-     - 20%
+     - 47.5
+     - 42.9
+     - 51.9
+     - 23%
      - extracted
-     - F
+     - J
    * - ENC, 1 kHz to 10 GHz, estimate from .noise (e-)
      - <= 200
-     - 138
-     - 138
-     - 143
-     - 28%
+     - 120
+     - 125
+     - 116
+     - 37%
      - extracted
-     - F
+     - J
    * - ENC, stretch (e-)
      - <= 130
-     - 138
-     - 138
-     - 143
-     - -10%, missed
+     - 120
+     - 125
+     - 116
+     - 4%
      - extracted
-     - F
+     - J
    * - Peak-amplitude INL, 0.2 to 2.5 fC (%)
      - <= 3
-     - 0.69
-     - 0.72
-     - 0.54
-     - 76%
+     - 0.80
+     - 0.90
+     - 0.79
+     - 70%
      - extracted
-     - F
+     - J
    * - Peak-amplitude INL, 0.2 to 4 fC, stretch (%)
      - <= 3
-     - 0.64
-     - 0.67
-     - 0.73
-     - 76%
+     - 0.72
+     - 0.69
+     - 0.90
+     - 70%
      - extracted
-     - F
+     - J
    * - Threshold offset sigma before trim, 30 samples at tt (fC)
      - <= 0.06
-     - 0.049
      -
      -
-     - 19%
+     -
+     -
      - extracted, mismatch
-     - F
+     - J
    * - Wake-up, enable to settled baseline and armed (us)
      - <= 100
      - 16.1
@@ -277,7 +278,7 @@ the worst corner.
      - 16.1
      - 84%
      - extracted
-     - F
+     - J
    * - Hits while vdda ramps, while waking or after arming at 6 mV
      - 0
      - 0
@@ -285,23 +286,23 @@ the worst corner.
      - 0
      -
      - extracted
-     - F
+     - J
    * - Analog active power (uW)
      - <= 70 at tt
-     - 51.2
+     - 51.6
      -
      -
-     - 27%
+     - 26%
      - extracted
-     - F
-   * - Analog power-down current (nA)
+     - J
+   * - Analog power-down current, vddd 1.14 V (nA)
      - <= 100 at ff
      -
      -
-     - 6.4
-     - 94%
+     - 23.9
+     - 76%
      - extracted
-     - F
+     - J
    * - Whole circuit at tt, wrong or missing hits and baseline faults
      - 0
      - 0
@@ -309,7 +310,7 @@ the worst corner.
      -
      -
      - extracted
-     - F
+     - J
    * - Whole circuit at every corner
      - 0
      - 0
@@ -317,39 +318,71 @@ the worst corner.
      - 0
      -
      - extracted
-     - F
+     - J
    * - Least loop phase margin (deg)
      - >= 45
-     - 74.8
-     - 76.2
+     - 74.9
+     - 76.3
      - 89.8
      - 66%
      - extracted
-     - F
+     - J
    * - Bias start-up to within 5% (us)
      - <= 10
-     - 2.2
-     - 3.4
-     - 1.4
-     - 66%
+     - 1.7
+     - 2.8
+     - 1.2
+     - 72%
      - extracted
-     - F
+     - J
+   * - vdda steps of +-10 mV in 100 ns while armed at 0.1 fC: false or missed hits
+     - 0
+     -
+     -
+     -
+     -
+     - extracted
+     - J
+   * - 50 fC overload: other than one hit, aout off by 5 mV or 0.2 fC missed 1 us after it
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - extracted
+     - J
+   * - Time over threshold at pre_out, 1 to 4 fC, departure from a line (%)
+     - <= 5
+     - 1.35
+     - 1.34
+     - 1.40
+     - 72%
+     - extracted
+     - J
+   * - Baseline movement from arming to 1 ms after enable (mV)
+     - <= 0.5
+     - 0.10
+     - 0.46
+     - 2.68
+     - -437%, missed
+     - extracted
+     - J
    * - Model charge gain against the transistors (%)
      - <= 5
-     - 1.90
-     - 0.67
-     - 2.21
-     - 56%
+     - 1.01
+     - 0.39
+     - 1.52
+     - 70%
      - model and extracted
-     - F
+     - J
    * - Preamplifier alone, gain at pre_out for 1 fC (mV/fC)
      - >= 41
-     - 53.7
-     - 49.2
-     - 57.8
-     - 20%
+     -
+     -
+     -
+     -
      - extracted
-     - F
+     - J
    * - Discriminator alone, delay at 5 mV of overdrive (ns)
      - <= 14
      - 11.2
@@ -357,7 +390,15 @@ the worst corner.
      - 9.8
      - 7%
      - extracted
-     - F
+     - J
+   * - Discriminator alone, hit length change between vddd at 1.14 or 1.26 V and vddd equal to vdda (%)
+     - <= 10
+     - 0.54
+     - 1.33
+     - 0.91
+     - 87%
+     - extracted
+     - J
    * - Sequencer bench against its reference model, failures
      - 0
      - 0
@@ -365,7 +406,7 @@ the worst corner.
      -
      -
      - RTL, Icarus
-     - F
+     - J
    * - Sequencer outputs unknown after reset
      - 0
      - 0
@@ -373,7 +414,7 @@ the worst corner.
      -
      -
      - RTL, Icarus
-     - F
+     - J
    * - Sequencer worst setup slack, slow and fast, 5% derate (ns)
      - >= 0
      - 1.59
@@ -381,7 +422,7 @@ the worst corner.
      -
      -
      - routed, OpenROAD
-     - F
+     - J
    * - Sequencer worst hold slack, slow and fast, 5% derate (ns)
      - >= 0
      - 0.092
@@ -389,7 +430,7 @@ the worst corner.
      -
      -
      - routed, OpenROAD
-     - F
+     - J
    * - Sequencer routing violations
      - 0
      - 0
@@ -397,7 +438,7 @@ the worst corner.
      -
      -
      - routed, OpenROAD
-     - F
+     - J
 
 The sequencer's figures are printed under tt, but the flow times the standard
 cells' own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. Its setup
@@ -423,85 +464,125 @@ Further figures
      - ff
      - Source, run
    * - Gain at pre_out, 1 fC (mV/fC)
-     - 52.1
-     - 47.6
-     - 56.2
-     - extracted, F
+     - 54.0
+     - 49.3
+     - 58.7
+     - extracted, J
    * - Threshold above the baseline, 0.1 fC (mV)
-     - 5.20
-     - 4.77
-     - 5.62
-     - extracted, F
+     - 5.39
+     - 4.94
+     - 5.87
+     - extracted, J
    * - Hit delay from the charge to disc_out, 0.2, 1 and 2.5 fC, which is
        also the latest arrival before the arming edge that gives no hit (ns)
-     - 12.6, 6.1, 5.0
-     - 15.2, 7.2, 6.1
-     - 10.5, 5.2, 4.2
-     - extracted, F
+     - 13.1, 6.2, 5.1
+     - 15.7, 7.3, 6.2
+     - 11.0, 5.2, 4.2
+     - extracted, J
    * - Time over the threshold at pre_out, 0.5, 1 and 2.5 fC (ns)
-     - 42, 67, 117
-     - 40, 63, 113
-     - 43, 67, 114
-     - extracted, F
+     - 45, 72, 133
+     - 42, 67, 124
+     - 47, 76, 139
+     - extracted, J
+   * - Time over the threshold at pre_out, 1, 2, 3, 4 and 10 fC (ns)
+     - 71, 114, 151, 185, 301
+     - 66, 106, 140, 172, 273
+     - 76, 120, 157, 192, 310
+     - extracted, J
    * - disc_out high, 0.5, 1 and 2.5 fC (ns)
-     - 74, 100, 147
-     - 68, 94, 141
-     - 81, 103, 144
-     - extracted, F
+     - 74, 105, 171
+     - 68, 97, 159
+     - 82, 115, 183
+     - extracted, J
    * - Slope at mid-fall, 0.5, 1 and 2.5 fC (mV/ns)
-     - 0.60, 0.94, 1.56
-     - 0.60, 0.93, 1.51
-     - 0.62, 1.00, 1.70
-     - extracted, F
-   * - Effective feedback capacitance (fF), specification near 22
-     - 15.5
-     - 16.5
-     - 14.5
-     - model from extracted, F
-   * - Rest resistance of the feedback (Mohm), specification a few hundred
-       kohm
-     - 1.13
-     - 0.93
-     - 1.38
-     - model from extracted, F
-   * - Supply rejection, vdda to aout at 10 kHz and at its peak, near
-       300 kHz (500 kHz at ff) (dB)
-     - -29.1, +4.6
-     - -31.4, +2.7
-     - -20.6, +4.3
-     - extracted, G
-   * - Charge equal to 1 mV of vdda ripple at pre_out, at 100 kHz, 1 MHz and
-       the peak (aC)
-     - 13.8, 21.6, 38
-     - 11.3, 15.2, 33
-     - 22.9, 33.8, 34
-     - extracted, G
+     - 0.57, 0.91, 1.47
+     - 0.58, 0.91, 1.45
+     - 0.58, 0.94, 1.54
+     - extracted, J
+   * - 50 fC: time over the threshold (us), undershoot at pre_out after it (mV)
+     - 0.53, -1.28
+     - 0.54, -1.14
+     - 0.46, -1.49
+     - extracted, J
+   * - vdda step of +10 and -10 mV in 100 ns: largest move of pre_out (mV)
+     - 10.1, -6.3
+     - 14.4, -6.2
+     - 1.3, -1.9
+     - extracted, J
+   * - Sensor node under vdda, with 1 nA of leakage (V)
+     - 0.171
+     - 0.267
+     - 0.062
+     - extracted, J
+   * - Move from arming to 1 ms after enable: pre_out, aout, sensor node (mV)
+     - 0.10, 0.09, -0.20
+     - 0.46, 0.39, -4.91
+     - 2.68, 2.33, 6.16
+     - extracted, J
    * - Baseline settled within 5 mV after enable (us)
-     - 8.78
-     - 11.45
-     - 9.03
-     - extracted, F
+     - 8.96
+     - 11.64
+     - 8.95
+     - extracted, J
    * - Least safe wake_count without the clamp (cycles)
-     - 349
-     - 456
-     - 359
-     - extracted, F
+     - 356
+     - 463
+     - 355
+     - extracted, J
    * - Active power (uW)
-     - 51.2
+     - 51.6
      -
-     - 71.5
-     - extracted, F
+     - 71.8
+     - extracted, J
+   * - Power-down current, vddd at the corner, 1.2 V at tt and 1.14 V at ff (nA)
+     - 1.6
+     -
+     - 23.9
+     - extracted, J
+   * - vdda current 2 to 4 us after a spill (nA)
+     - 34.4
+     -
+     - 50.6
+     - extracted, J
    * - Off current by block: bias, replica, preamplifier (with the sensor's
        1 nA), driver, discriminator (nA)
-     - 0.23, 0.12, 1.04, 0.01, 0.03
+     - 0.23, 0.12, 1.16, 0.01, 0.03
      -
-     - 1.36, 2.15, 1.93, 0.19, 0.76
-     - extracted, F
+     - 4.27, 2.15, 3.16, 4.90, 9.37
+     - extracted, J
+   * - Effective feedback capacitance (fF), specification near 22
+     - 15.6
+     - 16.5
+     - 14.6
+     - model from extracted, J
+   * - Rest resistance of the feedback (Mohm), specification a few hundred
+       kohm
+     - 1.19
+     - 0.97
+     - 1.57
+     - model from extracted, J
    * - ENC from the sensor leakage's shot noise alone (e-)
      - 9.0
-     - 9.0
-     - 9.0
-     - extracted, F
+     - 8.9
+     - 9.1
+     - extracted, J
+   * - Supply rejection, vdda to pre_out at 10 kHz, 100 kHz and 1 MHz (dB)
+     - -17.3, 0.3, -29.0
+     - -17.7, 0.2, -24.1
+     - -18.0, -0.8, -32.4
+     - extracted, N
+   * - Charge equal to 1 mV of vdda ripple at pre_out, at 10 kHz, 100 kHz
+       and 1 MHz (aC)
+     - 2.5, 19.2, 0.7
+     - 2.6, 20.6, 1.3
+     - 2.1, 15.5, 0.4
+     - extracted, N
+   * - Threshold drift with th_global fixed, baseline at pre_out and at aout
+       (fC/K, mV/K)
+     - 0.018, -0.98, -0.40
+     -
+     -
+     - extracted, M
 
 The hit delay runs from the injection edge to disc_out at half the supply, in
 the linearity bench. A charge that arrives that long or longer before the
@@ -1039,8 +1120,8 @@ keeps 36%. A second mismatch draw of the offset row (run I) gives 0.042 fC.
 
 signoff/pending holds two rows of the project's own that are not met:
 
-- supply_step: a rising 10 mV step of vdda lifts pre_out by 7 to 12 mV about
-  3 us later through the replica loop and gives a false hit at tt and ss
+- supply_step: a rising 10 mV step of vdda lifts pre_out by 10 to 14 mV
+  about 3 us later through the replica loop and gives a false hit at tt and ss
   (see Supplies, and Design failures, Supply step through the replica).
 - baseline_drift: at ff the baseline still moves 2.7 mV after arming,
   because the replica loop crosses over at 18 kHz there (Design failures,

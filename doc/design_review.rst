@@ -318,16 +318,18 @@ taken out. Run M is the gain bench at tt at 20 and 30 C on the circuits of run J
        Cc. Not closed: a rising 10 mV step still lifts pre_out 6.9 to
        12.3 mV about 3 us later through the replica loop (Design failures,
        Supply step through the replica).
-     - supply_step row, every corner, open in ``signoff/pending``. Run K:
-       2 errors at every corner; the direct response is under 0.4 mV
+     - supply_step row, every corner, open in ``signoff/pending``. Run J:
+       2 errors at ss and 0 at ff; the tt run stopped with 'timestep too
+       small' at 27 us after 3 errors. The rising step lifts pre_out 10.1,
+       14.4 and 1.3 mV at tt, ss and ff about 3 us later
    * - M2
      - 48 fC was followed by -15.8 mV at pre_out, below -5 mV for 3.2 us,
        and 0.5 fC 1 us later gave no hit.
      - serious
      - The same sensor bias. The charge left on Cc no longer returns through
        a 1 Mohm resistor.
-     - overload row, every corner. Run K: one hit, undershoot 1.1 to 1.8 mV,
-       0.2 fC hits 1 us after the time over threshold
+     - overload row, every corner. Run J: one hit, undershoot 1.1 to
+       1.5 mV, 0.2 fC hits 1 us after the time over threshold
    * - M3
      - Mid-fall slope 0.60, 0.94 and 1.56 mV/ns at 0.5, 1 and 2.5 fC (tt),
        while R1 was recorded as covered.
@@ -335,8 +337,8 @@ taken out. Run M is the gain bench at tt at 20 and 30 C on the circuits of run J
      - The ifb cascode moved into the preamplifier beside Cref (P3). Below
        about 80 mV a pulse still decays with Cf Ut/Idis, which the datasheet
        states.
-     - tot_linearity row, every corner, 1 to 4 fC with 10 fC printed. Run K:
-       1.33 to 1.50%
+     - tot_linearity row, every corner, 1 to 4 fC with 10 fC printed. Run J:
+       1.34 to 1.40%
    * - M4
      - The baseline moves -0.98 mV/K and aout -0.40 mV/K, so 3.5 K of
        cooling after calibration held disc_out high.
@@ -406,7 +408,7 @@ taken out. Run M is the gain bench at tt at 20 and 30 C on the circuits of run J
      - The ifb cascode sits in the preamplifier, so the wire from the replica
        ends on its source. ifb keeps 3.7 fF to fixed nodes in the extracted
        layout against a 60 fF Cref. No cascode on Mfb.
-     - tot_linearity row with the extracted preamplifier. Run K
+     - tot_linearity row with the extracted preamplifier. Run J
    * - P4
      - A signed trim from one set of units has unequal steps.
      - serious

@@ -10,6 +10,25 @@ Every part of the specification is built, and the work beyond it is under way: t
 
 The last state that passed CI is commit 3ac484e (run F in the datasheet). The datasheet gives the figures of run J where they were measured, with their run.
 
+The main rows at their worst corner in run J, with the preamplifier and discriminator extracted from their layouts and the other blocks as schematics (the model row compares the model with those transistors). A row that run J could not measure says so.
+
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| Charge gain at 1 fC, aout into 200 fF (mV/fC) | at least 35 | 42.9 | ss | extracted |
+| ENC, estimate from .noise (e-) | at most 200 | 125 | ss | extracted |
+| Peak-amplitude INL, 0.2 to 2.5 fC (%) | at most 3 | 0.90 | ss | extracted |
+| Threshold offset sigma, 30 samples (fC) | at most 0.06 | not measured | | extracted, mismatch |
+| Wake-up (us) | at most 100 | 16.1 | tt | extracted |
+| Analog active power (uW) | at most 70 | 51.6 | tt | extracted |
+| Analog power-down current, vddd 1.14 V (nA) | at most 100 | 23.9 | ff | extracted |
+| Whole circuit, wrong or missing hits | 0 | 0 | tt | extracted |
+| 50 fC overload, errors | 0 | 0 | tt | extracted |
+| Time over threshold, 1 to 4 fC, departure from a line (%) | at most 5 | 1.40 | ff | extracted |
+| Baseline movement, arming to 1 ms (mV), open | at most 0.5 | 2.68 | ff | extracted |
+| vdda steps of +-10 mV while armed, errors, open | 0 | not measured | | extracted |
+| Model gain against the transistors (%) | at most 5 | 1.52 | ff | model |
+| Sequencer bench failures, worst setup and hold slack (ns) | 0, at least 0 | 0, 1.59, 0.092 | slow, fast | RTL and routed netlist |
+
 ## Use
 
 The main job runs the whole circuit at the typical corner, with the sequencer's RTL in the loop, and prints its figures:
