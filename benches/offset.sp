@@ -23,11 +23,13 @@ let cinj = abs(imag(i(vcal))) / (2 * pi * 1meg)
 set cinj = "$&cinj"
 let volts = 1f / cinj
 alterparam unit = $&volts
-op
-let base = v(xdut.pre_out)
-alterparam start = $&base
 reset
 save v(disc_out) v(th_global) v(xdut.pre_out) v(inj) v(sensor) v(vddd)
+op
+let base = v(xdut.pre_out)
+let ramp_high = base + 0.02
+let ramp_low = base - 0.02
+alter @vramp[pwl] = [ 0 $&ramp_high 0.5u $&ramp_high 4.5u $&ramp_low ]
 
 * trip from the ramp, then the threshold 6 mV (about 0.1 fC) above it for the
 * first pulse and 0.1 fC above it from that pulse's gain for the second

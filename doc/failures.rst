@@ -548,7 +548,9 @@ Operating point of mismatch samples
    replica taken back to the one of commit 1d27afc, sample 5 stopped the same
    way. CI's earlier runs on the circuits before the sensor bias and vddd
    changes had no such failure. A failed sample voids the threshold offset
-   row, so CI fails. Not fixed: the next candidates are an initial condition
-   for the replica's loop nodes in the offset deck and a look at which of
-   the sensor element, the hold sink, the wire loads and the vddd-driven
-   enable moved the replica's operating point.
+   row, so CI fails. The deck solved a second operating point from scratch
+   after resetting the circuit to move its threshold ramp. It now moves the
+   ramp with alter after the first operating point, so the transient starts
+   from that solution: samples 1 to 5 then run, sample 5 with 0.109 fC, and
+   samples 1 to 4 give the figures of CI's run. A whole CI run with this
+   change has not been made.
