@@ -6,7 +6,7 @@ The datasheet, doc/datasheet.rst, describes the ports and the operation and give
 
 ## Status
 
-Every part of the specification is built, and the work beyond it is under way: the sensor is biased by a diode-connected PMOS in place of the 1 Mohm resistor, the feedback current's cascode sits in the preamplifier, the nets between the blocks carry wire loads from a floorplan (spice/necpix_wires.sp), every bench feeds vddd from its corner, and four rows of the project's own guard the baseline (supply_step, overload, tot_linearity, baseline_drift). This state does not pass CI. In run J, `bash .ci/run` on a clean clone of commit 1c2f761, one of the offset bench's 30 mismatch samples stopped at its operating point in the replica's npn13G2, which voids the threshold offset row, so signoff/necpix.toml ends SIGNOFF FAIL (Design failures, Operating point of mismatch samples). signoff/disc.toml ends SIGNOFF PASS. Two rows of the project's own are open in signoff/pending: supply_step (a rising 10 mV vdda step gives a false hit through the replica loop) and baseline_drift at ff (2.7 mV against 0.5 mV).
+Every part of the specification is built, and the work beyond it is under way: the sensor is biased by a diode-connected PMOS in place of the 1 Mohm resistor, the feedback current's cascode sits in the preamplifier, the nets between the blocks carry wire loads from a floorplan (spice/necpix_wires.sp), every bench feeds vddd from its corner, and four rows of the project's own guard the baseline (supply_step, overload, tot_linearity, baseline_drift). This state does not pass CI. In run J, `bash .ci/run` on a clean clone of commit 1c2f761, one of the offset bench's 30 mismatch samples stopped at its operating point in the replica's npn13G2, which voids the threshold offset row, so signoff/necpix.toml ends SIGNOFF FAIL (Design failures, Operating point of mismatch samples). The offset deck has since been changed so that the transient starts from the first operating point, and samples 1 to 5 run, but no whole CI run has been made with it. signoff/disc.toml ends SIGNOFF PASS. Two rows of the project's own are open in signoff/pending: supply_step (a rising 10 mV vdda step gives a false hit through the replica loop) and baseline_drift at ff (2.7 mV against 0.5 mV).
 
 The last state that passed CI is commit 3ac484e (run F in the datasheet). The datasheet gives the figures of run J where they were measured, with their run.
 
