@@ -554,3 +554,10 @@ Operating point of mismatch samples
    from that solution: samples 1 to 5 then run, sample 5 with 0.109 fC, and
    samples 1 to 4 give the figures of CI's run. A whole CI run with this
    change has not been made.
+
+Operating point under the planted bias fault
+   In the same CI run the gain bench under the planted ina mirror fault
+   stopped at its operating point at tt ('timestep too small'), so that
+   fault was not counted as caught. The gain deck resets the circuit and
+   solves a new operating point for its measured pulse, as the offset deck
+   did. Not fixed.
