@@ -4,7 +4,7 @@ necpix charge gain at 1 fC
 .param vstep=0.2 threshold=1.1
 
 * threshold at its operating point, th_local tied to it
-vth th_source 0 {threshold}
+vth th_source 0 pwl(0 {threshold} 1u {threshold})
 rthg th_source th_global 10k
 rthl th_source th_local 10k
 
@@ -12,8 +12,9 @@ rthl th_source th_local 10k
 vinj inj_source 0 pwl(0 0 1u 0 1.0001u {-vstep})
 
 .control
-* reset drops the save list, so each pass names its vectors again
-save i(vcal) v(xdut.pre_out)
+* one save list for every pass; the deck never resets, because a reset
+* throws away the operating point that the next transient starts from
+save i(vcal) v(aout) v(xdut.pre_out) v(disc_out) v(th_global) v(vddd) v(inj) v(sensor)
 
 * scale the step to this corner's injection capacitance; the charge printed is
 * that capacitance times the step across it, the integral of its current
@@ -21,14 +22,14 @@ ac lin 1 1meg 1meg
 let cinj = abs(imag(i(vcal))) / (2 * pi * 1meg)
 let step = 1f / cinj
 set cinj = "$&cinj"
-alterparam vstep = $&step
+alter @vinj[pwl] = [ 0 0 1u 0 1.0001u -$&step ]
 
 * calibration pulse with the threshold 6 mV (about 0.1 fC) above the baseline
 op
 let first = v(xdut.pre_out) + 6m
-alterparam threshold = $&first
-reset
-save v(xdut.pre_out) v(inj) v(sensor)
+let start = v(th_global)
+set start = "$&start"
+alter @vth[pwl] = [ 0 $start 0.1u $&first ]
 tran 0.2n 1.3u
 let across = v(inj) - v(sensor)
 meas tran first_before find across at=0.99u
@@ -40,9 +41,7 @@ let threshold = base_first + 0.1 * first_mv_fc * 1e-3
 set first_mv_fc = "$&first_mv_fc"
 
 * measured pulse with the threshold 0.1 fC above the baseline
-alterparam threshold = $&threshold
-reset
-save v(aout) v(xdut.pre_out) v(disc_out) v(th_global) v(vddd) v(inj) v(sensor)
+alter @vth[pwl] = [ 0 $start 0.1u $&threshold ]
 tran 0.2n 2.5u
 meas tran supply find v(vddd) at=0.5u
 let half = supply / 2

@@ -558,6 +558,15 @@ Operating point of mismatch samples
 Operating point under the planted bias fault
    In the same CI run the gain bench under the planted ina mirror fault
    stopped at its operating point at tt ('timestep too small'), so that
-   fault was not counted as caught. The gain deck resets the circuit and
-   solves a new operating point for its measured pulse, as the offset deck
-   did. Not fixed.
+   fault was not counted as caught. The gain deck reset the circuit and
+   solved a new operating point for each pulse with the threshold moved. Run
+   without the reset, with the threshold source altered to its new level,
+   the first transient's operating point still failed there, although the
+   operating point just before it, with the threshold at 1.1 V, had solved.
+   The threshold now starts every transient at the level of that first
+   operating point and moves to its own level in the first 100 ns, 0.9 us
+   before the pulse. The faulted run then solves at tt (37.7 mV/fC), the
+   fault is caught at ss (34.08 mV/fC against 35), and the clean runs give
+   47.5, 43.0 and 51.9 mV/fC at tt, ss and ff (runs of the gain bench alone
+   on this change, schematic). Why the transient's operating point fails at
+   the lower threshold is not known.

@@ -52,8 +52,5 @@ xm17 ina_gate ina_gate vdda vdda sg13_lv_pmos w=0.6u l=20u m=10 as=0.2p ad=0.2p 
 xm18 ina ina_gate vdda vdda sg13_lv_pmos w=1.2u l=60u as=0.4p ad=0.4p ps=3.08u pd=3.08u ; about 15:1 from m17, large for matching
 xm19 ina_gate en vdda vdda sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* wire load estimate
-xc1 vbp vss cparasitic c=5f
-xc2 vbn vss cparasitic c=5f
-xc3 ina vss cparasitic c=2f
+* the wires of vbp, vbn and ina to the blocks are loaded in necpix_wires
 .ends
