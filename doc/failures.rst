@@ -567,6 +567,6 @@ Operating point under the planted bias fault
    operating point and moves to its own level in the first 100 ns, 0.9 us
    before the pulse. The faulted run then solves at tt (37.7 mV/fC), the
    fault is caught at ss (34.08 mV/fC against 35), and the clean runs give
-   47.5, 43.0 and 51.9 mV/fC at tt, ss and ff (runs of the gain bench alone
+   47.6, 43.0 and 51.9 mV/fC at tt, ss and ff (runs of the gain bench alone
    on this change, schematic). Why the transient's operating point fails at
    the lower threshold is not known.
