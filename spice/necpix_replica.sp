@@ -4,14 +4,17 @@
 
 * replica transistor, 1.25 ua
 xmir collector vbp vdda vdda sg13_lv_pmos w=2.5u l=2u as=0.75p ad=0.75p ps=5.6u pd=5.6u
-xqr collector qbase vss vss npn13G2
-xcm collector qbase cap_cmim w=13.2u l=13.2u ; 260 ff miller, 75 degrees at tt
+xqr collector qbase vss vss npn13G2 selft=0 ; no self-heating: 1.5 uw warms it by millikelvins, and its thermal node stalled the operating point
+xcm collector qbase cap_cmim w=13.2u l=13.2u ; 260 ff miller, 71 degrees at tt
 
 * collector level sense
 * The tail current not taken by xmsense flows in the diode xmdiode, which xmb mirrors into the
 * replica base; the diode keeps the gate node low impedance, so the loop has one integrator.
-xmsense gate sense vdda vdda sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmtail1 gate vbn tail1 vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; two in series, 0.5 ua
+* xmsense drains into fold, a diode drop below the gate node: at ff the gate node sits only 80 mv
+* under vdda, and a sense device draining into it ran in triode with 23 db less loop gain.
+xmsense fold sense vdda vdda sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmtail1 fold vbn tail1 vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; two in series, 0.5 ua
+xmshift fold fold gate vdda sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; wide, leaves the tail 0.3 v at ss
 xmtail2 tail1 vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmdiode gate gate vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 as=3.6p ad=3.6p ps=24.8u pd=24.8u ; twice the current of xmb's copy, for the gate pole
 
@@ -53,10 +56,14 @@ xmifb sink sum vss vss sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.4u pd=2.
 xmhold hold vbn vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 400 na
 
 * power-down
-* Off, the collector is lifted to about vdda - vt rather than grounded: the level sense then turns
-* full on at power-up, and the replica and ifb start at tens of nA instead of slewing on the miller cap.
-xmoff vdda enb collector vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* Off, the collector is held at vdda by a switch whose gate comes from a vdda inverter, so the
+* state at enable does not depend on vddd. xmboost then charges the base from the collector until
+* the collector falls to within a threshold of vbp, and the loop takes the collector down from above.
+xmreleasep release enb vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; long: enb sits under vdda when off
+xmreleasen release enb vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xmoff collector release vdda vdda sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 * The base switch returns to vbn, not vss: on, its gate sits 0.3 v below its source and it leaks
 * picoamps instead of the nanoamps a grounded switch would take from the base at ff 60 c.
 xmbaseoff qbase enb vbn vss sg13_lv_nmos w=0.15u l=4u as=0.05p ad=0.05p ps=1u pd=1u
+xmboost qbase vbp collector vdda sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; about 0.5 ua at enable, body on vdda against leakage at rest
 .ends
