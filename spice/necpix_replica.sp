@@ -6,6 +6,9 @@
 xmir collector vbp vdda vdda sg13_lv_pmos w=2.5u l=2u as=0.75p ad=0.75p ps=5.6u pd=5.6u
 xqr collector qbase vss vss npn13G2 selft=0 ; no self-heating: 1.5 uw warms it by millikelvins, and its thermal node stalled the operating point
 xcm collector qbase cap_cmim w=13.2u l=13.2u ; 260 ff miller, 71 degrees at tt
+* The operating point starts the base near vbe: from zero, one mismatch sample of thirty
+* found no solution, with every stepping method.
+.nodeset v(qbase)=0.67
 
 * collector level sense
 * The tail current not taken by xmsense flows in the diode xmdiode, which xmb mirrors into the
