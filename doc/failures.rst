@@ -187,8 +187,12 @@ Replica loop gain at ff
    crossover at ff rose to 196 kHz and the drift fell to 0.36 mV, but that
    replica (commit 98d92a5) stopped ngspice with 'timestep too small' in the
    replica's npn13G2 in 3 of 30 offset samples and in a run of the planted
-   hold fault, in CI on commit 5cb64d0. It was taken out again, so the drift
-   at ff stays at 2.7 mV and the row stays open.
+   hold fault, in CI on commit 5cb64d0. It was taken out again, and then
+   taken back with the two convergence repairs of Operating point of
+   mismatch samples (the npn13G2's self-heating off and a nodeset on its
+   base). The drift is then 0.03, 0.12 and 0.35 mV at tt, ss and ff, and
+   2.92, 1.73 and 4.18 mV under the planted hold fault (runs of the
+   baseline drift bench alone on commit 156a742, schematic replica).
 
 Replica wake-up and vddd
    At ss with vddd 1.26 V the whole circuit's hits were 175, 240 and 237 ns
@@ -552,8 +556,17 @@ Operating point of mismatch samples
    after resetting the circuit to move its threshold ramp. It now moves the
    ramp with alter after the first operating point, so the transient starts
    from that solution: samples 1 to 5 then run, sample 5 with 0.109 fC, and
-   samples 1 to 4 give the figures of CI's run. A whole CI run with this
-   change has not been made.
+   samples 1 to 4 give the figures of CI's run. The faster replica then
+   stopped the same way in sample 23 of 30, at the very first operating
+   point, before any alter, with dynamic and true gmin stepping and source
+   stepping all failing; more iterations (itl1 2000) or 100 gmin and source
+   steps did not help. Two repairs in the replica: its npn13G2 runs without
+   self-heating (1.5 uW warms it by millikelvins, and the model's thermal
+   node stalled the Newton steps: with it off, the old gain deck with its
+   reset solved under the planted bias fault on the slower replica), and a nodeset starts
+   its base at 0.67 V, which solves sample 23 (-0.017 fC). The 30 samples
+   then give a sigma of 0.0486 fC (runs of the offset bench alone on commit
+   156a742, sample 23 rerun with the nodeset of commit e8d3a62).
 
 Operating point under the planted bias fault
    In the same CI run the gain bench under the planted ina mirror fault
