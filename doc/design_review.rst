@@ -298,6 +298,10 @@ N is the supply bench at tt, ss and ff on the circuits of commit 5cb64d0,
 whose replica was later taken out. Run L is the function bench at ss with
 vddd at 1.26 V and at 1.14 V on commit b18951e, with a replica that was later
 taken out. Run M is the gain bench at tt at 20 and 30 C on the circuits of run J.
+Run K is single benches outside CI while designing, each with its commit. Run
+P is the function bench at ss with vddd at 1.26 V and at 1.14 V on commit
+e8d3a62, whose replica is that of commit b18951e with the npn13G2's
+self-heating off and a nodeset on its base.
 
 .. list-table::
    :header-rows: 1
@@ -377,11 +381,14 @@ taken out. Run M is the gain bench at tt at 20 and 30 C on the circuits of run J
        replica's off state follows enb, so its start, and the baseline's
        settling, depend on vddd. A replica whose collector is held at vdda
        from a vdda inverter when off, with a PMOS that charges its base at
-       enable, closed it, but stopped ngspice in 3 of 30 offset samples and
-       was taken out again. Open.
+       enable, closed it. It first stopped ngspice in 3 of 30 offset samples
+       and was taken out; with the npn13G2's self-heating off and a nodeset
+       on the replica base (Design failures, Operating point of mismatch
+       samples) it is back.
      - release_supply row of signoff/disc.toml at both vddd values, every
-       corner (discriminator alone). Run L, with the replica taken out:
-       38.8, 97.6 and 162.6 ns against 39.3, 98.1 and 163.2 ns
+       corner (discriminator alone). Run P, the whole circuit at ss: 39.1,
+       97.9 and 162.3 ns at vddd 1.26 V against 39.7, 98.4 and 162.9 ns at
+       1.14 V
    * - P1
      - A PMOS with its gate on its source carries picoamps, and one with a
        fixed gate is a current source; a diode-connected PMOS works only in
@@ -399,8 +406,9 @@ taken out. Run M is the gain bench at tt at 20 and 30 C on the circuits of run J
      - The switch holds the sensor at a copy of the element, 400 times its
        width, carrying 400 nA from the replica. The copy's level is within
        -8 to +5 mV of the element's.
-     - baseline_drift row, arming to 1 ms after enable, every corner (open at
-       ff, see ``signoff/pending``); the planted hold_sink_length fault
+     - baseline_drift row, arming to 1 ms after enable, every corner: 0.03,
+       0.12 and 0.35 mV at tt, ss and ff in run K on commit 156a742; the
+       planted hold_sink_length fault, 2.92, 1.73 and 4.18 mV
    * - P3
      - Mfb carried 52 nA at the top of a 300 mV step against 45 nA at DC,
        and more with every fF on ifb, because ifb lags pre_out across Cref.

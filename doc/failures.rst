@@ -207,8 +207,11 @@ Replica wake-up and vddd
    with a PMOS from the collector to the base that charges the base at enable
    until the collector comes within a threshold of vbp, made the hits differ
    by under 1.3% between the two vddd values (commit b18951e). That replica
-   was taken out again for its convergence failures (Replica loop gain at
-   ff), so M8 stays open.
+   was taken out for its convergence failures (Replica loop gain at ff) and
+   is back since their repair: at ss the hits are 39.1, 97.9 and 162.3 ns at
+   vddd 1.26 V against 39.7, 98.4 and 162.9 ns at 1.14 V (function bench at
+   ss on commit e8d3a62, schematic replica, extracted preamplifier and
+   discriminator).
 
 Grounded replica start
    Starting the replica with its collector and base grounded landed the base
