@@ -80,4 +80,4 @@ The sign-off command `signoff` must be on the PATH, with ngspice 45, Icarus Veri
 
 ## Tools
 
-The project needs `signoff`, the tested sign-off command of this machine (`signoff help`), ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, OpenVAF for the model, Yosys 0.69 with its built-in slang frontend, OpenROAD 26Q2 with the OpenROAD flow scripts under FLOW_HOME, KLayout's Python module for the layout scripts, GNU make, Python 3 with numpy, scipy and pytest for the erfc fit and the tests, and the IHP SG13G2 kit under PDK_ROOT. signoff runs KLayout's DRC, Magic's extraction and Netgen's LVS on the drawn blocks. CI installs make, Python, numpy, scipy and pytest from Debian's packages.
+The project needs `signoff`, the tested sign-off command of this machine (`signoff help`), ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog 13, OpenVAF for the model, Yosys 0.69 with its built-in slang frontend, OpenROAD 26Q2 with the OpenROAD flow scripts under FLOW_HOME, KLayout's Python module for the layout scripts, GNU make, Python 3 with numpy, scipy and pytest for the erfc fit and the tests, matplotlib for the datasheet's curves (`make datasheet`, outside CI), and the IHP SG13G2 kit under PDK_ROOT. signoff runs KLayout's DRC, Magic's extraction and Netgen's LVS on the drawn blocks. CI installs make, Python, numpy, scipy and pytest from Debian's packages.
