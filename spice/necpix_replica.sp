@@ -5,21 +5,22 @@
 * replica transistor, 1.25 ua
 xmir collector vbp vdda vdda sg13_lv_pmos w=2.5u l=2u as=0.75p ad=0.75p ps=5.6u pd=5.6u
 xqr collector qbase vss vss npn13G2 selft=0 ; no self-heating: 1.5 uw warms it by millikelvins, and its thermal node stalled the operating point
-xcm collector qbase cap_cmim w=13.2u l=13.2u ; 260 ff miller, 71 degrees at tt
-* The operating point starts the base near vbe: from zero, one mismatch sample of thirty
-* found no solution, with every stepping method.
-.nodeset v(qbase)=0.67
+xcm collector qbase cap_cmim w=13.2u l=13.2u ; 260 ff miller, 79 degrees at tt
+* The operating point starts the base, the collector and the lift near their levels at tt: from
+* zero, one mismatch sample of thirty, and a bench at ss, found no solution with any stepping method.
+.nodeset v(qbase)=0.67 v(collector)=0.55 v(lift)=0.27
 
 * collector level sense
-* The tail current not taken by xmsense flows in the diode xmdiode, which xmb mirrors into the
-* replica base; the diode keeps the gate node low impedance, so the loop has one integrator.
-* xmsense drains into fold, a diode drop below the gate node: at ff the gate node sits only 80 mv
-* under vdda, and a sense device draining into it ran in triode with 23 db less loop gain.
-xmsense fold sense vdda vdda sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmtail1 fold vbn tail1 vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; two in series, 0.5 ua
-xmshift fold fold gate vdda sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; wide, leaves the tail 0.3 v at ss
-xmtail2 tail1 vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* The sense is an nmos on a diode-connected lift, so the collector rests 0.42 to 0.69 v above
+* ground and need not follow a vdda step through the miller capacitor. Its current less the
+* 0.3 ua from xmextra flows in the diode xmdiode, which xmb mirrors into the replica base; the
+* fixed share raises the sense's gm and the loop's crossover to about 100 khz.
 xmdiode gate gate vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 as=3.6p ad=3.6p ps=24.8u pd=24.8u ; twice the current of xmb's copy, for the gate pole
+xmshift fold fold gate vdda sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; wide, leaves the sense 0.13 v at ss
+xmextra fold vbp vdda vdda sg13_lv_pmos w=0.6u l=2u as=0.2p ad=0.2p ps=2.6u pd=2.6u ; 0.3 ua
+xmsense fold sense lift vss sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmlift lift lift foot vss sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; strong, or the start slews at ss
+xmfoot foot vbn vss vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; off with vbn, a few mv on
 
 * base current source and its copy
 * The copy is 16/7 of the replica's base current for a fifth of q1's, not the 12/5 that the
@@ -60,13 +61,14 @@ xmhold hold vbn vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.
 
 * power-down
 * Off, the collector is held at vdda by a switch whose gate comes from a vdda inverter, so the
-* state at enable does not depend on vddd. xmboost then charges the base from the collector until
-* the collector falls to within a threshold of vbp, and the loop takes the collector down from above.
+* state at enable does not depend on vddd; the level sense then turns full on at power-up.
 xmreleasep release enb vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; long: enb sits under vdda when off
 xmreleasen release enb vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xmoff collector release vdda vdda sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* At enable xmboost charges the base from the collector until the collector falls to within a
+* threshold of vbp; the copies alone took 30 us at ss. At rest it carries femtoamps.
+xmboost qbase vbp collector vdda sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; about 0.5 ua at enable
 * The base switch returns to vbn, not vss: on, its gate sits 0.3 v below its source and it leaks
 * picoamps instead of the nanoamps a grounded switch would take from the base at ff 60 c.
 xmbaseoff qbase enb vbn vss sg13_lv_nmos w=0.15u l=4u as=0.05p ad=0.05p ps=1u pd=1u
-xmboost qbase vbp collector vdda sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; about 0.5 ua at enable, body on vdda against leakage at rest
 .ends
