@@ -192,7 +192,13 @@ Replica loop gain at ff
    mismatch samples (the npn13G2's self-heating off and a nodeset on its
    base). The drift is then 0.03, 0.12 and 0.35 mV at tt, ss and ff, and
    2.92, 1.73 and 4.18 mV under the planted hold fault (runs of the
-   baseline drift bench alone on commit 156a742, schematic replica).
+   baseline drift bench alone on commit 156a742, schematic replica). The
+   NMOS-sense replica that followed (Supply step through the replica) keeps
+   this: 0.025, 0.089 and 0.326 mV, and 2.85, 1.77 and 4.08 mV under the
+   fault (commit 7089aa0). In a run on the helper's commit 342903c, whose
+   off state still followed enb, the faulted run at ff stopped with
+   'timestep too small' at 45.7 us in the extracted Q1; on commit 7089aa0 it
+   solves.
 
 Replica wake-up and vddd
    At ss with vddd 1.26 V the whole circuit's hits were 175, 240 and 237 ns
@@ -234,9 +240,50 @@ Supply step through the replica
    changed nothing (11.50 against 11.47 mV at tt), because the Miller
    capacitor and the transistor hold the collector; a 60 fF Miller capacitor
    left 37 degrees of loop margin; and a ground-referenced NMOS sense put the
-   replica's operating point in saturation (collector 0.06 to 0.34 V). The supply step row stays open.
-   A sense of the collector against a ground-referenced level with a start
-   that cannot land in saturation is the next candidate.
+   replica's operating point in saturation (collector 0.06 to 0.34 V). The
+   fifth attempt closed it: an NMOS sense whose source sits on a
+   diode-connected lift, so the collector rests 0.42 to 0.69 V above ground
+   and need not move when vdda steps, with a fixed 0.3 uA from vbp through
+   the sense for its gm. The rising step then moves pre_out by at most
+   0.03 mV and the supply step bench gives no error at tt, ss and ff (runs
+   of the bench alone on commits 342903c and 7089aa0, schematic replica).
+
+NMOS sense with no fixed current
+   With the NMOS sense carrying only the 18 nA of the gate diode, on a 1/1 um
+   lift, the collector rested at 0.32 V at tt and the loop crossed over at
+   16 kHz with 24 dB of gain: both devices ran deep in weak inversion and
+   the lift degenerated the sense. A fixed 0.3 uA from vbp into the sense's
+   drain, a diode drop under the gate node, gives 110 kHz and 41 dB.
+
+Sense headroom at ss
+   With a 0.3/2 um shift device between the gate node and the sense's drain,
+   the sense ran in triode at ss, its drain 20 mV above its source, and with
+   a 0.5/8 um lift the loop gain at 1 kHz fell to -33 dB. The shift is
+   4/0.5 um, which leaves the sense 0.13 V at ss.
+
+Slow start with a long lift
+   With a 0.5/4 um lift the baseline moved 15.7 mV at ss between arming and
+   1 ms: at enable the collector sits at vdda, and the long lift less the
+   fixed 0.3 uA left about 10 nA to charge the base, so the replica settled
+   about 30 us after enable. A 1/1 um lift and the PMOS from the collector to
+   the base gated by vbp, which charges the base while the collector is
+   above vbp and a threshold, bring the drift at ss to 0.09 mV.
+
+Leakage of the sense's foot switch
+   The 4/1 um switch on vbn under the lift leaks 17.7 nA at ff and 60 C while
+   off, and the power-down current at ff rose from about 24 to 49.5 nA
+   (power bench at ff on commit 342903c, within the 100 nA limit). A 2/2 um
+   switch leaks 5.5 nA in runs of the stability bench and a cut drift run,
+   and is not yet taken, because the long benches have not been run with it.
+
+Operating point of the supply step bench at ss
+   On the NMOS-sense replica with a nodeset on its base alone, the supply
+   step bench at ss stopped at the transient's operating point in the
+   replica's npn13G2, after the threshold moved to 6 mV over the baseline;
+   the operating point just before, with the threshold at 1.1 V, had solved.
+   A nodeset on any one further replica node solved it. The replica now
+   starts its base, collector and lift near their levels at tt, and the
+   bench at ss gives no error (run of the bench alone on commit 7089aa0).
 
 Convergence at wake-up
    The baseline drift bench stopped with 'timestep too small' in an npn13G2,
