@@ -195,7 +195,7 @@ Replica loop gain at ff
    baseline drift bench alone on commit 156a742, schematic replica). The
    NMOS-sense replica that followed (Supply step through the replica) keeps
    this: 0.025, 0.089 and 0.326 mV, and 2.85, 1.77 and 4.08 mV under the
-   fault (commit 7089aa0). In a run on the helper's commit 342903c, whose
+   fault (commit 7089aa0). On commit 342903c, whose
    off state still followed enb, the faulted run at ff stopped with
    'timestep too small' at 45.7 us in the extracted Q1; on commit 7089aa0 it
    solves.
