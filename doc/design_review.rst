@@ -299,9 +299,9 @@ whose replica was later taken out. Run L is the function bench at ss with
 vddd at 1.26 V and at 1.14 V on commit b18951e, with a replica that was later
 taken out. Run M is the gain bench at tt at 20 and 30 C on the circuits of run J.
 Run K is single benches outside CI while designing, each with its commit. Run
-P is the function bench at ss with vddd at 1.26 V and at 1.14 V on commit
-e8d3a62, whose replica is that of commit b18951e with the npn13G2's
-self-heating off and a nodeset on its base.
+P is the function bench at ss with vddd at 1.26 V and at 1.14 V on the
+circuits of commit 7089aa0, whose replica has the NMOS level sense, the off
+state of commit b18951e, the npn13G2's self-heating off and nodesets.
 
 .. list-table::
    :header-rows: 1
@@ -382,12 +382,12 @@ self-heating off and a nodeset on its base.
        settling, depend on vddd. A replica whose collector is held at vdda
        from a vdda inverter when off, with a PMOS that charges its base at
        enable, closed it. It first stopped ngspice in 3 of 30 offset samples
-       and was taken out; with the npn13G2's self-heating off and a nodeset
-       on the replica base (Design failures, Operating point of mismatch
-       samples) it is back.
+       and was taken out; with the npn13G2's self-heating off and nodesets
+       on the replica (Design failures, Operating point of mismatch
+       samples) it is back, beside the NMOS level sense of M1.
      - release_supply row of signoff/disc.toml at both vddd values, every
-       corner (discriminator alone). Run P, the whole circuit at ss: 39.1,
-       97.9 and 162.3 ns at vddd 1.26 V against 39.7, 98.4 and 162.9 ns at
+       corner (discriminator alone). Run P, the whole circuit at ss: 40.1,
+       98.8 and 163.9 ns at vddd 1.26 V against 40.7, 99.3 and 164.6 ns at
        1.14 V
    * - P1
      - A PMOS with its gate on its source carries picoamps, and one with a

@@ -217,7 +217,9 @@ Replica wake-up and vddd
    is back since their repair: at ss the hits are 39.1, 97.9 and 162.3 ns at
    vddd 1.26 V against 39.7, 98.4 and 162.9 ns at 1.14 V (function bench at
    ss on commit e8d3a62, schematic replica, extracted preamplifier and
-   discriminator).
+   discriminator), and with the NMOS level sense beside it 40.1, 98.8 and
+   163.9 ns against 40.7, 99.3 and 164.6 ns (the circuits of commit
+   7089aa0).
 
 Grounded replica start
    Starting the replica with its collector and base grounded landed the base
