@@ -188,16 +188,15 @@ Supplies
    then start with its base discharged, so its output would sit at the rail
    and give a hit for tens of microseconds. With vddd ramping and enable high,
    the sequencer would never be cleared. vdda no longer reaches the input
-   through a resistor, but it moves the replica's operating point, whose
-   loop must carry the replica's collector with vdda. Near 100 kHz, where
-   that loop crosses over, ripple reaches pre_out at about its own size
-   (+0.3 dB at tt) and 1 mV of it equals 19 to 21 aC, a fifth of the 0.1 fC
-   threshold. At 10 kHz it is 17 to 18 dB down and at 1 MHz 24 to 32 dB down
-   (supply bench, run N). A 10 mV step of vdda in 100 ns lifts pre_out by 10
-   and 14 mV at tt and ss about 3 us later (1.3 mV at ff, where the replica
-   loop is slow), and a falling one lowers it by about 6 mV, so such a step
-   gives a false hit at a 0.1 fC threshold (run J). vdda must be held
-   within a few millivolts while armed (supply step row, open).
+   through a resistor, and the replica's collector rests at a level set
+   from ground by its NMOS sense, so its loop need not follow vdda. 1 mV of
+   ripple on vdda equals at most 0.97 aC at tt and 1.34 aC at any corner
+   from 10 kHz to 10 MHz, under 1.5% of the 0.1 fC threshold: pre_out is
+   26 to 35 dB under the ripple at tt and 22 to 50 dB under it over the
+   corners (supply bench at 10 kHz, 100 kHz, 1 MHz and 10 MHz, run Q). A
+   10 mV step of vdda in 100 ns, either way, gives no false hit at any
+   corner, and 0.2 fC arriving 300 ns into the step still hits (supply step
+   row, run O).
 
 Characteristics
 ---------------
