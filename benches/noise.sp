@@ -4,7 +4,7 @@ necpix equivalent noise charge
 .param vstep=0.2 threshold=1.1 leakage=1n
 
 * threshold at its operating point, th_local tied to it
-vth th_source 0 {threshold}
+vth th_source 0 pwl(0 {threshold} 1u {threshold})
 rthg th_source th_global 10k
 rthl th_source th_local 10k
 
@@ -21,22 +21,24 @@ vshot_return shot_return 0 0
 fshot sensor 0 vshot_return {sqrt(2 * 1.602176634e-19 * leakage * 1meg / (4 * 1.380649e-23 * (temper + 273.15)))}
 
 .control
-* reset drops the save list, so each pass names its vectors again
-save i(vcal) v(xdut.pre_out)
+* one save list for both transients; the deck never resets, and each transient
+* starts with the threshold at the first operating point's level and moves it in
+* 100 ns, because a new operating point at the moved threshold could fail to solve
+save i(vcal) v(aout) v(xdut.pre_out) v(th_global) v(inj) v(sensor)
 
 * step scaled to the injection capacitance
 ac lin 1 1meg 1meg
 let cinj = abs(imag(i(vcal))) / (2 * pi * 1meg)
 let step = 1f / cinj
 set cinj = "$&cinj"
-alterparam vstep = $&step
+alter @vinj[pwl] = [ 0 0 1u 0 1.0001u -$&step ]
 
 * calibration pulse with the threshold 6 mV (about 0.1 fC) above the baseline
 op
 let first = v(xdut.pre_out) + 6m
-alterparam threshold = $&first
-reset
-save v(xdut.pre_out) v(inj) v(sensor)
+let start = v(th_global)
+set start = "$&start"
+alter @vth[pwl] = [ 0 $start 0.1u $&first ]
 tran 0.2n 1.3u
 let across = v(inj) - v(sensor)
 meas tran first_before find across at=0.99u
@@ -45,11 +47,10 @@ meas tran base_first avg v(xdut.pre_out) from=0.8u to=0.99u
 meas tran peak_first max v(xdut.pre_out) from=1u to=1.3u
 let first_mv_fc = (peak_first - base_first) * 1e3 / ($cinj * abs(first_after - first_before) * 1e15)
 let threshold = base_first + 0.1 * first_mv_fc * 1e-3
+set threshold = "$&threshold"
 
 * gain at aout with the threshold 0.1 fC above the baseline
-alterparam threshold = $&threshold
-reset
-save v(aout) v(xdut.pre_out) v(th_global) v(inj) v(sensor)
+alter @vth[pwl] = [ 0 $start 0.1u $threshold ]
 tran 0.2n 2.5u
 let across = v(inj) - v(sensor)
 meas tran across_before find across at=0.99u
@@ -69,6 +70,7 @@ set gain = "$&gain_mv_fc"
 * save list would keep the noise vectors out, so it is cleared, and each noise
 * run leaves its integrated plot current.
 delete all
+alter @vth[pwl] = [ 0 $threshold 1u $threshold ]
 noise v(aout) vinj dec 20 1k 10g
 let vnoise_uv = onoise_total * 1e6
 setplot previous
