@@ -278,6 +278,19 @@ Leakage of the sense's foot switch
    switch leaks 5.5 nA in runs of the stability bench and a cut drift run,
    and is not yet taken, because the long benches have not been run with it.
 
+Operating point at a moved threshold
+   In CI on commit 7089aa0 (run O1) every other row passed, but the noise
+   bench at tt and ss and the model bench's transistor pulses at tt stopped
+   at an operating point in the replica's npn13G2. Both decks reset the
+   circuit and solved a new operating point with the threshold moved next to
+   the baseline, while the first one, at 1.1 V, had solved. Like the gain
+   deck, they now never reset: each transient starts with the threshold at
+   the first operating point's level and moves it in its first 100 ns, the
+   injection steps are set by alter, and the noise analysis runs with the
+   threshold at 0.1 fC over the baseline. The noise bench then gives 119.4,
+   124.2 and 116.8 e- and the model bench 0.93, 0.39 and 1.43% at tt, ss
+   and ff (runs of each bench alone on commit b2c2294's decks).
+
 Operating point of the supply step bench at ss
    On the NMOS-sense replica with a nodeset on its base alone, the supply
    step bench at ss stopped at the transient's operating point in the
