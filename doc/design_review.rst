@@ -298,6 +298,10 @@ N is the supply bench at tt, ss and ff on the circuits of commit 5cb64d0,
 whose replica was later taken out. Run L is the function bench at ss with
 vddd at 1.26 V and at 1.14 V on commit b18951e, with a replica that was later
 taken out. Run M is the gain bench at tt at 20 and 30 C on the circuits of run J.
+Run O is ``bash .ci/run`` on a clean clone of commit b2c2294, with the
+NMOS-sense replica; run O1 is the same on commit 7089aa0, which differed only
+in the noise and model decks. Run Q is the supply bench at tt, ss and ff on
+the circuits of commit 7089aa0.
 Run K is single benches outside CI while designing, each with its commit. Run
 P is the function bench at ss with vddd at 1.26 V and at 1.14 V on the
 circuits of commit 7089aa0, whose replica has the NMOS level sense, the off
@@ -319,21 +323,22 @@ state of commit b18951e, the npn13G2's self-heating off and nodesets.
      - serious
      - Rs is replaced by a diode-connected PMOS carrying the sensor's
        leakage (P1), so the step no longer reaches the input through Rs and
-       Cc. Not closed: a rising 10 mV step still lifts pre_out 6.9 to
-       12.3 mV about 3 us later through the replica loop (Design failures,
+       Cc. That left a rising 10 mV step lifting pre_out 6.9 to 12.3 mV
+       about 3 us later through the replica loop, whose collector followed
+       vdda. The replica's collector is now sensed by an NMOS on a diode
+       lift, so it rests at a level set from ground (Design failures,
        Supply step through the replica).
-     - supply_step row, every corner, open in ``signoff/pending``. Run J:
-       2 errors at ss and 0 at ff; the tt run stopped with 'timestep too
-       small' at 27 us after 3 errors. The rising step lifts pre_out 10.1,
-       14.4 and 1.3 mV at tt, ss and ff about 3 us later
+     - supply_step row, every corner. Run O: no error at tt, ss and ff;
+       pre_out moves by at most 0.56 mV at either edge of a step. Run J,
+       before the NMOS sense: 2 errors at ss
    * - M2
      - 48 fC was followed by -15.8 mV at pre_out, below -5 mV for 3.2 us,
        and 0.5 fC 1 us later gave no hit.
      - serious
      - The same sensor bias. The charge left on Cc no longer returns through
        a 1 Mohm resistor.
-     - overload row, every corner. Run J: one hit, undershoot 1.1 to
-       1.5 mV, 0.2 fC hits 1 us after the time over threshold
+     - overload row, every corner. Run O: one hit, undershoot 0.8 to
+       1.3 mV, 0.2 fC hits 1 us after the time over threshold
    * - M3
      - Mid-fall slope 0.60, 0.94 and 1.56 mV/ns at 0.5, 1 and 2.5 fC (tt),
        while R1 was recorded as covered.
@@ -341,8 +346,8 @@ state of commit b18951e, the npn13G2's self-heating off and nodesets.
      - The ifb cascode moved into the preamplifier beside Cref (P3). Below
        about 80 mV a pulse still decays with Cf Ut/Idis, which the datasheet
        states.
-     - tot_linearity row, every corner, 1 to 4 fC with 10 fC printed. Run J:
-       1.34 to 1.40%
+     - tot_linearity row, every corner, 1 to 4 fC with 10 fC printed. Run O:
+       1.25 to 1.39%
    * - M4
      - The baseline moves -0.98 mV/K and aout -0.40 mV/K, so 3.5 K of
        cooling after calibration held disc_out high.
@@ -358,7 +363,9 @@ state of commit b18951e, the npn13G2's self-heating off and nodesets.
      - vddd is a corner parameter, 1.14 V at ss and ff, and every bench
        feeds vddd, enable, the clock and wake_count from it.
      - powerdown_current row at ff with vddd 1.14 V, and the current 2 to
-       4 us after a spill. Run J
+       4 us after a spill. Run O: 49.9 nA, and 73.4 nA after a spill (the
+       NMOS sense's foot switch adds about 18 nA; Design failures, Leakage
+       of the sense's foot switch)
    * - M6
      - The nets between the blocks carried no wire load, while ifb's
        capacitance sets the discharge.
@@ -366,13 +373,13 @@ state of commit b18951e, the npn13G2's self-heating off and nodesets.
      - Estimated loads from a floorplan of the assembly, with its placement
        and lengths, in spice/necpix_wires.sp, which necpix_analog
        instantiates. ifb no longer leaves the preamplifier.
-     - every row on necpix_analog. Run J
+     - every row on necpix_analog. Run O
    * - M7
      - The untrimmed offset holds on CI's draw (0.0486 fC) but another draw
        gave 0.0619 fC, and four draws pool to 0.050 fC.
      - serious
      - Not addressed here; it belongs to the threshold trim work.
-     - offset row, run J
+     - offset row. Run O: 0.0463 fC on CI's draw
    * - M8
      - At ss with vddd 1.26 V the hits were 175, 240 and 237 ns for 0.2, 1
        and 2.5 fC against 57, 112 and 162 ns with equal supplies.
@@ -406,9 +413,10 @@ state of commit b18951e, the npn13G2's self-heating off and nodesets.
      - The switch holds the sensor at a copy of the element, 400 times its
        width, carrying 400 nA from the replica. The copy's level is within
        -8 to +5 mV of the element's.
-     - baseline_drift row, arming to 1 ms after enable, every corner: 0.03,
-       0.12 and 0.35 mV at tt, ss and ff in run K on commit 156a742; the
-       planted hold_sink_length fault, 2.92, 1.73 and 4.18 mV
+     - baseline_drift row, arming to 1 ms after enable, every corner: 0.025,
+       0.089 and 0.33 mV at tt, ss and ff in run O; the planted
+       hold_sink_length fault, 2.85, 1.77 and 4.08 mV in run K on commit
+       7089aa0
    * - P3
      - Mfb carried 52 nA at the top of a 300 mV step against 45 nA at DC,
        and more with every fF on ifb, because ifb lags pre_out across Cref.
@@ -416,7 +424,7 @@ state of commit b18951e, the npn13G2's self-heating off and nodesets.
      - The ifb cascode sits in the preamplifier, so the wire from the replica
        ends on its source. ifb keeps 3.7 fF to fixed nodes in the extracted
        layout against a 60 fF Cref. No cascode on Mfb.
-     - tot_linearity row with the extracted preamplifier. Run J
+     - tot_linearity row with the extracted preamplifier. Run O
    * - P4
      - A signed trim from one set of units has unequal steps.
      - serious
@@ -426,4 +434,4 @@ state of commit b18951e, the npn13G2's self-heating off and nodesets.
      - vddd could not be added to the corners in the project's configuration.
      - wrong as stated
      - vddd is a parameter of the locked corners, which signoff accepts.
-     - every bench reads {vddd}. Run J
+     - every bench reads {vddd}. Run O
