@@ -52,8 +52,10 @@ Block diagram
    * - necpix_replica
      - A scaled copy of Q1 whose base current, with a discharge current,
        becomes the feedback current ifb. It tracks beta and temperature, and
-       sinks the 400 nA of the sensor hold copy.
-     - 1.73
+       sinks the 400 nA of the sensor hold copy. An NMOS on a diode lift
+       senses its collector, which rests 0.42 to 0.69 V above ground, so a
+       vdda step does not move it.
+     - 1.60
    * - necpix_preamp
      - Q1 as four npn13G2 instances, PMOS load, feedback cap_cmim, feedback
        PMOS Mfb with its gate diode Mref on pre_out and the cascode of its
@@ -68,13 +70,13 @@ Block diagram
      - NMOS pair (pre_out against th_global and th_local), PMOS mirror, a
        second stage whose trip tracks the mirror, hysteresis, an inverter and
        a PMOS header
-     - 14.62
+     - 14.63
    * - necpix_seq
      - Enable synchroniser, 12-bit wake counter with a clamped count, bias_en,
        armed and the hit latch (SystemVerilog)
      - logic
 
-The currents are those of the power bench in run J (the Verification section
+The currents are those of the power bench in run O (the Verification section
 lists the runs).
 
 Ports
@@ -129,8 +131,11 @@ Power-down
    With enable low every bias is off, the follower and discriminator headers
    are open, pre_out and aout are held at vss and hit is 0. Ms keeps the
    sensor one PMOS drop under vdda, and the coupling node floats below Q1's
-   base-emitter voltage. The macro then draws 6.4 nA at ff and 60 C, of which 1 nA is the
-   sensor's leakage through Rs.
+   base-emitter voltage. The macro then draws 49.9 nA at ff and 60 C with
+   vddd at 1.14 V, of which 28 nA is the replica's, mostly the leakage of
+   its level sense's foot switch, and 1 nA the sensor's leakage through Ms;
+   3.1 nA at tt. 2 to 4 us after a spill it is still 73.4 nA at ff and 33.8 nA at tt while the nodes discharge (power
+   bench, run O).
 
 Wake-up
    When enable rises, bias_en rises on the third clock edge, through a
@@ -139,7 +144,7 @@ Wake-up
    current, and a switch holds the sensor at the level of a copy of Ms, 400
    times its width and carrying 400 nA, for about 9 us while Mfb restores
    the coupling node, so the sensor is released at its own level. The baseline settles within 5 mV of
-   its final value 8.8 us after enable at tt and 11.5 us at ss. armed rises
+   its final value 4.9 us after enable at tt and 9.4 us at ss (run O). armed rises
    when the clamped count expires, whatever the discriminator is doing. The
    clamp at WAKE_MIN (640 cycles, 16 us) is the slowest settling seen plus
    25% or more, so no setting arms on a moving baseline, and the clamp at 3968
@@ -504,51 +509,51 @@ Further figures
      - 0.46, -1.49
      - extracted, J
    * - vdda step of +10 and -10 mV in 100 ns: largest move of pre_out (mV)
-     - 10.1, -6.3
-     - 14.4, -6.2
-     - 1.3, -1.9
-     - extracted, J
+     - -0.42, 0.41
+     - -0.34, 0.32
+     - -0.56, 0.55
+     - extracted, O
    * - Sensor node under vdda, with 1 nA of leakage (V)
      - 0.171
      - 0.267
      - 0.062
      - extracted, J
    * - Move from arming to 1 ms after enable: pre_out, aout, sensor node (mV)
-     - 0.10, 0.09, -0.20
-     - 0.46, 0.39, -4.91
-     - 2.68, 2.33, 6.16
-     - extracted, J
+     - -0.02, -0.02, -0.19
+     - -0.09, -0.08, -4.84
+     - 0.33, 0.28, 6.16
+     - extracted, O
    * - Baseline settled within 5 mV after enable (us)
-     - 8.96
-     - 11.64
-     - 8.95
-     - extracted, J
+     - 4.91
+     - 9.43
+     - 5.24
+     - extracted, O
    * - Least safe wake_count without the clamp (cycles)
-     - 356
-     - 463
-     - 355
-     - extracted, J
+     - 194
+     - 375
+     - 207
+     - extracted, O
    * - Active power (uW)
-     - 51.6
+     - 51.5
      -
-     - 71.8
-     - extracted, J
+     - 71.5
+     - extracted, O
    * - Power-down current, vddd at the corner, 1.2 V at tt and 1.14 V at ff (nA)
-     - 1.6
+     - 3.1
      -
-     - 23.9
-     - extracted, J
+     - 49.9
+     - extracted, O
    * - vdda current 2 to 4 us after a spill (nA)
-     - 34.4
+     - 33.8
      -
-     - 50.6
-     - extracted, J
+     - 73.4
+     - extracted, O
    * - Off current by block: bias, replica, preamplifier (with the sensor's
        1 nA), driver, discriminator (nA)
-     - 0.23, 0.12, 1.16, 0.01, 0.03
+     - 0.23, 1.66, 1.16, 0.01, 0.03
      -
-     - 4.27, 2.15, 3.16, 4.90, 9.37
-     - extracted, J
+     - 4.28, 28.17, 3.16, 4.90, 9.37
+     - extracted, O
    * - Effective feedback capacitance (fF), specification near 22
      - 15.6
      - 16.5
@@ -566,16 +571,16 @@ Further figures
      - 9.1
      - extracted, J
    * - Supply rejection, vdda to pre_out at 10 kHz, 100 kHz and 1 MHz (dB)
-     - -17.3, 0.3, -29.0
-     - -17.7, 0.2, -24.1
-     - -18.0, -0.8, -32.4
-     - extracted, N
+     - -30.4, -28.8, -35.3
+     - -32.9, -32.3, -49.7
+     - -28.9, -25.6, -28.9
+     - extracted, Q
    * - Charge equal to 1 mV of vdda ripple at pre_out, at 10 kHz, 100 kHz
        and 1 MHz (aC)
-     - 2.5, 19.2, 0.7
-     - 2.6, 20.6, 1.3
-     - 2.1, 15.5, 0.4
-     - extracted, N
+     - 0.56, 0.67, 0.32
+     - 0.46, 0.49, 0.07
+     - 0.61, 0.90, 0.61
+     - extracted, Q
    * - Threshold drift with th_global fixed, baseline at pre_out and at aout
        (fC/K, mV/K)
      - 0.018, -0.98, -0.40
@@ -1014,8 +1019,8 @@ is signed off. The runs behind the figures are these.
        has the circuits of run J.
    * - L
      - The function bench at ss with vddd at 1.26 V and at 1.14 V on commit
-       b18951e, with a replica that was later taken out (Design failures,
-       Replica wake-up and vddd).
+       b18951e, with a replica whose off state the present one keeps (Design
+       failures, Replica wake-up and vddd).
    * - M
      - The gain bench at tt at 20 and 30 C (`--at temp=20,30`) on the
        circuits of run J.
@@ -1023,8 +1028,27 @@ is signed off. The runs behind the figures are these.
      - The supply bench at tt, ss and ff and `make model-sweeps` at each
        corner, outside CI, on the circuits of commit 5cb64d0, whose replica
        was later taken out, and scripts/datasheet_plots.py on these runs and
-       run J. The supply and sweep figures are those of that replica, which
-       differs from run J's in its wake-up and its loop gain at ff.
+       run J. Its figures are no longer used here; the design review cites
+       it.
+   * - O1
+     - `bash .ci/run` on a clean clone of commit 7089aa0, with the replica's
+       NMOS level sense, with an empty HOME. signoff/disc.toml ended SIGNOFF
+       PASS. In signoff/necpix.toml 20 of 22 rows passed; the noise bench at
+       tt and ss and the model bench at tt stopped at an operating point
+       (Design failures, Operating point at a moved threshold), and the run
+       was stopped in its planted faults.
+   * - O
+     - `bash .ci/run` on a clean clone of commit b2c2294 with an empty HOME,
+       which differs from O1 only in the noise and model decks. It builds
+       everything and runs `signoff run` whole on signoff/necpix.toml,
+       signoff/preamp.toml and signoff/disc.toml.
+   * - P
+     - The function bench at ss with vddd at 1.26 V and at 1.14 V on the
+       circuits of commit 7089aa0.
+   * - Q
+     - The supply bench at tt, ss and ff on the circuits of commit 7089aa0,
+       outside CI; model/sweeps.py at each corner on the model parameters and
+       noise of run O; and scripts/datasheet_plots.py on these runs and run O.
 
 .. list-table::
    :header-rows: 1
@@ -1117,20 +1141,20 @@ at 1.14 V and 60 C). The slowest settling there is 11.7 us (ss at 1.14 V and
 60 C), so the least safe wake_count over every crossing is 467 and WAKE_MIN
 keeps 36%. A second mismatch draw of the offset row (run I) gives 0.042 fC.
 
-signoff/pending holds two rows of the project's own that are not met:
-
-- supply_step: a rising 10 mV step of vdda lifts pre_out by 10 to 14 mV
-  about 3 us later through the replica loop and gives a false hit at tt and ss
-  (see Supplies, and Design failures, Supply step through the replica).
-- baseline_drift: at ff the baseline still moves 2.7 mV after arming,
-  because the replica loop crosses over at 18 kHz there (Design failures,
-  Replica loop gain at ff).
+signoff/pending holds no row: every row of the specification and of the
+project's own is met at every corner in run O.
 
 These points stay open without a row:
 
-- The hit lengthens at ss when vddd is above vdda (design review, M8),
-  because the replica's wake-up follows enb's level. The discriminator alone
-  does not depend on vddd.
+- The power-down current at ff is 49.9 nA, within the 100 nA limit but
+  twice what it was before the replica's NMOS level sense, whose foot
+  switch leaks about 18 nA at 60 C (Design failures, Leakage of the sense's
+  foot switch).
+- The replica's operating point needs its npn13G2's self-heating off and
+  nodesets on three of its nodes to solve in every mismatch sample and
+  bench (Design failures, Operating point of mismatch samples, and
+  Operating point at a moved threshold); the decks that move the threshold
+  start each transient from the first operating point's threshold.
 - The discriminator kicks vbn when it fires, which lifts aout by up to 3 mV
   and adds about 2% to the gain at aout (Design failures, Discriminator kick
   on aout).
@@ -1139,4 +1163,3 @@ These points stay open without a row:
 - A disc_out edge within a few hundred picoseconds of the arming clock edge
   can leave the hit latch undecided for that pulse, which the zero-delay
   logic benches can't show.
-- Ripple near 100 kHz reaches pre_out at about its own size (see Supplies).
