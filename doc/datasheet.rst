@@ -650,37 +650,39 @@ ramp of pre_out (run G).
 Curves
 ------
 
-Each curve is drawn by scripts/datasheet_plots.py (`make datasheet`) from the
-outputs of run F and run G.
+Each curve is drawn by scripts/datasheet_plots.py (`make datasheet`); the
+drawing of run Q took the transistor curves from run O, the supply curves from
+run Q and the model curves from run N's sweeps, because the sweeps on run O's
+model parameters stopped at tt and ff (see the Verification section).
 
 .. figure:: output_charge.png
 
    Peak at aout against charge: the model from 0.1 to 10 fC (lines) and the
-   transistors from 0.2 to 4 fC (points). Model from extracted (run G) and
-   extracted (run F).
+   transistors from 0.2 to 4 fC (points). Model from extracted (run N) and
+   extracted (run O).
 
 .. figure:: time_over_threshold.png
 
    Time of pre_out over the threshold against charge, on the model (lines) and
    the transistors (points), with the time that disc_out stays high on the
-   transistors (crosses). Model (run G) and extracted (run F).
+   transistors (crosses). Model (run N) and extracted (run O).
 
 .. figure:: wake.png
 
-   Wake-up at tt from enable: pre_out, aout and armed. Extracted, run F.
+   Wake-up at tt from enable: pre_out, aout and armed. Extracted, run O.
 
 .. figure:: threshold_scan.png
 
    Threshold scan on the model with the threshold 0.2 fC above the baseline
-   and noise sized from the ENC, with its erfc fit. Model, run G.
+   and noise sized from the ENC, with its erfc fit. Model, run N.
 
 .. figure:: noise_density.png
 
-   Noise density at aout. Extracted, run F.
+   Noise density at aout. Extracted, run O.
 
 .. figure:: supply_rejection.png
 
-   Transfer from vdda to aout. Extracted, run G.
+   Transfer from vdda to aout. Extracted, run Q.
 
 Behavioural model
 -----------------
@@ -1028,8 +1030,8 @@ is signed off. The runs behind the figures are these.
      - The supply bench at tt, ss and ff and `make model-sweeps` at each
        corner, outside CI, on the circuits of commit 5cb64d0, whose replica
        was later taken out, and scripts/datasheet_plots.py on these runs and
-       run J. Its figures are no longer used here; the design review cites
-       it.
+       run J. Only its model sweeps are still used here (Curves); the
+       design review cites it.
    * - O1
      - `bash .ci/run` on a clean clone of commit 7089aa0, with the replica's
        NMOS level sense, with an empty HOME. signoff/disc.toml ended SIGNOFF
@@ -1047,8 +1049,10 @@ is signed off. The runs behind the figures are these.
        circuits of commit 7089aa0.
    * - Q
      - The supply bench at tt, ss and ff on the circuits of commit 7089aa0,
-       outside CI; model/sweeps.py at each corner on the model parameters and
-       noise of run O; and scripts/datasheet_plots.py on these runs and run O.
+       outside CI, and scripts/datasheet_plots.py on these runs, run O and
+       run N's model sweeps. model/sweeps.py on run O's model parameters and
+       noise ran at ss but stopped at tt and ff, where ngspice failed on the
+       model's charge sweep deck; the cause was not looked into.
 
 .. list-table::
    :header-rows: 1

@@ -491,6 +491,13 @@ Convergence at a threshold change
    runs the 1 fC calibration pulse alone, then the whole schedule again with
    the threshold set, through alterparam and reset as the gain bench does.
 
+Sweeps on the NMOS-sense replica's parameters
+   model/sweeps.py on the model parameters of run O ran at ss but stopped
+   at tt and ff: ngspice exited with an error on the model's charge sweep
+   deck, so the time over threshold and the threshold scan had nothing to
+   read. The cause was not looked into; the datasheet's model curves stay
+   those of run N.
+
 Benches and whole circuit
 -------------------------
 
