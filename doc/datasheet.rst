@@ -229,52 +229,52 @@ the worst corner.
      - Run
    * - Charge gain at 1 fC, aout into 200 fF (mV/fC)
      - >= 35
-     - 47.5
-     - 42.9
-     - 51.9
+     - 47.4
+     - 43.0
+     - 51.7
      - 23%
      - extracted
-     - J
+     - O
    * - ENC, 1 kHz to 10 GHz, estimate from .noise (e-)
      - <= 200
-     - 120
-     - 125
-     - 116
-     - 37%
+     - 119
+     - 124
+     - 117
+     - 38%
      - extracted
-     - J
+     - O
    * - ENC, stretch (e-)
      - <= 130
-     - 120
-     - 125
-     - 116
+     - 119
+     - 124
+     - 117
      - 4%
      - extracted
-     - J
+     - O
    * - Peak-amplitude INL, 0.2 to 2.5 fC (%)
      - <= 3
-     - 0.80
+     - 0.81
      - 0.90
-     - 0.79
+     - 0.83
      - 70%
      - extracted
-     - J
+     - O
    * - Peak-amplitude INL, 0.2 to 4 fC, stretch (%)
      - <= 3
-     - 0.72
+     - 0.74
      - 0.69
-     - 0.90
-     - 70%
+     - 0.93
+     - 69%
      - extracted
-     - J
+     - O
    * - Threshold offset sigma before trim, 30 samples at tt (fC)
      - <= 0.06
+     - 0.0463
      -
      -
-     -
-     -
+     - 23%
      - extracted, mismatch
-     - J
+     - O
    * - Wake-up, enable to settled baseline and armed (us)
      - <= 100
      - 16.1
@@ -282,7 +282,7 @@ the worst corner.
      - 16.1
      - 84%
      - extracted
-     - J
+     - O
    * - Hits while vdda ramps, while waking or after arming at 6 mV
      - 0
      - 0
@@ -290,23 +290,23 @@ the worst corner.
      - 0
      -
      - extracted
-     - J
+     - O
    * - Analog active power (uW)
      - <= 70 at tt
-     - 51.6
+     - 51.5
      -
      -
      - 26%
      - extracted
-     - J
+     - O
    * - Analog power-down current, vddd 1.14 V (nA)
      - <= 100 at ff
      -
      -
-     - 23.9
-     - 76%
+     - 49.9
+     - 50%
      - extracted
-     - J
+     - O
    * - Whole circuit at tt, wrong or missing hits and baseline faults
      - 0
      - 0
@@ -314,7 +314,7 @@ the worst corner.
      -
      -
      - extracted
-     - J
+     - O
    * - Whole circuit at every corner
      - 0
      - 0
@@ -322,31 +322,31 @@ the worst corner.
      - 0
      -
      - extracted
-     - J
+     - O
    * - Least loop phase margin (deg)
      - >= 45
-     - 74.9
-     - 76.3
-     - 89.8
-     - 66%
-     - extracted
-     - J
-   * - Bias start-up to within 5% (us)
-     - <= 10
-     - 1.7
-     - 2.8
-     - 1.2
+     - 79.3
+     - 82.9
+     - 77.5
      - 72%
      - extracted
-     - J
+     - O
+   * - Bias start-up to within 5% (us)
+     - <= 10
+     - 1.1
+     - 3.5
+     - 0.8
+     - 65%
+     - extracted
+     - O
    * - vdda steps of +-10 mV in 100 ns while armed at 0.1 fC: false or missed hits
      - 0
-     -
-     -
-     -
+     - 0
+     - 0
+     - 0
      -
      - extracted
-     - J
+     - O
    * - 50 fC overload: other than one hit, aout off by 5 mV or 0.2 fC missed 1 us after it
      - 0
      - 0
@@ -354,39 +354,39 @@ the worst corner.
      - 0
      -
      - extracted
-     - J
+     - O
    * - Time over threshold at pre_out, 1 to 4 fC, departure from a line (%)
      - <= 5
-     - 1.35
-     - 1.34
-     - 1.40
+     - 1.27
+     - 1.25
+     - 1.39
      - 72%
      - extracted
-     - J
+     - O
    * - Baseline movement from arming to 1 ms after enable (mV)
      - <= 0.5
-     - 0.10
-     - 0.46
-     - 2.68
-     - -437%, missed
+     - 0.02
+     - 0.09
+     - 0.33
+     - 35%
      - extracted
-     - J
+     - O
    * - Model charge gain against the transistors (%)
      - <= 5
-     - 1.01
+     - 0.93
      - 0.39
-     - 1.52
-     - 70%
+     - 1.43
+     - 71%
      - model and extracted
-     - J
+     - O
    * - Preamplifier alone, gain at pre_out for 1 fC (mV/fC)
      - >= 41
-     -
-     -
-     -
-     -
+     - 55.2
+     - 50.6
+     - 59.9
+     - 23%
      - extracted
-     - J
+     - O
    * - Discriminator alone, delay at 5 mV of overdrive (ns)
      - <= 14
      - 11.2
@@ -394,7 +394,7 @@ the worst corner.
      - 9.8
      - 7%
      - extracted
-     - J
+     - O
    * - Discriminator alone, hit length change between vddd at 1.14 or 1.26 V and vddd equal to vdda (%)
      - <= 10
      - 0.54
@@ -402,7 +402,7 @@ the worst corner.
      - 0.91
      - 87%
      - extracted
-     - J
+     - O
    * - Sequencer bench against its reference model, failures
      - 0
      - 0
@@ -410,7 +410,7 @@ the worst corner.
      -
      -
      - RTL, Icarus
-     - J
+     - O
    * - Sequencer outputs unknown after reset
      - 0
      - 0
@@ -418,7 +418,7 @@ the worst corner.
      -
      -
      - RTL, Icarus
-     - J
+     - O
    * - Sequencer worst setup slack, slow and fast, 5% derate (ns)
      - >= 0
      - 1.59
@@ -426,7 +426,7 @@ the worst corner.
      -
      -
      - routed, OpenROAD
-     - J
+     - O
    * - Sequencer worst hold slack, slow and fast, 5% derate (ns)
      - >= 0
      - 0.092
@@ -434,7 +434,7 @@ the worst corner.
      -
      -
      - routed, OpenROAD
-     - J
+     - O
    * - Sequencer routing violations
      - 0
      - 0
@@ -442,7 +442,7 @@ the worst corner.
      -
      -
      - routed, OpenROAD
-     - J
+     - O
 
 The sequencer's figures are printed under tt, but the flow times the standard
 cells' own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. Its setup
@@ -452,8 +452,8 @@ the project's own, each on one drawn block with its neighbours as schematics.
 The preamplifier's 41 mV/fC at pre_out gives the specification's 35 mV/fC at
 aout through a follower gain of 0.85, and the discriminator's delay at 5 mV is
 what a 0.2 fC pulse needs at ss. The delay row keeps 7% of margin at ss, under
-the 10% aimed at for every row. The only row missed is the ENC stretch row,
-which gates nothing.
+the 10% aimed at for every row. Every row is met in run O, the ENC stretch
+row too (124 e- at ss against 130).
 
 Further figures
 ---------------

@@ -6,28 +6,31 @@ The datasheet, doc/datasheet.rst, describes the ports and the operation and give
 
 ## Status
 
-Every part of the specification is built, and the work beyond it is under way: the sensor is biased by a diode-connected PMOS in place of the 1 Mohm resistor, the feedback current's cascode sits in the preamplifier, the nets between the blocks carry wire loads from a floorplan (spice/necpix_wires.sp), every bench feeds vddd from its corner, and four rows of the project's own guard the baseline (supply_step, overload, tot_linearity, baseline_drift). This state does not pass CI. In run J, `bash .ci/run` on a clean clone of commit 1c2f761, one of the offset bench's 30 mismatch samples stopped at its operating point in the replica's npn13G2, which voids the threshold offset row, so signoff/necpix.toml ends SIGNOFF FAIL (Design failures, Operating point of mismatch samples). The offset deck has since been changed so that the transient starts from the first operating point, and samples 1 to 5 run, but no whole CI run has been made with it. signoff/disc.toml ends SIGNOFF PASS. Two rows of the project's own are open in signoff/pending: supply_step (a rising 10 mV vdda step gives a false hit through the replica loop) and baseline_drift at ff (2.7 mV against 0.5 mV).
+Every part of the specification is built, and the work beyond it has given the baseline its hold: the sensor is biased by a diode-connected PMOS in place of the 1 Mohm resistor, the feedback current's cascode sits in the preamplifier, the replica senses its collector with an NMOS on a diode lift so that a vdda step no longer moves it, the nets between the blocks carry wire loads from a floorplan (spice/necpix_wires.sp), every bench feeds vddd from its corner, and four rows of the project's own guard the baseline (supply_step, overload, tot_linearity, baseline_drift). signoff/pending holds no row.
 
-The last state that passed CI is commit 3ac484e (run F in the datasheet). The datasheet gives the figures of run J where they were measured, with their run.
-
-The main rows at their worst corner in run J, with the preamplifier and discriminator extracted from their layouts and the other blocks as schematics (the model row compares the model with those transistors). A row that run J could not measure says so.
+The main rows at their worst corner in run O, `bash .ci/run` on a clean clone of commit b2c2294 with an empty HOME, with the preamplifier and discriminator extracted from their layouts and the other blocks as schematics (the model row compares the model with those transistors). The datasheet gives every figure with its run.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Charge gain at 1 fC, aout into 200 fF (mV/fC) | at least 35 | 42.9 | ss | extracted |
-| ENC, estimate from .noise (e-) | at most 200 | 125 | ss | extracted |
+| Charge gain at 1 fC, aout into 200 fF (mV/fC) | at least 35 | 43.0 | ss | extracted |
+| ENC, estimate from .noise (e-) | at most 200 (stretch 130) | 124 | ss | extracted |
 | Peak-amplitude INL, 0.2 to 2.5 fC (%) | at most 3 | 0.90 | ss | extracted |
-| Threshold offset sigma, 30 samples (fC) | at most 0.06 | not measured | | extracted, mismatch |
-| Wake-up (us) | at most 100 | 16.1 | tt | extracted |
-| Analog active power (uW) | at most 70 | 51.6 | tt | extracted |
-| Analog power-down current, vddd 1.14 V (nA) | at most 100 | 23.9 | ff | extracted |
+| Threshold offset sigma, 30 samples (fC) | at most 0.06 | 0.0463 | tt | extracted, mismatch |
+| Wake-up (us) | at most 100 | 16.1 | ss | extracted |
+| Analog active power (uW) | at most 70 | 51.5 | tt | extracted |
+| Analog power-down current, vddd 1.14 V (nA) | at most 100 | 49.9 | ff | extracted |
 | Whole circuit, wrong or missing hits | 0 | 0 | tt | extracted |
+| Least loop phase margin (deg) | at least 45 | 77.5 | ff | extracted |
+| vdda steps of +-10 mV while armed, errors | 0 | 0 | tt | extracted |
 | 50 fC overload, errors | 0 | 0 | tt | extracted |
-| Time over threshold, 1 to 4 fC, departure from a line (%) | at most 5 | 1.40 | ff | extracted |
-| Baseline movement, arming to 1 ms (mV), open | at most 0.5 | 2.68 | ff | extracted |
-| vdda steps of +-10 mV while armed, errors, open | 0 | not measured | | extracted |
-| Model gain against the transistors (%) | at most 5 | 1.52 | ff | model |
+| Time over threshold, 1 to 4 fC, departure from a line (%) | at most 5 | 1.39 | ff | extracted |
+| Baseline movement, arming to 1 ms (mV) | at most 0.5 | 0.33 | ff | extracted |
+| Model gain against the transistors (%) | at most 5 | 1.43 | ff | model |
+| Preamplifier alone, gain at pre_out (mV/fC) | at least 41 | 50.6 | ss | extracted |
+| Discriminator alone, delay at 5 mV (ns) | at most 14 | 13.0 | ss | extracted |
 | Sequencer bench failures, worst setup and hold slack (ns) | 0, at least 0 | 0, 1.59, 0.092 | slow, fast | RTL and routed netlist |
+
+Run O took 60.1 minutes of wall time and 382 minutes of CPU on eight cores (user 22793 s, system 109 s), with the datasheet's drawing (run Q's model sweeps and curves, three cores for about four minutes) sharing the machine near its end. All three configurations ended SIGNOFF PASS.
 
 ## Use
 
