@@ -246,9 +246,10 @@ Supply step through the replica
    fifth attempt closed it: an NMOS sense whose source sits on a
    diode-connected lift, so the collector rests 0.42 to 0.69 V above ground
    and need not move when vdda steps, with a fixed 0.3 uA from vbp through
-   the sense for its gm. The rising step then moves pre_out by at most
-   0.03 mV and the supply step bench gives no error at tt, ss and ff (runs
-   of the bench alone on commits 342903c and 7089aa0, schematic replica).
+   the sense for its gm. The rising step then lifts pre_out by at most
+   0.04 mV, against an immediate dip of at most 0.56 mV, and the supply
+   step bench gives no error at tt, ss and ff (runs of the bench alone on
+   commits 342903c and 7089aa0 and run O, schematic replica).
 
 NMOS sense with no fixed current
    With the NMOS sense carrying only the 18 nA of the gate diode, on a 1/1 um
