@@ -1,6 +1,7 @@
 necpix discriminator alone: delay at 5 mV of overdrive, trip and hysteresis
 .include spice/necpix_bias.sp
 .include spice/necpix_disc.sp
+.include spice/necpix_trim.sp
 .include benches/fixture.sp
 
 * The preamplifier rests one VBE above ground, 0.75 V at 1.14 V and 0 C down to
@@ -36,7 +37,11 @@ vth th_source 0 {threshold}
 rthg th_source th_global 10k
 rthl th_source th_local 10k
 
-xdut vdda 0 en enb vbn pre_out th_global th_local disc_out necpix_disc
+xdut vdda 0 en enb vbn pre_out th_global th_local first mirror disc_out necpix_disc
+.param trim_code=0
+xtrim_word t4 t3 t2 t1 t0 0 trim_word code={trim_code} high={vddd}
+xtrim_drive sign sign_b bit3 bit2 bit1 bit0 t4 t3 t2 t1 t0 vddd 0 trim_drive
+xtrim 0 vbn first mirror sign sign_b bit3 bit2 bit1 bit0 necpix_trim
 
 * next stage, as in the macro
 xnext disc_in disc_out vddd 0 sg13g2_buf_1

@@ -43,3 +43,27 @@ rb2 s2 w2 1k
 rb1 s1 w1 1k
 rb0 s0 w0 1k
 .ends
+
+* static trim word, sign and magnitude, each bit through 1 kohm
+.subckt trim_word t4 t3 t2 t1 t0 vss params: code=0 high=1.2
+vt4 s4 vss {high*(code < 0 ? 1 : 0)}
+vt3 s3 vss {high*(floor(abs(code)/8)-2*floor(abs(code)/16))}
+vt2 s2 vss {high*(floor(abs(code)/4)-2*floor(abs(code)/8))}
+vt1 s1 vss {high*(floor(abs(code)/2)-2*floor(abs(code)/4))}
+vt0 s0 vss {high*(abs(code)-2*floor(abs(code)/2))}
+rt4 s4 t4 1k
+rt3 s3 t3 1k
+rt2 s2 t2 1k
+rt1 s1 t1 1k
+rt0 s0 t0 1k
+.ends
+
+* trim inputs buffered the way necpix buffers them for the analog macro
+.subckt trim_drive sign sign_b bit3 bit2 bit1 bit0 t4 t3 t2 t1 t0 vdd vss
+xb4 sign t4 vdd vss sg13g2_buf_1
+xi4 sign_b t4 vdd vss sg13g2_inv_1
+xb3 bit3 t3 vdd vss sg13g2_buf_1
+xb2 bit2 t2 vdd vss sg13g2_buf_1
+xb1 bit1 t1 vdd vss sg13g2_buf_1
+xb0 bit0 t0 vdd vss sg13g2_buf_1
+.ends

@@ -1,6 +1,7 @@
 * front-end fixture shared by the analog benches: supply, enable from kit
 * cells, the sensor, the 200 fF output load, the sequencer's input cell on
-* disc_out and the injection capacitor
+* disc_out, the trim word at code 0 unless a deck sets trim_code, and the
+* injection capacitor
 .include spice/necpix_analog.sp
 .include benches/fixture.sp
 
@@ -10,7 +11,11 @@ vddd vddd 0 {vddd}
 vlevel level 0 {vddd}
 xenable en enb level vddd 0 enable_drive
 
-xdut vdda 0 en enb sensor th_global th_local aout disc_out necpix_analog
+.param trim_code=0
+xtrim_word t4 t3 t2 t1 t0 0 trim_word code={trim_code} high={vddd}
+xtrim_drive trim_sign trim_sign_b trim_3 trim_2 trim_1 trim_0 t4 t3 t2 t1 t0 vddd 0 trim_drive
+xdut vdda 0 en enb sensor th_global th_local
++ trim_sign trim_sign_b trim_3 trim_2 trim_1 trim_0 aout disc_out necpix_analog
 xsensor sensor 0 sensor_diode
 caout aout 0 200f
 xdisc_load disc_buffered disc_out vddd 0 sg13g2_buf_1

@@ -1,6 +1,7 @@
 necpix discriminator alone: trip point against th_local at fixed th_global
 .include spice/necpix_bias.sp
 .include spice/necpix_disc.sp
+.include spice/necpix_trim.sp
 .include benches/fixture.sp
 
 * th_global sits 6 mV above the preamplifier's rest level, as in disc_delay. th_local
@@ -42,7 +43,11 @@ vthl thl_source 0 pwl(0 {threshold}
 rthg thg_source th_global 10k
 rthl thl_source th_local 10k
 
-xdut vdda 0 en enb vbn pre_out th_global th_local disc_out necpix_disc
+xdut vdda 0 en enb vbn pre_out th_global th_local first mirror disc_out necpix_disc
+.param trim_code=0
+xtrim_word t4 t3 t2 t1 t0 0 trim_word code={trim_code} high={vddd}
+xtrim_drive sign sign_b bit3 bit2 bit1 bit0 t4 t3 t2 t1 t0 vddd 0 trim_drive
+xtrim 0 vbn first mirror sign sign_b bit3 bit2 bit1 bit0 necpix_trim
 
 * next stage, as in the macro
 xnext disc_in disc_out vddd 0 sg13g2_buf_1

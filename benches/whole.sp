@@ -22,9 +22,11 @@ rclk clk_source clk 100
 venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable + 0.5n} {vddd})
 renable enable_source enable 100
 xwake w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 0 wake_word word={wake_count} high={vddd}
+.param trim_code=0
+xtrim t4 t3 t2 t1 t0 0 trim_word code={trim_code} high={vddd}
 
 xdut vdda vddd 0 sensor th_global th_local enable clk
-+ w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 aout hit necpix
++ w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 t4 t3 t2 t1 t0 aout hit necpix
 xsensor sensor 0 sensor_diode
 caout aout 0 200f
 chit hit 0 5f

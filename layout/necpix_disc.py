@@ -337,7 +337,7 @@ for well in wells:
     box("nwell", well.left - 0.6, well.bottom - 0.6, well.right + 0.6, well.top + 0.6)
 
 # blanking capacitor, top plate on ready
-PORTS = ["vdda", "vss", "en", "enb", "vbn", "pre_out", "th_global", "th_local", "disc_out"]
+PORTS = ["vdda", "vss", "en", "enb", "vbn", "pre_out", "th_global", "th_local", "first", "mirror", "disc_out"]
 cap_x, cap_y = -9.0, 2.0
 bottom = (cap_x + 3.6 + 0.3, cap_y + 1.0)
 landing = (cap_x + 1.8, cap_y + 3.6 + 0.6 + 1.5)

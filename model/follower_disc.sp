@@ -25,7 +25,11 @@ rthg th_source th_global 10k
 rthl th_source th_local 10k
 
 xdriver vdda 0 enb vbn pre_out aout necpix_driver
-xdisc vdda 0 en enb vbn pre_out th_global th_local disc_out necpix_disc
+xdisc vdda 0 en enb vbn pre_out th_global th_local first mirror disc_out necpix_disc
+.param trim_code=0
+xtrim_word t4 t3 t2 t1 t0 0 trim_word code={trim_code} high={vddd}
+xtrim_drive sign sign_b bit3 bit2 bit1 bit0 t4 t3 t2 t1 t0 vddd 0 trim_drive
+xtrim 0 vbn first mirror sign sign_b bit3 bit2 bit1 bit0 necpix_trim
 caout aout 0 200f
 xnext disc_in disc_out vddd 0 sg13g2_buf_1
 

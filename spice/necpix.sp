@@ -1,7 +1,7 @@
 .subckt necpix vdda vddd vss sensor th_global th_local enable clk
 + wake_count_11 wake_count_10 wake_count_9 wake_count_8 wake_count_7 wake_count_6
 + wake_count_5 wake_count_4 wake_count_3 wake_count_2 wake_count_1 wake_count_0
-+ aout hit
++ trim_4 trim_3 trim_2 trim_1 trim_0 aout hit
 
 * input buffers
 * The clock goes to the sequencer without a cell: a transistor-level buffer
@@ -21,6 +21,12 @@ xin_w3 wake_in_3 wake_count_3 vddd vss sg13g2_buf_1
 xin_w2 wake_in_2 wake_count_2 vddd vss sg13g2_buf_1
 xin_w1 wake_in_1 wake_count_1 vddd vss sg13g2_buf_1
 xin_w0 wake_in_0 wake_count_0 vddd vss sg13g2_buf_1
+xin_t4 trim_in_4 trim_4 vddd vss sg13g2_buf_1
+xin_t4b trim_in_4b trim_4 vddd vss sg13g2_inv_1 ; the sign's complement for the raising side
+xin_t3 trim_in_3 trim_3 vddd vss sg13g2_buf_1
+xin_t2 trim_in_2 trim_2 vddd vss sg13g2_buf_1
+xin_t1 trim_in_1 trim_1 vddd vss sg13g2_buf_1
+xin_t0 trim_in_0 trim_0 vddd vss sg13g2_buf_1
 
 * sequencer, run as its RTL in Icarus
 * The bridges switch at mid-supply with 20 ps delays, so the cells on each side
@@ -42,6 +48,7 @@ xout_armed armed armed_out vddd vss sg13g2_buf_1
 xout_hit hit hit_out vddd vss sg13g2_buf_1
 
 * analog front-end
-xanalog vdda vss en enb sensor th_global th_local aout disc_out necpix_analog
+xanalog vdda vss en enb sensor th_global th_local
++ trim_in_4 trim_in_4b trim_in_3 trim_in_2 trim_in_1 trim_in_0 aout disc_out necpix_analog
 
 .ends

@@ -1,4 +1,6 @@
-.subckt necpix_disc vdda vss en enb vbn pre_out th_global th_local disc_out
+.subckt necpix_disc vdda vss en enb vbn pre_out th_global th_local first mirror disc_out
+* first and mirror are the first stage's output and mirror-diode nodes, where the
+* threshold trim sinks its current
 * power switch
 xheader supply enb vdda vdda sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 20 mV drop at 15 uA
 xdischarge supply enb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
