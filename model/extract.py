@@ -86,6 +86,10 @@ def transistors(folder, vdd):
 
     # the delay is taken from the trip level, so the pulses are measured after the dc
     found = {"disc_offset": (trip_up + trip_down) / 2 - threshold, "hysteresis": trip_up - trip_down}
+    found["trim_step_up"] = (switching_level(read_table(folder / "trip_up.txt"), half, True) - trip_up) / 15
+    found["trim_step_down"] = (trip_up - switching_level(read_table(folder / "trip_down.txt"), half, True)) / 15
+    if found["trim_step_up"] <= 0 or found["trim_step_down"] <= 0:
+        raise MeasureError("a full trim code does not move the trip the way its sign says")
     found["trip"] = threshold + found["disc_offset"] + found["hysteresis"] / 2
     found |= pulses(table, TRANSISTOR_STARTS, half, threshold, found["trip"])
     height = found["pre_height"]
@@ -112,6 +116,8 @@ def fit(folder, found, levels):
         "follower_offset": found["follower_offset"],
         "disc_offset": found["disc_offset"],
         "hysteresis": found["hysteresis"],
+        "trim_step_up": found["trim_step_up"],
+        "trim_step_down": found["trim_step_down"],
         "decision_time": found["delay"] / math.log(2),
     }
     for iteration in range(1, ITERATIONS + 1):
@@ -158,6 +164,8 @@ def main():
         "follower_offset_mv": parameters["follower_offset"] * 1e3,
         "disc_offset_mv": parameters["disc_offset"] * 1e3,
         "hysteresis_mv": parameters["hysteresis"] * 1e3,
+        "trim_step_up_mv": parameters["trim_step_up"] * 1e3,
+        "trim_step_down_mv": parameters["trim_step_down"] * 1e3,
         "decision_ns": parameters["decision_time"] * 1e9,
         "fit_iterations": iterations,
         "pre_mv_fc": found["pre_height"] * per_fc,

@@ -26,8 +26,16 @@ rthl th_source th_local 10k
 
 xdriver vdda 0 enb vbn pre_out aout necpix_driver
 xdisc vdda 0 en enb vbn pre_out th_global th_local first mirror disc_out necpix_disc
-.param trim_code=0
-xtrim_word t4 t3 t2 t1 t0 0 trim_word code={trim_code} high={vddd}
+vtrim4 trim_source_4 0 0
+vtrim3 trim_source_3 0 0
+vtrim2 trim_source_2 0 0
+vtrim1 trim_source_1 0 0
+vtrim0 trim_source_0 0 0
+rtrim4 trim_source_4 t4 1k
+rtrim3 trim_source_3 t3 1k
+rtrim2 trim_source_2 t2 1k
+rtrim1 trim_source_1 t1 1k
+rtrim0 trim_source_0 t0 1k
 xtrim_drive sign sign_b bit3 bit2 bit1 bit0 t4 t3 t2 t1 t0 vddd 0 trim_drive
 xtrim 0 vbn first mirror sign sign_b bit3 bit2 bit1 bit0 necpix_trim
 caout aout 0 200f
@@ -46,5 +54,18 @@ dc vpre -10m 25m 0.05m
 wrdata trip.txt v(pre_out) v(disc_out)
 dc vpre 25m -10m -0.05m
 wrdata release.txt v(pre_out) v(disc_out)
+
+* trip rising at full code of each sign, for the trim's steps
+let level = v(vddd)[0]
+set level = "$&level"
+alter vtrim3 dc = $level
+alter vtrim2 dc = $level
+alter vtrim1 dc = $level
+alter vtrim0 dc = $level
+dc vpre -10m 45m 0.05m
+wrdata trip_up.txt v(pre_out) v(disc_out)
+alter vtrim4 dc = $level
+dc vpre -30m 25m 0.05m
+wrdata trip_down.txt v(pre_out) v(disc_out)
 .endc
 .end

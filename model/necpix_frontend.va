@@ -27,7 +27,12 @@ module necpix_frontend(iin, th_global, th_local, pre_out, aout, disc_out, vdd, v
     parameter real decision_time = 5e-9 from (0:inf);
     parameter real decision_width = 0.1e-3 from (0:inf);
 
-    real collected, knee, discharge, transfer, level, swing, pulse, trip, overdrive, target;
+    // threshold trim, a signed code; each step moves the trip at pre_out
+    parameter integer trim_code = 0 from [-15:15];
+    parameter real trim_step_up = 0.75e-3 from [0:inf);
+    parameter real trim_step_down = 0.75e-3 from [0:inf);
+
+    real collected, knee, discharge, transfer, level, swing, pulse, trim, trip, overdrive, target;
 
     analog begin
         // input held near vss; electrons leaving iin raise pre_out
@@ -60,7 +65,11 @@ module necpix_frontend(iin, th_global, th_local, pre_out, aout, disc_out, vdd, v
         // discriminator
         // decision is a state from 0 to 1 on a unit conductance; fed back through the
         // hysteresis it holds its side, and decision_time sets the delay.
-        trip = (1 - local_weight) * V(th_global, vss) + local_weight * V(th_local, vss) + disc_offset;
+        if (trim_code > 0)
+            trim = trim_code * trim_step_up;
+        else
+            trim = trim_code * trim_step_down;
+        trip = (1 - local_weight) * V(th_global, vss) + local_weight * V(th_local, vss) + disc_offset + trim;
         overdrive = pulse - trip + hysteresis * (V(decision) - 0.5);
         target = 0.5 * (1 + tanh(overdrive / decision_width));
         I(decision) <+ V(decision) - target + ddt(decision_time * V(decision));
