@@ -12,11 +12,11 @@ vlevel level 0 {vddd}
 xenable en enb level vddd 0 enable_drive
 
 .param trim_code=0
-vtrim4 trim_source_4 0 {vddd*(trim_code < 0 ? 1 : 0)}
-vtrim3 trim_source_3 0 {vddd*(floor(abs(trim_code)/8)-2*floor(abs(trim_code)/16))}
-vtrim2 trim_source_2 0 {vddd*(floor(abs(trim_code)/4)-2*floor(abs(trim_code)/8))}
-vtrim1 trim_source_1 0 {vddd*(floor(abs(trim_code)/2)-2*floor(abs(trim_code)/4))}
-vtrim0 trim_source_0 0 {vddd*(abs(trim_code)-2*floor(abs(trim_code)/2))}
+vtrim4 trim_source_4 0 pwl(0 {vddd*(trim_code < 0 ? 1 : 0)})
+vtrim3 trim_source_3 0 pwl(0 {vddd*(floor(abs(trim_code)/8)-2*floor(abs(trim_code)/16))})
+vtrim2 trim_source_2 0 pwl(0 {vddd*(floor(abs(trim_code)/4)-2*floor(abs(trim_code)/8))})
+vtrim1 trim_source_1 0 pwl(0 {vddd*(floor(abs(trim_code)/2)-2*floor(abs(trim_code)/4))})
+vtrim0 trim_source_0 0 pwl(0 {vddd*(abs(trim_code)-2*floor(abs(trim_code)/2))})
 rtrim4 trim_source_4 t4 1k
 rtrim3 trim_source_3 t3 1k
 rtrim2 trim_source_2 t2 1k
