@@ -105,14 +105,17 @@ crossed: rtl layout
 	scripts/crossed_corners.sh disc disc_delay
 
 # sweeps on the model at one corner, outside CI; the model bench gives the
-# parameters and the noise bench the noise that the threshold scan adds
+# parameters and the noise bench the noise that the threshold scan adds, and
+# MODEL_OFFSETS, an offset bench run's spec/offset folder, the pixels of the
+# matrix scans before and after trim
 MODEL_CORNER ?= tt
+MODEL_OFFSETS ?=
 MODEL_RUN := $(BUILD)/runs/model-sweeps-$(MODEL_CORNER)
 model-sweeps: rtl layout model
 	signoff sim $(CONFIG) model noise --corner $(MODEL_CORNER) -j 2 --out $(MODEL_RUN)
 	OPENBLAS_NUM_THREADS=1 /usr/bin/python3 model/sweeps.py --corner $(MODEL_CORNER) --out $(BUILD)/model \
 		--parameters $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/model_parameters.json \
-		--noise $(MODEL_RUN)/spec/values.csv
+		--noise $(MODEL_RUN)/spec/values.csv $(if $(MODEL_OFFSETS),--offsets $(MODEL_OFFSETS))
 
 # the datasheet's figures outside CI: the supply rejection, the th_local
 # weight and the model sweeps at every corner; the curves also read the CI
@@ -121,7 +124,8 @@ DATASHEET_RUN := $(BUILD)/runs/datasheet
 datasheet: rtl layout model
 	signoff sim $(CONFIG) supply --corner tt,ss,ff -j 3 --out $(DATASHEET_RUN)
 	signoff sim signoff/disc.toml th_local --corner tt,ss,ff -j 3 --out $(DATASHEET_RUN)-disc
-	for corner in tt ss ff; do $(MAKE) model-sweeps MODEL_CORNER=$$corner || exit 1; done
+	$(MAKE) model-sweeps MODEL_CORNER=tt MODEL_OFFSETS=$(BUILD)/signoff/necpix/spec/offset
+	for corner in ss ff; do $(MAKE) model-sweeps MODEL_CORNER=$$corner || exit 1; done
 	/usr/bin/python3 scripts/datasheet_plots.py doc $(BUILD)/model $(DATASHEET_RUN) $(BUILD)/signoff/necpix
 
 # every configuration is run whole, and any that fails fails the check
