@@ -108,6 +108,12 @@ Ports
      - in
      - Clock cycles from the bias turning on to arming, clamped to 640 and
        3968. Static from 100 ns before enable rises until armed
+   * - trim[4:0]
+     - in
+     - Threshold trim, sign (trim[4], 1 lowers the threshold) and magnitude
+       (trim[3:0]) in steps of about 0.012 fC; 0 leaves the threshold as it
+       is without the trim. Static under the rule of wake_count, held by the
+       pixel's configuration register (see Threshold trim)
    * - clk
      - in
      - 40 MHz

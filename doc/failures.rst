@@ -641,6 +641,39 @@ Operating point of mismatch samples
    then give a sigma of 0.0486 fC (runs of the offset bench alone on commit
    156a742, sample 23 rerun with the nodeset of commit e8d3a62).
 
+Trip from a DC sweep
+   A first fast offset deck swept th_global in DC through the trip. The
+   sweep stopped at the hysteresis fold, where disc_out jumps: Newton found
+   no solution at the next point, gmin and source stepping failed, and the
+   transient operating point stopped in the replica's npn13G2 ('timestep too
+   small'), two minutes into the sample. The trip now comes from a transient
+   in which th_global falls at 10 mV/us with a 5 ns largest step, stopped at
+   the hit.
+
+Operating point at another trim code
+   The trim search first ran one transient for each trim code, each from its
+   own operating point. In sample 1 of CI's draw the operating point at code
+   -2 stopped in the replica's npn13G2 ('timestep too small', every stepping
+   method failed), after codes -4 and -3 had solved. The search is now one
+   transient from the first operating point, stopped and resumed, with the
+   trim word moved by alter. Altering the trim sources' DC values in a stopped
+   transient stopped ngspice at vdda ('timestep too small'), because the step
+   had no breakpoint; the sources are PWL and each change is a 1 ns edge.
+
+A hit kicks pre_out
+   When the discriminator fires on the slow threshold ramp, pre_out falls
+   11 mV within 0.3 ns, rises 10 mV over the next 40 ns, and then undershoots
+   by up to 3.5 mV for about 3 us (tt, nominal, offset bench on commit
+   141d254). The input pair's capacitance carries the tail's step into the
+   preamplifier output, and th_global, fed through 10 kohm, is kicked in the
+   same way. Each trip of the search came after the last one's kick, so code
+   +1 read as 0.67 mV instead of 1.2 mV, and the 1 fC gain pulse lowered
+   the next trips by 2 to 3 mV. Each trip is now the threshold at the hit
+   less pre_out 40 ns before it, over the operating point's baseline, and the
+   gain pulse comes last. The kick itself is a property of the circuit that
+   this work leaves as it is: for about 3 us after a hit the threshold seen
+   by a small pulse is up to 3.5 mV (0.07 fC) higher.
+
 Operating point under the planted bias fault
    In the same CI run the gain bench under the planted ina mirror fault
    stopped at its operating point at tt ('timestep too small'), so that
