@@ -1,50 +1,51 @@
 .subckt necpix_trim vss vbn first mirror sign sign_b bit3 bit2 bit1 bit0
-* A unit on first raises the trip about 1.27 times as far as the same current on
-* mirror lowers it, so each side has its own unit: 65 na on first, 83 na on mirror,
-* both about 0.75 mV of trip at tt. Every unit is a separate device for its own
-* mismatch draw; each bit switches its units' sources to vss.
+* A unit on first moves the trip about 1.27 times as far as the same current on
+* mirror, so each side has its own unit length. Every unit is its own device for
+* its own mismatch draw. The bits switch the units' drains: a switch in the
+* source let the off units' sources float up and back, and each code change
+* kicked vbn by a few millivolts per unit through their gate capacitance.
 
 * raising side, on the first stage's output
-xsignup first sign_b raise vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long l against leakage when off
-xup0 raise vbn up0 vss sg13_lv_nmos w=0.5u l=15u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 65 na unit
-xup1a raise vbn up1 vss sg13_lv_nmos w=0.5u l=15u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup1b raise vbn up1 vss sg13_lv_nmos w=0.5u l=15u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup2a raise vbn up2 vss sg13_lv_nmos w=0.5u l=15u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup2b raise vbn up2 vss sg13_lv_nmos w=0.5u l=15u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup2c raise vbn up2 vss sg13_lv_nmos w=0.5u l=15u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup2d raise vbn up2 vss sg13_lv_nmos w=0.5u l=15u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup3a raise vbn up3 vss sg13_lv_nmos w=0.5u l=15u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup3b raise vbn up3 vss sg13_lv_nmos w=0.5u l=15u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup3c raise vbn up3 vss sg13_lv_nmos w=0.5u l=15u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup3d raise vbn up3 vss sg13_lv_nmos w=0.5u l=15u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup3e raise vbn up3 vss sg13_lv_nmos w=0.5u l=15u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup3f raise vbn up3 vss sg13_lv_nmos w=0.5u l=15u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup3g raise vbn up3 vss sg13_lv_nmos w=0.5u l=15u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xup3h raise vbn up3 vss sg13_lv_nmos w=0.5u l=15u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xupswitch0 up0 bit0 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xupswitch1 up1 bit1 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xupswitch2 up2 bit2 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xupswitch3 up3 bit3 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsignup first sign_b raise vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long against leakage, 50 mv at full code
+xup0 up0 vbn vss vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 70 na at tt, 0.79 mv of trip
+xup1a up1 vbn vss vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xup1b up1 vbn vss vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xup2a up2 vbn vss vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xup2b up2 vbn vss vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xup2c up2 vbn vss vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xup2d up2 vbn vss vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xup3a up3 vbn vss vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xup3b up3 vbn vss vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xup3c up3 vbn vss vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xup3d up3 vbn vss vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xup3e up3 vbn vss vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xup3f up3 vbn vss vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xup3g up3 vbn vss vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xup3h up3 vbn vss vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xupswitch0 raise bit0 up0 vss sg13_lv_nmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; a sixteenth of a square per unit, as its off leakage shifts the trip
+xupswitch1 raise bit1 up1 vss sg13_lv_nmos w=0.3u l=2.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xupswitch2 raise bit2 up2 vss sg13_lv_nmos w=0.3u l=1.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xupswitch3 raise bit3 up3 vss sg13_lv_nmos w=0.6u l=1.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; each switch in proportion to its bit
 
 * lowering side, on the mirror diode
-xsigndown mirror sign lower vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdown0 lower vbn down0 vss sg13_lv_nmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 83 na unit
-xdown1a lower vbn down1 vss sg13_lv_nmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdown1b lower vbn down1 vss sg13_lv_nmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdown2a lower vbn down2 vss sg13_lv_nmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdown2b lower vbn down2 vss sg13_lv_nmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdown2c lower vbn down2 vss sg13_lv_nmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdown2d lower vbn down2 vss sg13_lv_nmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdown3a lower vbn down3 vss sg13_lv_nmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdown3b lower vbn down3 vss sg13_lv_nmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdown3c lower vbn down3 vss sg13_lv_nmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdown3d lower vbn down3 vss sg13_lv_nmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdown3e lower vbn down3 vss sg13_lv_nmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdown3f lower vbn down3 vss sg13_lv_nmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdown3g lower vbn down3 vss sg13_lv_nmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdown3h lower vbn down3 vss sg13_lv_nmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdownswitch0 down0 bit0 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdownswitch1 down1 bit1 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdownswitch2 down2 bit2 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdownswitch3 down3 bit3 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsigndown mirror sign lower vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xsignup
+xdown0 down0 vbn vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 88 na at tt, 1.25 times the raising unit
+xdown1a down1 vbn vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdown1b down1 vbn vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdown2a down2 vbn vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdown2b down2 vbn vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdown2c down2 vbn vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdown2d down2 vbn vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdown3a down3 vbn vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdown3b down3 vbn vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdown3c down3 vbn vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdown3d down3 vbn vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdown3e down3 vbn vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdown3f down3 vbn vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdown3g down3 vbn vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdown3h down3 vbn vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdownswitch0 lower bit0 down0 vss sg13_lv_nmos w=0.3u l=4.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xupswitch0
+xdownswitch1 lower bit1 down1 vss sg13_lv_nmos w=0.3u l=2.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdownswitch2 lower bit2 down2 vss sg13_lv_nmos w=0.3u l=1.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdownswitch3 lower bit3 down3 vss sg13_lv_nmos w=0.6u l=1.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends
