@@ -39,6 +39,13 @@ rthl th_source th_local 10k
 
 xdut vdda 0 en enb vbn pre_out th_global th_local first mirror disc_out necpix_disc
 .param trim_code=0
+.csparam target={trim_code}
+.csparam high={vddd}
+.csparam half_level={vdd / 2}
+.csparam rest_level={rest}
+.csparam threshold_level={threshold}
+.csparam t_step_at={t_step}
+.csparam t_ramp_at={t_ramp}
 xtrim_word t4 t3 t2 t1 t0 0 trim_word code={trim_code} high={vddd}
 xtrim_drive sign sign_b bit3 bit2 bit1 bit0 t4 t3 t2 t1 t0 vddd 0 trim_drive
 xtrim 0 vbn first mirror sign sign_b bit3 bit2 bit1 bit0 necpix_trim
@@ -49,14 +56,68 @@ cnext disc_in 0 2f
 
 .control
 save v(pre_out) v(th_global) v(disc_out) v(vdda)
+
+* Away from code 0 the trim moves the trip by up to 12 mV. A first run finds the
+* trip at code 0 and then at the code on slow ramps of pre_out, and the threshold
+* moves by their difference, so that the step keeps its overdrive against the
+* trip; delete drops that run's stop before the measured run.
+let shift = 0
+if target ne 0
+  alter v.xtrim_word.vt4 dc = 0
+  alter v.xtrim_word.vt3 dc = 0
+  alter v.xtrim_word.vt2 dc = 0
+  alter v.xtrim_word.vt1 dc = 0
+  alter v.xtrim_word.vt0 dc = 0
+  let below = threshold_level - 8m
+  let above = threshold_level + 7m
+  let far_below = threshold_level - 25m
+  let far_above = threshold_level + 25m
+  alter @vpre[pwl] = [ 0 $&rest_level 5.9u $&rest_level 6u $&below 7.5u $&above 7.52u $&far_below 8.5u $&far_below 13.5u $&far_above 13.6u $&rest_level 14u $&rest_level ]
+  stop when time = 7.51u
+  tran 0.5n 14u 0 2n
+  meas tran zero_time when v(disc_out)=$&half_level rise=1 from=6u to=7.5u
+  meas tran zero_level find v(pre_out) at=$&zero_time
+  let magnitude = abs(target)
+  let level_4 = high * (target lt 0)
+  let level_3 = high * (floor(magnitude / 8) - 2 * floor(magnitude / 16))
+  let level_2 = high * (floor(magnitude / 4) - 2 * floor(magnitude / 8))
+  let level_1 = high * (floor(magnitude / 2) - 2 * floor(magnitude / 4))
+  let level_0 = high * (magnitude - 2 * floor(magnitude / 2))
+  alter v.xtrim_word.vt4 dc = $&level_4
+  alter v.xtrim_word.vt3 dc = $&level_3
+  alter v.xtrim_word.vt2 dc = $&level_2
+  alter v.xtrim_word.vt1 dc = $&level_1
+  alter v.xtrim_word.vt0 dc = $&level_0
+  resume
+  meas tran code_time when v(disc_out)=$&half_level rise=1 from=8.5u to=13.5u
+  meas tran code_level find v(pre_out) at=$&code_time
+  let shift = code_level - zero_level
+  let moved = threshold_level - shift
+  alter vth dc = $&moved
+  delete all
+  save v(pre_out) v(th_global) v(disc_out) v(vdda)
+  let step_top = threshold_level + 5m
+  let step_rise = t_step_at + 1n
+  let step_end = t_step_at + 1u
+  let step_fall = t_step_at + 1u + 1n
+  let ramp_low = threshold_level - 10m
+  let ramp_high = threshold_level + 10m
+  let ramp_first = t_ramp_at + 0.2u
+  let ramp_second = t_ramp_at + 2.2u
+  let ramp_third = t_ramp_at + 4.2u
+  alter @vpre[pwl] = [ 0 $&rest_level $&t_step_at $&rest_level $&step_rise $&step_top $&step_end $&step_top $&step_fall $&rest_level $&t_ramp_at $&rest_level $&ramp_first $&ramp_low $&ramp_second $&ramp_high $&ramp_third $&ramp_low ]
+end
+set shift = "$&shift"
 tran 0.5n 12u
 
 meas tran supply find v(vdda) at=1u
 let half = supply / 2
 meas tran level avg v(th_global) from=5.5u to=5.9u
 
-* delay from pre_out crossing the threshold to disc_out at half supply
-meas tran cross when v(pre_out)=$&level rise=1 from=5.9u
+* delay from pre_out crossing the threshold to disc_out at half supply; away
+* from code 0, the threshold where the trip of code 0 would lie
+let reference = level + $shift
+meas tran cross when v(pre_out)=$&reference rise=1 from=5.9u
 meas tran fire when v(disc_out)=$&half rise=1 from=5.9u
 let delay_ns = (fire - cross) * 1e9
 
@@ -64,12 +125,12 @@ let delay_ns = (fire - cross) * 1e9
 meas tran quiet_max max v(disc_out) from=0.2u to=5.9u
 let quiet_v = quiet_max
 
-* trip and release on the slow ramp, against the threshold
+* trip and release on the slow ramp, against that threshold
 meas tran trip_time when v(disc_out)=$&half rise=1 from=7.8u
 meas tran release_time when v(disc_out)=$&half fall=1 from=9.8u
 meas tran trip_level find v(pre_out) at=$&trip_time
 meas tran release_level find v(pre_out) at=$&release_time
-let trip_mv = (trip_level - level) * 1e3
+let trip_mv = (trip_level - reference) * 1e3
 let hysteresis_mv = (trip_level - release_level) * 1e3
 
 print delay_ns trip_mv hysteresis_mv quiet_v
