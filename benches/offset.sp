@@ -64,8 +64,8 @@ set trip_zero = "$&trip"
 * so it lowers the trip on th_global. From the code that the nominal steps
 * predict, step toward the target until the trip passes it, and keep the
 * nearest code; each window is placed by the steps measured so far.
-set step_up = 1.2m
-set step_down = 1.2m
+set step_up = 0.75m
+set step_down = 0.74m
 let miss = $trip_zero - $target
 if miss gt 0
   let code = floor(miss / $step_up + 0.5)

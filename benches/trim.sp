@@ -59,8 +59,14 @@ let seed = seed_threshold - seed_pre
 set seed = "$&seed"
 set period = 1
 
-* step guessed for the first two codes
+* step guessed for the first two codes; the trim word leaves code 0 on a
+* 1 ns edge at the start of each code's period
 set guess = 0.7m
+set was_4 = 0
+set was_3 = 0
+set was_2 = 0
+set was_1 = 0
+set was_0 = 0
 
 * codes run in order, so that the sign changes only from -1 to 0. That change,
 * where the raising side's node jumps from vss to first, and the jump to -15
@@ -74,11 +80,18 @@ foreach code -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 
   let level_2 = $high * (floor(magnitude / 4) - 2 * floor(magnitude / 8))
   let level_1 = $high * (floor(magnitude / 2) - 2 * floor(magnitude / 4))
   let level_0 = $high * (magnitude - 2 * floor(magnitude / 2))
-  alter v.xtrim_word.vt4 dc = $&level_4
-  alter v.xtrim_word.vt3 dc = $&level_3
-  alter v.xtrim_word.vt2 dc = $&level_2
-  alter v.xtrim_word.vt1 dc = $&level_1
-  alter v.xtrim_word.vt0 dc = $&level_0
+  let now = 2.74u + ($period - 1) * 0.64u
+  let edge = now + 1n
+  alter @vtrim4[pwl] = [ 0 $was_4 $&now $was_4 $&edge $&level_4 ]
+  alter @vtrim3[pwl] = [ 0 $was_3 $&now $was_3 $&edge $&level_3 ]
+  alter @vtrim2[pwl] = [ 0 $was_2 $&now $was_2 $&edge $&level_2 ]
+  alter @vtrim1[pwl] = [ 0 $was_1 $&now $was_1 $&edge $&level_1 ]
+  alter @vtrim0[pwl] = [ 0 $was_0 $&now $was_0 $&edge $&level_0 ]
+  set was_4 = "$&level_4"
+  set was_3 = "$&level_3"
+  set was_2 = "$&level_2"
+  set was_1 = "$&level_1"
+  set was_0 = "$&level_0"
 
   * expected trip from the last two codes
   let centre = $seed + 15 * $guess
@@ -147,11 +160,11 @@ end
 * gain at pre_out, 1 fC at code 0 with the threshold 6 mV above the trip
 delete all
 save i(vcal) i(vdda) v(xdut.pre_out) v(th_global) v(inj) v(sensor)
-alter v.xtrim_word.vt4 dc = 0
-alter v.xtrim_word.vt3 dc = 0
-alter v.xtrim_word.vt2 dc = 0
-alter v.xtrim_word.vt1 dc = 0
-alter v.xtrim_word.vt0 dc = 0
+alter @vtrim4[pwl] = [ 0 0 ]
+alter @vtrim3[pwl] = [ 0 0 ]
+alter @vtrim2[pwl] = [ 0 0 ]
+alter @vtrim1[pwl] = [ 0 0 ]
+alter @vtrim0[pwl] = [ 0 0 ]
 let armed = $base + trips[15] + 6m
 let first = $start_level - armed
 alter vwindow dc = $&armed
@@ -190,11 +203,11 @@ print trim_range_fc
 * added current at code -15, the larger side, against the gain run's first
 * point at code 0; this operating point comes last, as one at the slow corner
 * once fell back to a transient operating point
-alter v.xtrim_word.vt4 dc = $&vddd_level
-alter v.xtrim_word.vt3 dc = $&vddd_level
-alter v.xtrim_word.vt2 dc = $&vddd_level
-alter v.xtrim_word.vt1 dc = $&vddd_level
-alter v.xtrim_word.vt0 dc = $&vddd_level
+alter @vtrim4[pwl] = [ 0 $&vddd_level ]
+alter @vtrim3[pwl] = [ 0 $&vddd_level ]
+alter @vtrim2[pwl] = [ 0 $&vddd_level ]
+alter @vtrim1[pwl] = [ 0 $&vddd_level ]
+alter @vtrim0[pwl] = [ 0 $&vddd_level ]
 op
 let added_ua = ($supply_zero - i(vdda)) * 1e6
 print added_ua

@@ -18,9 +18,11 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 import scurve  # noqa: E402
+import sweeps  # noqa: E402
 from measure import printed  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
+ELECTRON_FC = 1.602176634e-4
 STYLE = {"tt": "-", "ss": "--", "ff": ":"}
 
 
@@ -147,6 +149,57 @@ def threshold_scan(model, out):
     save(fig, out, "threshold_scan.png")
 
 
+def trim_codes(runs, out):
+    fig, axes = figure()
+    for corner in CORNERS:
+        log = run_file(runs, "trim", corner, "run.log").read_text()
+        gain = printed(log, "pre_mv_fc")
+        codes, trips = [], []
+        for line in log.splitlines():
+            words = line.split()
+            if len(words) == 7 and words[0] == "code" and words[2] == "trip":
+                codes.append(int(words[1]))
+                trips.append(float(words[3]))
+        if codes != list(range(-15, 16)):
+            raise SystemExit(f"the trim run at {corner} does not give one trip for each code from -15 to 15")
+        trips = np.array(trips)
+        shift = -(trips - trips[15]) / gain
+        axes.plot(codes, shift, STYLE[corner], marker="o", markersize=2.5, label=f"{corner}, {gain:.1f} mV/fC")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("threshold shift (fC)")
+    axes.legend(fontsize=8)
+    save(fig, out, "trim_codes.png")
+
+
+def trim_dispersion(runs, model, out):
+    offsets = sweeps.read_offsets(run_file(runs, "offset", "tt_sample_1", "run.log").parent.parent)
+    fig, (spread, scans) = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=100)
+    for axes in (spread, scans):
+        axes.grid(True, alpha=0.3)
+    before = (offsets[:, 0] - offsets[:, 0].mean()) / ELECTRON_FC
+    after = (offsets[:, 1] - offsets[:, 1].mean()) / ELECTRON_FC
+    bins = np.linspace(-450, 450, 37)
+    spread.hist(before, bins, alpha=0.6, label=f"before trim, sigma {before.std(ddof=1):.0f} e-")
+    spread.hist(after, bins, alpha=0.6, label=f"after trim, sigma {after.std(ddof=1):.0f} e-")
+    spread.set_xlabel("threshold offset (e-)")
+    spread.set_ylabel("samples")
+    spread.legend(fontsize=7)
+    for key, style in (("before", "--"), ("after", "-")):
+        path = model / f"trim_scan_{key}_tt.csv"
+        if not path.is_file():
+            raise SystemExit(f"missing model output: {path}")
+        scan = scurve.read_scan(str(path))
+        fit = scurve.fit_scan(scan, "rising")
+        line = scans.plot(scan.values, scan.hits / scan.injections, "o", markersize=3)[0]
+        fine = np.linspace(scan.values[0], scan.values[-1], 200)
+        scans.plot(fine, scurve.probability(fine, fit.mean, fit.sigma, "rising"), style, color=line.get_color(),
+                   label=f"{key} trim: sigma {fit.sigma / ELECTRON_FC:.0f} e-")
+    scans.set_xlabel("charge (fC)")
+    scans.set_ylabel("hits over injections, 30 pixels")
+    scans.legend(fontsize=7)
+    save(fig, out, "trim_dispersion.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's curves.")
     parser.add_argument("out")
@@ -158,6 +211,8 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     output_and_tot(runs, model, out)
     threshold_scan(model, out)
+    trim_codes(runs, out)
+    trim_dispersion(runs, model, out)
     noise_density(runs, out)
     supply_rejection(runs, out)
     wake(runs, out)

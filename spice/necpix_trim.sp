@@ -9,7 +9,7 @@
 * static while armed.
 
 * raising side, on the first stage's output
-xsignup first sign_b raise vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long against leakage; up to 0.12 v at full code, on the units' drains
+xsignup first sign_b raise vss sg13_lv_nmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; half a square against leakage, small against the load on first
 xup0 raise vbn up0 vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 70 na at tt, 0.75 mv of trip
 xup1a raise vbn up1 vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xup1b raise vbn up1 vss sg13_lv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -31,7 +31,7 @@ xupswitch2 up2 bit2 vss vss sg13_lv_nmos w=0.3u l=1.2u as=0.102p ad=0.102p ps=1.
 xupswitch3 up3 bit3 vss vss sg13_lv_nmos w=0.6u l=1.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; in proportion to its bit, so every unit sees the same drop
 
 * lowering side, on the mirror diode
-xsigndown mirror sign lower vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xsignup
+xsigndown mirror sign lower vss sg13_lv_nmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xsignup
 xdown0 lower vbn down0 vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 85 na at tt, 1.25 times the raising unit
 xdown1a lower vbn down1 vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdown1b lower vbn down1 vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
