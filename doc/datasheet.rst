@@ -209,6 +209,64 @@ Supplies
    corner, and 0.2 fC arriving 300 ns into the step still hits (supply step
    row, run O).
 
+Threshold trim
+--------------
+
+trim[4:0] moves each pixel's trip in 31 steps, so that one th_global serves
+a matrix whose pixels differ by their mismatch. necpix_trim is a current DAC
+of unit NMOS sinks on vbn with one set of units for each sign. A positive
+code sinks current from the discriminator's first-stage output and raises the
+charge at which the pixel fires, and a negative code sinks it from the mirror
+diode and lowers it. The same current moves the trip about 1.27 times as far
+on the output as on the diode, so the raising units are 0.3/15 um and the
+lowering units 0.3/12 um (about 70 and 85 nA at tt). The units follow the
+bias, so the trim is off with it and adds nothing to the power-down current.
+Code 0, with either sign bit, leaves the trip where it is without the trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Trim bench (nominal, run R)
+     - tt
+     - ss
+     - ff
+   * - Step, raising and lowering side (mV at pre_out)
+     - 0.750, 0.740
+     - 0.678, 0.649
+     - 0.848, 0.856
+   * - Mean step (fC)
+     - 0.0138
+     - 0.0134
+     - 0.0145
+   * - Shift at codes +15 and -15 (fC)
+     - 0.209, 0.206
+     - 0.205, 0.196
+     - 0.217, 0.219
+   * - Largest and smallest step (mean steps)
+     - 1.055, 0.958
+     - 1.071, 0.923
+     - 1.130, 0.972
+   * - Added current at code -15 (uA)
+     - 1.26
+     - 0.98
+     - 1.60
+
+The trim is found pixel by pixel with threshold scans on hit. With every
+pixel at code 0, th_global is scanned with a test charge or on noise alone,
+and an erfc fitted to each pixel's counts (model/scurve.py) gives its 50%
+point. A common target is chosen, for example the median of those points,
+and each pixel takes the code nearest (point - target) over the step, with
+the sign that raises the threshold of a pixel that fires early. A second
+scan with the codes set confirms each pixel, and a pixel whose point is
+still more than half a step from the target moves by one code. The step in
+fC changes little over the corners, because the step in mV and the gain
+move together, but the untrimmed offsets are those of the temperature at
+which the scan was made, so the trim belongs with the threshold's own
+recalibration (see Temperature). The offset bench makes the same search on
+each of its 30 mismatch samples at tt, from one common target, and gives
+the dispersion before and after trim in the table of Characteristics.
+
 Characteristics
 ---------------
 
@@ -275,12 +333,36 @@ the worst corner.
      - O
    * - Threshold offset sigma before trim, 30 samples at tt (fC)
      - <= 0.06
-     - 0.0463
+     - 0.0473
      -
      -
-     - 23%
+     - 21%
      - extracted, mismatch
-     - O
+     - R
+   * - Threshold offset sigma after trim, the same 30 samples (fC)
+     - <= 0.008
+     - 0.0054
+     -
+     -
+     - 32%
+     - extracted, mismatch
+     - R
+   * - Trim range, the smaller shift at codes +15 and -15 (fC)
+     - >= 0.17
+     - 0.206
+     - 0.196
+     - 0.217
+     - 15%
+     - schematic trim
+     - R
+   * - Trim steps, largest and smallest, codes -15 to +15 (mean steps)
+     - 0.5 to 1.5
+     - 1.055, 0.958
+     - 1.071, 0.923
+     - 1.130, 0.972
+     - 25%
+     - schematic trim
+     - R
    * - Wake-up, enable to settled baseline and armed (us)
      - <= 100
      - 16.1
