@@ -428,8 +428,17 @@ state of commit b18951e, the npn13G2's self-heating off and nodesets.
    * - P4
      - A signed trim from one set of units has unequal steps.
      - serious
-     - Not addressed here; it belongs to the threshold trim work.
-     - none yet
+     - necpix_trim has one set of units for each sign, 0.3/15 um on the
+       first stage's output and 0.3/12 um on the mirror diode, so that the
+       two signs' steps agree within 4.4% at every corner (0.750 and
+       0.740 mV at tt, 0.678 and 0.649 at ss, 0.848 and 0.856 at ff). Code 0
+       with either sign bit is one zero. Small sign switches (0.3/0.6 um)
+       keep the delay at code 0 near that without the trim: 13.45 ns at ss
+       extracted, against 13.0 ns before the trim and 13.73 ns with
+       0.5/1 um switches.
+     - trim_range, trim_step_largest and trim_step_smallest rows at every
+       corner, the delay row at codes -15, 0 and +15, and the planted
+       trim_bits_exchanged fault. Run R
    * - P5
      - vddd could not be added to the corners in the project's configuration.
      - wrong as stated
