@@ -47,8 +47,8 @@ xdut vdda 0 en enb vbn pre_out th_global th_local first mirror disc_out necpix_d
 .csparam t_step_at={t_step}
 .csparam t_ramp_at={t_ramp}
 xtrim_word t4 t3 t2 t1 t0 0 trim_word code={trim_code} high={vddd}
-xtrim_drive sign sign_b bit3 bit2 bit1 bit0 t4 t3 t2 t1 t0 vddd 0 trim_drive
-xtrim 0 vbn first mirror sign sign_b bit3 bit2 bit1 bit0 necpix_trim
+xtrim_drive raise3 raise2 raise1 raise0 lower3 lower2 lower1 lower0 t4 t3 t2 t1 t0 vddd 0 trim_drive
+xtrim 0 vbn first mirror raise3 raise2 raise1 raise0 lower3 lower2 lower1 lower0 necpix_trim
 
 * next stage, as in the macro
 xnext disc_in disc_out vddd 0 sg13g2_buf_1

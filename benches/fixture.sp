@@ -58,12 +58,15 @@ rt1 s1 t1 1k
 rt0 s0 t0 1k
 .ends
 
-* trim inputs buffered the way necpix buffers them for the analog macro
-.subckt trim_drive sign sign_b bit3 bit2 bit1 bit0 t4 t3 t2 t1 t0 vdd vss
-xb4 sign t4 vdd vss sg13g2_buf_1
-xi4 sign_b t4 vdd vss sg13g2_inv_1
-xb3 bit3 t3 vdd vss sg13g2_buf_1
-xb2 bit2 t2 vdd vss sg13g2_buf_1
-xb1 bit1 t1 vdd vss sg13g2_buf_1
-xb0 bit0 t0 vdd vss sg13g2_buf_1
+* trim inputs decoded the way necpix decodes them for the analog macro
+.subckt trim_drive raise3 raise2 raise1 raise0 lower3 lower2 lower1 lower0 t4 t3 t2 t1 t0 vdd vss
+xpositive positive t4 vdd vss sg13g2_inv_1
+xr3 raise3 t3 positive vdd vss sg13g2_and2_1
+xr2 raise2 t2 positive vdd vss sg13g2_and2_1
+xr1 raise1 t1 positive vdd vss sg13g2_and2_1
+xr0 raise0 t0 positive vdd vss sg13g2_and2_1
+xl3 lower3 t3 t4 vdd vss sg13g2_and2_1
+xl2 lower2 t2 t4 vdd vss sg13g2_and2_1
+xl1 lower1 t1 t4 vdd vss sg13g2_and2_1
+xl0 lower0 t0 t4 vdd vss sg13g2_and2_1
 .ends

@@ -49,7 +49,7 @@ let low = $base - 8m - $origin
 alter @vmove[pwl] = [ 0 0 0.1u $&high 0.3u $&high 2.6u $&low ]
 stop when v(disc_out) gt $half
 stop when time = 2.6u
-tran 0.2n 60u 0 5n
+tran 0.2n 60u 0 2n
 delete all
 meas tran quiet max v(disc_out) from=0.2u to=0.3u
 meas tran trip_time when v(disc_out)=$half rise=1 from=0.3u

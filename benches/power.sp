@@ -5,7 +5,7 @@ necpix analog supply current, powered down and active
 * necpix_analog with a 0 V source on each block's vdda pin, in place of
 * spice/necpix_analog.sp; its instance lines must follow that file
 .subckt necpix_analog vdda vss en enb sensor th_global th_local
-+ trim_sign trim_sign_b trim_3 trim_2 trim_1 trim_0 aout disc_out
++ raise3 raise2 raise1 raise0 lower3 lower2 lower1 lower0 aout disc_out
 vbias vdda vdda_bias 0
 vreplica vdda vdda_replica 0
 vpreamp vdda vdda_preamp 0
@@ -17,7 +17,7 @@ xreplica vdda_replica vss enb vbp vbn ina sink hold replica_collector replica_co
 xpreamp vdda_preamp vss enb vbp ina sink hold sensor pre_out pre_out necpix_preamp
 xdriver vdda_driver vss enb vbn pre_out aout necpix_driver
 xdisc vdda_disc vss en enb vbn pre_out th_global th_local first mirror disc_out necpix_disc
-xtrim vss vbn first mirror trim_sign trim_sign_b trim_3 trim_2 trim_1 trim_0 necpix_trim
+xtrim vss vbn first mirror raise3 raise2 raise1 raise0 lower3 lower2 lower1 lower0 necpix_trim
 xwires vss pre_out sink hold vbp vbn ina en enb disc_out first mirror necpix_wires
 .ends
 

@@ -22,8 +22,8 @@ xdriver vdda 0 enb vbn pre_out aout necpix_driver
 xdisc vdda 0 en enb vbn pre_out th_global th_local first mirror disc_out necpix_disc
 .param trim_code=0
 xtrim_word t4 t3 t2 t1 t0 0 trim_word code={trim_code} high={vddd}
-xtrim_drive sign sign_b bit3 bit2 bit1 bit0 t4 t3 t2 t1 t0 vddd 0 trim_drive
-xtrim 0 vbn first mirror sign sign_b bit3 bit2 bit1 bit0 necpix_trim
+xtrim_drive raise3 raise2 raise1 raise0 lower3 lower2 lower1 lower0 t4 t3 t2 t1 t0 vddd 0 trim_drive
+xtrim 0 vbn first mirror raise3 raise2 raise1 raise0 lower3 lower2 lower1 lower0 necpix_trim
 xwires 0 pre_out sink hold vbp vbn ina en enb disc_out first mirror necpix_wires
 
 xsensor sensor 0 sensor_diode

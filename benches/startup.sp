@@ -18,9 +18,9 @@ rthl th_source th_local 10k
 
 .param trim_code=0
 xtrim_word t4 t3 t2 t1 t0 0 trim_word code={trim_code} high={vddd}
-xtrim_drive trim_sign trim_sign_b trim_3 trim_2 trim_1 trim_0 t4 t3 t2 t1 t0 vddd 0 trim_drive
+xtrim_drive raise3 raise2 raise1 raise0 lower3 lower2 lower1 lower0 t4 t3 t2 t1 t0 vddd 0 trim_drive
 xdut vdda 0 en enb sensor th_global th_local
-+ trim_sign trim_sign_b trim_3 trim_2 trim_1 trim_0 aout disc_out necpix_analog
++ raise3 raise2 raise1 raise0 lower3 lower2 lower1 lower0 aout disc_out necpix_analog
 xsensor sensor 0 sensor_diode
 caout aout 0 200f
 xdisc_load disc_buffered disc_out vddd 0 sg13g2_buf_1

@@ -36,8 +36,8 @@ rtrim3 trim_source_3 t3 1k
 rtrim2 trim_source_2 t2 1k
 rtrim1 trim_source_1 t1 1k
 rtrim0 trim_source_0 t0 1k
-xtrim_drive sign sign_b bit3 bit2 bit1 bit0 t4 t3 t2 t1 t0 vddd 0 trim_drive
-xtrim 0 vbn first mirror sign sign_b bit3 bit2 bit1 bit0 necpix_trim
+xtrim_drive raise3 raise2 raise1 raise0 lower3 lower2 lower1 lower0 t4 t3 t2 t1 t0 vddd 0 trim_drive
+xtrim 0 vbn first mirror raise3 raise2 raise1 raise0 lower3 lower2 lower1 lower0 necpix_trim
 caout aout 0 200f
 xnext disc_in disc_out vddd 0 sg13g2_buf_1
 

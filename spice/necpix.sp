@@ -21,12 +21,17 @@ xin_w3 wake_in_3 wake_count_3 vddd vss sg13g2_buf_1
 xin_w2 wake_in_2 wake_count_2 vddd vss sg13g2_buf_1
 xin_w1 wake_in_1 wake_count_1 vddd vss sg13g2_buf_1
 xin_w0 wake_in_0 wake_count_0 vddd vss sg13g2_buf_1
-xin_t4 trim_in_4 trim_4 vddd vss sg13g2_buf_1
-xin_t4b trim_in_4b trim_4 vddd vss sg13g2_inv_1 ; the sign's complement for the raising side
-xin_t3 trim_in_3 trim_3 vddd vss sg13g2_buf_1
-xin_t2 trim_in_2 trim_2 vddd vss sg13g2_buf_1
-xin_t1 trim_in_1 trim_1 vddd vss sg13g2_buf_1
-xin_t0 trim_in_0 trim_0 vddd vss sg13g2_buf_1
+
+* trim decoder: each magnitude bit enables its group on the side of the sign
+xin_t4b trim_positive trim_4 vddd vss sg13g2_inv_1
+xin_r3 trim_raise_3 trim_3 trim_positive vddd vss sg13g2_and2_1
+xin_r2 trim_raise_2 trim_2 trim_positive vddd vss sg13g2_and2_1
+xin_r1 trim_raise_1 trim_1 trim_positive vddd vss sg13g2_and2_1
+xin_r0 trim_raise_0 trim_0 trim_positive vddd vss sg13g2_and2_1
+xin_l3 trim_lower_3 trim_3 trim_4 vddd vss sg13g2_and2_1
+xin_l2 trim_lower_2 trim_2 trim_4 vddd vss sg13g2_and2_1
+xin_l1 trim_lower_1 trim_1 trim_4 vddd vss sg13g2_and2_1
+xin_l0 trim_lower_0 trim_0 trim_4 vddd vss sg13g2_and2_1
 
 * sequencer, run as its RTL in Icarus
 * The bridges switch at mid-supply with 20 ps delays, so the cells on each side
@@ -49,6 +54,7 @@ xout_hit hit hit_out vddd vss sg13g2_buf_1
 
 * analog front-end
 xanalog vdda vss en enb sensor th_global th_local
-+ trim_in_4 trim_in_4b trim_in_3 trim_in_2 trim_in_1 trim_in_0 aout disc_out necpix_analog
++ trim_raise_3 trim_raise_2 trim_raise_1 trim_raise_0 trim_lower_3 trim_lower_2 trim_lower_1 trim_lower_0
++ aout disc_out necpix_analog
 
 .ends
