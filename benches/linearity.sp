@@ -42,7 +42,11 @@ op
 let first = v(xdut.pre_out) + 6m
 alter vth dc = $&first
 stop when time = 2u
-tran 0.2n 23.5u
+* A tight truncation tolerance keeps each charge's rise on sub-nanosecond
+* steps, so the quiet stretches can take 5 ns. The default tolerance with a
+* 2 ns largest step moved the 0.2 fC height by 4%.
+option trtol=0.02
+tran 0.2n 23.5u 0 5n
 let across = v(inj) - v(sensor)
 meas tran first_before find across at=0.99u
 meas tran first_after find across at=1.05u
