@@ -26,8 +26,11 @@ let t_arm = t_enable + 16.075u
 let t_final = t_enable + 1m
 let t_stop = t_final + 0.6u
 stop when time = $&t_set
-* with a 0.1 us largest step or more the wake-up can stop with 'timestep too small' in an npn13G2
-tran 1n $&t_stop 0 20n
+* A 0.1 us largest step or more alone stopped the wake-up with 'timestep too
+* small' in an npn13G2. The tight truncation tolerance keeps the wake-up on
+* short steps, and the quiet millisecond after arming runs at 0.2 us.
+option trtol=0.02
+tran 1n $&t_stop 0 0.2u
 let t_settled = t_set - 0.3u
 meas tran settled avg v(xdut.pre_out) from=$&t_settled to=$&t_set
 let threshold = settled + 6m
