@@ -30,7 +30,7 @@ set volts = "$&volts"
 * the reference is the typical corner's nominal baseline, and the target the
 * nominal trip at code 0
 set reference = 0.7245
-set target = 0.7254
+set target = 0.7255
 
 op
 let half = v(vddd) / 2

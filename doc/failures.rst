@@ -75,6 +75,29 @@ Baseline spread from the feedback current
    fingers. The shares fell to 0.88 mV (replica) and 1.27 mV (preamplifier
    MOS), with the HBT instances at 1.18 mV.
 
+Untrimmed offset on other draws
+   The threshold offset held on CI's draw but not on every draw (pooled
+   0.050 fC against an aim of 0.045 fC). Shares at tt, each device moved by
+   one sigma of the kit's mismatch on the schematic and the shifts added in
+   quadrature (2.75 mV in all at pre_out): the discriminator 1.76 mV (input
+   pair 1.15, mirror 1.17, clamp, th_local device, sink and second stage
+   0.25 to 0.35 each) and the baseline 2.11 mV (Q1's four npn13G2 1.20, Mfb
+   0.90, Mref 0.91, replica 1.02 of which 0.68 and 0.59 from the summing
+   mirror, bias 0.57, load 0.19). Every device that sets the feedback
+   current moves the baseline by about 26 mV per unit of relative error
+   (Ut Ib/Idis), and those terms make 1.65 of the 2.11 mV. Three attempts,
+   each a 30-sample draw at tt with seed 101. Mref as twelve strings of
+   twelve fingers (four times its area, DRC and LVS clean) gave 0.0463 fC,
+   but 2 of the 30 samples found no operating point, with NaN on Q1's
+   self-heating node. Mref as eight strings of eight gave 0.0498 fC with 4
+   samples unsolved. The replica's summing mirror at four times its area
+   kept the gain (51.55 against 51.51 mV/fC at tt) but slowed ifb, so the
+   wake bench at ss gave a false hit with the baseline still rising at
+   arming. Q1 as eight instances without Cf lost 22% of gain (each instance
+   adds about 1.8 fF of Cbc), and six instances without Cf lost 3.4%, which
+   cancels the smaller VBE spread in fC. Every change was taken back; the
+   offset stays open (signoff/pending).
+
 Summing mirror headroom
    Widened to 2.4 um, the summing mirror sat at 63 mV of drain voltage at the
    fast corner, 60 C and 1.14 V, below 4 Ut, and the replica loop's gain fell to
