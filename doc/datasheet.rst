@@ -219,9 +219,15 @@ code sinks current from the discriminator's first-stage output and raises the
 charge at which the pixel fires, and a negative code sinks it from the mirror
 diode and lowers it. The same current moves the trip about 1.27 times as far
 on the output as on the diode, so the raising units are 0.3/15 um and the
-lowering units 0.3/12 um (about 70 and 85 nA at tt). The units follow the
-bias, so the trim is off with it and adds nothing to the power-down current.
-Code 0, with either sign bit, leaves the trip where it is without the trim.
+lowering units 0.3/12 um (about 70 and 85 nA at tt). Each magnitude bit has a
+group of 1, 2, 4 or 8 units on each side, and each group hangs from its node
+through its own switch. Kit cells at the pins of necpix decode the sign and
+the magnitude into the eight switch enables, so an open group rests at vss
+through its own units. The units follow the bias, so the trim is off with it
+and adds nothing to the power-down current. Code 0, with either sign bit,
+leaves the trip where it is without the trim: the discriminator's delay at
+5 mV of overdrive at ss is 13.01 ns at code 0, against 13.0 ns before the
+trim, and 13.04 and 13.79 ns at codes -15 and +15 (extracted, run S).
 
 .. list-table::
    :header-rows: 1
@@ -1141,6 +1147,21 @@ is signed off. The runs behind the figures are these.
        run N's model sweeps. model/sweeps.py on run O's model parameters and
        noise ran at ss but stopped at tt and ff, where ngspice failed on the
        model's charge sweep deck; the cause was not looked into.
+   * - R
+     - `bash .ci/run` on a clean clone with an empty HOME, with the threshold
+       trim, the fast offset deck and the shortened linearity, start-up and
+       baseline drift decks. It builds everything and runs `signoff run`
+       whole on every configuration in signoff/ (the commit and the verdicts
+       are given in the README).
+   * - S
+     - Single benches outside CI while the trim was designed (`signoff sim`,
+       one bench at one corner), on the circuits of run R: the trim bench at
+       ss, and the discriminator's delay bench at ss at codes -15, 0 and +15
+       (`--at trim_code=-15,0,15`), extracted.
+   * - T
+     - `signoff sim signoff/necpix.toml offset --samples 30 --seed N` at tt
+       for N = 101, 202 and 303, outside CI, on the circuits of run R:
+       three mismatch draws other than CI's.
 
 .. list-table::
    :header-rows: 1
@@ -1163,9 +1184,17 @@ is signed off. The runs behind the figures are these.
        delay
      - 1009 s
    * - offset
-     - One mismatch sample: th_global falls through the trip, then two 1 fC
-       pulses for the sample's gain at pre_out. 30 samples at tt
-     - 369 s a sample
+     - One mismatch sample in one transient: th_global falls through the trip
+       at 10 mV/us and the run stops at the hit, then the trim search steps
+       the code toward one common target with a short ramp for each code,
+       and a last 1 fC pulse gives the sample's gain at pre_out. 30 samples
+       at tt
+     - 369 s a sample (run R: see the README)
+   * - trim
+     - The trip at every code from -15 to +15 in one transient, one short
+       ramp of th_global for each code, then 1 fC for the gain at pre_out
+       and the added current at code -15
+     - run R: see the README
    * - wake
      - Whole circuit: vdda falls to 0 and ramps up again with enable low, then
        enable with wake_count 0. Settling, arming and every hit
@@ -1212,12 +1241,14 @@ is signed off. The runs behind the figures are these.
        several th_local settings (no row, run G)
      - outside CI
 
-Four planted faults are patches that signoff applies to a copy. Each fails
+Six planted faults are patches that signoff applies to a copy. Each fails
 its row. The replica without its Miller capacitor fails the phase margin, the
 bias's ina mirror drawn at its diode's length triples the discharge current
-that the model bench prints and fails the charge gain at ss, a missing via in
-the discriminator fails LVS, and a hit gated by armed instead of the latch
-fails the sequencer bench.
+that the model bench prints and fails the charge gain at ss, the sensor
+hold's sink drawn at the wrong length fails the baseline drift, the trim's
+switches of bits 0 and 1 on the raising side exchanged fail the smallest
+trim step, a missing via in the discriminator fails LVS, and a hit gated by
+armed instead of the latch fails the sequencer bench.
 
 Charge is injected through a 5 fF cap_cmim from a 50 ohm source with 100 ps
 edges. Each deck measures that capacitor at its corner and scales the step to
@@ -1233,8 +1264,11 @@ at 1.14 V and 60 C). The slowest settling there is 11.7 us (ss at 1.14 V and
 60 C), so the least safe wake_count over every crossing is 467 and WAKE_MIN
 keeps 36%. A second mismatch draw of the offset row (run I) gives 0.042 fC.
 
-signoff/pending holds no row: every row of the specification and of the
-project's own is met at every corner in run O.
+signoff/pending holds one item, the untrimmed offset on draws other than
+CI's (threshold_offset_draws): the threshold offset row is met on CI's
+draw, but three other draws (run T) pool above the 0.045 fC aimed at, and
+three attempts to lower it are recorded in Design failures (Untrimmed offset
+on other draws).
 
 These points stay open without a row:
 
@@ -1250,8 +1284,12 @@ These points stay open without a row:
 - The discriminator kicks vbn when it fires, which lifts aout by up to 3 mV
   and adds about 2% to the gain at aout (Design failures, Discriminator kick
   on aout).
-- The discriminator's delay row keeps 7% of margin at ss, under the 10%
-  aimed at for every row.
+- The discriminator's delay row keeps 1.5% of margin at ss at code +15
+  (13.79 against 14 ns, run S), and 7% at code 0, under the 10% aimed at
+  for every row.
+- A hit kicks pre_out by about 10 mV for 40 ns and leaves it up to 3.5 mV
+  low for about 3 us, so a small pulse in that time sees a threshold up to
+  0.07 fC higher (Design failures, A hit kicks pre_out).
 - A disc_out edge within a few hundred picoseconds of the arming clock edge
   can leave the hit latch undecided for that pulse, which the zero-delay
   logic benches can't show.
