@@ -419,6 +419,63 @@ Release near the rest level
    (Replica wake-up and vddd). It is left as it is, because centring the trip
    would cost delay, and the delay row keeps little margin at ss.
 
+Threshold trim
+--------------
+
+Unit size
+   The first units, 0.5 um wide at 15 and 12 um, carried 109 and 135 nA at
+   tt instead of the 65 and 83 nA aimed at, because long narrow units do not
+   scale by W/L from the bias's 1/2 um device. The steps were 1.2 mV and code
+   -15 added 2 uA. The units are 0.3 um wide: 0.75 and 0.74 mV at tt and
+   1.26 uA at code -15.
+
+Leakage of the off switches
+   The first switches leaked 20 nA from first at ff and 60 C, which made the
+   step across zero 1.36 mean steps; a 0.15 um switch leaked about 16 nA per
+   square there. No switch is narrower than 0.3 um, and the two sides'
+   switches are of one size, so that their leakage into first and into the
+   mirror diode moves the trip both ways.
+
+Nodes on leakage alone
+   With the bits switching the units' sources, an open bit left its units'
+   sources, and the open sign switch left the common node of its side, on
+   leakage alone. At ss and 0 C the gain, linearity, noise, supply and
+   overload benches then stopped at their operating point ('Transient op
+   failed, timestep too small', 504 s to fail in the gain bench), while the
+   same netlist without the trim solved in 5 s. Nodesets on those nodes got
+   the extracted netlist through but not the schematic. The switches moved
+   to the units' drains, one for each group, enabled by the bit and the sign
+   decoded with kit cells at the pins of necpix, so that an open group rests
+   at vss through its own units. The gain bench at ss then solves (42.5
+   mV/fC) and the noise bench at ss gives 125 e-.
+
+Switches on the first stage's output
+   Drain switches of one sixteenth of a square for each unit (up to 4.8 um
+   long) put about 29 fF of channel on first at full code, and the delay at
+   code +15 at ss rose to 15.6 ns against 14. With source switches the sign
+   switch and its side's unit drains hung on first at code 0, and the delay
+   at ss rose from 13.0 to 13.73 ns, 13.45 ns with a 0.3/0.6 um sign switch.
+   The decoded drain switches are 0.3/0.5 um: 13.01 ns at code 0, 13.04 and
+   13.79 ns at codes -15 and +15 (ss, extracted).
+
+Trim bench method
+   An operating point for each code took about 1300 Newton iterations with
+   gmin stepping, so 22 codes cost 315 s of one core. Every code now runs in
+   one transient, stopped at the end of each code's period, with the next
+   code and window set by alter. At a 5 ns largest step the replica's
+   npn13G2 stopped at a discriminator edge (tt, code -6); at 2 ns every
+   corner runs. A jump from code +15 to -1 kicked vbn by up to 40 mV and
+   pre_out by 20 mV for about 1 us, so the codes run in order from -15 to
+   +15 with a quiet period before -15 and before 0. A trip is taken only if
+   disc_out is still under 10% of vddd 30 ns into the ramp, after a trip
+   already under way at the start of a ramp put code 1 about 0.35 mV off.
+
+Delay row at full code
+   The trim moves the trip by about 10 mV at full code, so the delay deck's
+   5 mV step stayed under the trip at +15 and fired the discriminator at
+   rest at -15. Away from code 0 the deck first finds the trip at code 0 and
+   at the code and moves the threshold by the difference.
+
 Layouts
 -------
 
@@ -696,6 +753,43 @@ A hit kicks pre_out
    gain pulse comes last. The kick itself is a property of the circuit that
    this work leaves as it is: for about 3 us after a hit the threshold seen
    by a small pulse is up to 3.5 mV (0.07 fC) higher.
+
+Linearity and start-up step sizes
+   The linearity bench ran 23.5 us at a 0.2 ns largest step, 20 minutes of
+   one core at ss on a shared machine. A 2 ns largest step with the default
+   error tolerance raised the 0.2 fC height by 3.6% and the 1 fC gain by 1%,
+   because the tolerance let about 0.3 mV of error through each 5 ns rise. A
+   5 ns largest step with trtol=0.02 gives every figure within 0.03 mV of
+   the 0.2 ns run (INL 1.1668 against 1.1622% at ss, extracted) in 150 s.
+   The start-up bench at a 10 ns largest step gives 3.622 against 3.629 us
+   at ss in 95 s instead of 744 s.
+
+Baseline drift step size
+   A pulse train on a spare node, to force a time point every 20 ns through
+   the wake-up only, stopped the baseline drift bench at 5.18 us in the
+   replica's npn13G2 ('timestep too small'), because each forced point
+   restarts the integration at first order with a cut step. trtol=0.02 with
+   a 0.2 us largest step runs at every corner and under the planted hold
+   fault (1.78, 2.86 and 4.11 mV at ss, tt and ff), in 78 to 104 s instead
+   of about 500 s. At tt the drift is 6 to 7 uV, which signoff took for a
+   figure without its unit's prefix, so the row lists drift_mv as printed.
+
+Whole-circuit run time
+   The function, wake and power benches take 707, 652 and 727 s of one core
+   (function and wake at ss, power at tt) on a shared machine, over the
+   8 minutes aimed at. Each 25 ns clock period costs about 45 time points,
+   because each edge's breakpoints cut the step to a tenth of the edge and it
+   has to grow back, at about 14 ms a point at ss, so the 640-cycle wake
+   alone costs about 400 s. Step control does not shorten them, and the KLU
+   solver gave 794 s of one core for the function bench at ss. They stay
+   open (signoff/pending).
+
+Replica nodeset on lift
+   ngspice prints 'Nodeset on non-existent node - xdut.xreplica.lift,
+   ignored', because the .nodeset line in necpix_replica comes before the
+   devices that make lift, so only the base and collector nodesets act.
+   Moving the line after them removes the warning; it has not been run on
+   the long benches and is left as it is.
 
 Operating point under the planted bias fault
    In the same CI run the gain bench under the planted ina mirror fault
