@@ -54,7 +54,7 @@ delete all
 meas tran quiet max v(disc_out) from=0.2u to=0.3u
 meas tran trip_time when v(disc_out)=$half rise=1 from=0.3u
 let t_before = trip_time - 40n
-meas tran trip_threshold find v(th_global) at=$&trip_time
+meas tran trip_threshold find v(th_global) when v(disc_out)=$half rise=1 from=0.3u
 meas tran trip_pre find v(xdut.pre_out) at=$&t_before
 let trip = $base + trip_threshold - trip_pre
 set quiet = "$&quiet"
@@ -119,35 +119,53 @@ while $tries lt 5
   else
     let expected = $trip_zero - code * $step_up
   end
-  let move = v(th_source)[length(time) - 1] - $origin
-  let shift = v(xdut.pre_out)[length(time) - 1] - $base
-  let high = expected + shift + 5m - $origin
-  let low = expected + shift - 5m - $origin
-  let t_high = now + 0.1u
-  let t_ramp = now + 0.4u
-  let t_low = now + 1.4u
-  alter @vmove[pwl] = [ 0 0 $&now $&move $&t_high $&high $&t_ramp $&high $&t_low $&low ]
-  set t_ramp = "$&t_ramp"
-  stop when time = $&t_ramp
-  resume
-  delete all
-  let quiet_code = v(disc_out)[length(time) - 1]
+  * a window that opens with disc_out still high lies under the trip, and
+  * moves up 8 mV for another try
+  set lift = 0
+  set tries_window = 0
+  set released = 0
+  while $released eq 0
+    let now = time[length(time) - 1]
+    let move = v(th_source)[length(time) - 1] - $origin
+    let shift = v(xdut.pre_out)[length(time) - 1] - $base
+    let high = expected + shift + $lift + 5m - $origin
+    let low = expected + shift + $lift - 5m - $origin
+    let t_high = now + 0.1u
+    let t_ramp = now + 0.4u
+    let t_low = now + 1.4u
+    alter @vmove[pwl] = [ 0 0 $&now $&move $&t_high $&high $&t_ramp $&high $&t_low $&low ]
+    set t_ramp = "$&t_ramp"
+    set t_low = "$&t_low"
+    stop when time = $&t_ramp
+    resume
+    delete all
+    let quiet_code = v(disc_out)[length(time) - 1]
+    let tries_window = $tries_window + 1
+    set tries_window = "$&tries_window"
+    if quiet_code lt $half
+      set released = 1
+    else
+      let lift = $lift + 8m
+      set lift = "$&lift"
+      if tries_window ge 3
+        echo "error: disc_out high before three ramps at code $code"
+        set quiet = 1
+        set released = 1
+      end
+    end
+  end
   stop when v(disc_out) gt $half
-  stop when time = $&t_low
+  stop when time = $t_low
   resume
   delete all
   let trip_time = -1
   let trip_threshold = -1
   let trip_pre = -1
   meas tran trip_time when v(disc_out)=$half rise=1 from=$t_ramp
+  meas tran trip_threshold find v(th_global) when v(disc_out)=$half rise=1 from=$t_ramp
   let t_before = trip_time - 40n
-  meas tran trip_threshold find v(th_global) at=$&trip_time
   meas tran trip_pre find v(xdut.pre_out) at=$&t_before
   let trip = $base + trip_threshold - trip_pre
-  if quiet_code gt $half
-    echo "error: disc_out high before the ramp at code $code"
-    set quiet = 1
-  end
 
   let code = $code
   let step = ($trip_zero - trip) / code
