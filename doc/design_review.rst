@@ -378,8 +378,16 @@ state of commit b18951e, the npn13G2's self-heating off and nodesets.
      - The untrimmed offset holds on CI's draw (0.0486 fC) but another draw
        gave 0.0619 fC, and four draws pool to 0.050 fC.
      - serious
-     - Not addressed here; it belongs to the threshold trim work.
-     - offset row. Run O: 0.0463 fC on CI's draw
+     - Open. The shares at tt (Design failures, Untrimmed offset on other
+       draws) put 1.76 mV on the discriminator and 2.11 mV on the baseline,
+       1.65 mV of it from the devices that set the feedback current. Three
+       attempts (Mref at four and at 1.8 times its area, the replica's
+       summing mirror at four times) were taken back for unsolved samples or
+       a false hit while waking. The threshold trim takes the dispersion to
+       under 0.006 fC whatever the draw.
+     - threshold_offset and trimmed_offset rows on CI's draw; three draws
+       with other seeds, run T, with the figures in the README; pending as
+       threshold_offset_draws
    * - M8
      - At ss with vddd 1.26 V the hits were 175, 240 and 237 ns for 0.2, 1
        and 2.5 fC against 57, 112 and 162 ns with equal supplies.
