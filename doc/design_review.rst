@@ -383,8 +383,8 @@ state of commit b18951e, the npn13G2's self-heating off and nodesets.
        1.65 mV of it from the devices that set the feedback current. Three
        attempts (Mref at four and at 1.8 times its area, the replica's
        summing mirror at four times) were taken back for unsolved samples or
-       a false hit while waking. The threshold trim takes the dispersion to
-       under 0.006 fC whatever the draw.
+       a false hit while waking. On the draws run, the threshold trim takes
+       the dispersion under 0.006 fC.
      - threshold_offset and trimmed_offset rows on CI's draw; three draws
        with other seeds, run T, with the figures in the README; pending as
        threshold_offset_draws
