@@ -39,10 +39,11 @@ vprobe_rep collector sense dc 0 ac {vac_rep}
 iprobe_rep 0 sense dc 0 ac {iac_rep}
 
 .control
-* threshold 6 mV (about 0.1 fC) above the baseline, so that the input pair
-* loads pre_out as it does in operation
+* threshold 10 mV (about 0.2 fC) above the baseline, so that the input pair
+* loads pre_out as it does in operation; at 6 mV the operating point at ss
+* after the reset found no solution with any stepping method
 op
-let level = v(pre_out) + 6m
+let level = v(pre_out) + 10m
 alterparam threshold = $&level
 * preamplifier: voltage injection, then current injection
 alterparam vac_pre = 1

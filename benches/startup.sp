@@ -54,7 +54,7 @@ foreach mode 0 1
   alterparam ramp = $mode
   reset
   save i(vmon_n) i(vmon_p)
-  tran 1n 40u 0 10n
+  tran 1n 40u 0 2n
   meas tran final_n avg i(vmon_n) from=35u to=40u
   meas tran final_p avg i(vmon_p) from=35u to=40u
   let away = (abs(i(vmon_n) - final_n) gt (0.05 * abs(final_n))) or (abs(i(vmon_p) - final_p) gt (0.05 * abs(final_p)))
