@@ -224,7 +224,7 @@ def trim_scan(folder, corner, setup, offsets):
     next pixel in turn, whose offset moves the model's threshold, and one erfc is fitted to the summed hits."""
     if "noise_sigma" not in setup:
         raise MeasureError("the threshold scan gave no noise source to repeat")
-    gain = setup["pre_gain"] * 1e-3
+    gain = setup["pre_gain"]
     threshold = setup["baseline"] + 0.2 * gain
     found = {}
     for key, column in (("before", 0), ("after", 1)):

@@ -171,33 +171,36 @@ def trim_codes(runs, out):
     save(fig, out, "trim_codes.png")
 
 
-def trim_dispersion(runs, model, out):
+def trim_dispersion(runs, out):
     offsets = sweeps.read_offsets(run_file(runs, "offset", "tt_sample_1", "run.log").parent.parent)
-    fig, (spread, scans) = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=100)
-    for axes in (spread, scans):
-        axes.grid(True, alpha=0.3)
+    fig, axes = figure()
     before = (offsets[:, 0] - offsets[:, 0].mean()) / ELECTRON_FC
     after = (offsets[:, 1] - offsets[:, 1].mean()) / ELECTRON_FC
     bins = np.linspace(-450, 450, 37)
-    spread.hist(before, bins, alpha=0.6, label=f"before trim, sigma {before.std(ddof=1):.0f} e-")
-    spread.hist(after, bins, alpha=0.6, label=f"after trim, sigma {after.std(ddof=1):.0f} e-")
-    spread.set_xlabel("threshold offset (e-)")
-    spread.set_ylabel("samples")
-    spread.legend(fontsize=7)
+    axes.hist(before, bins, alpha=0.6, label=f"before trim, sigma {before.std(ddof=1):.0f} e-")
+    axes.hist(after, bins, alpha=0.6, label=f"after trim, sigma {after.std(ddof=1):.0f} e-")
+    axes.set_xlabel("threshold offset (e-)")
+    axes.set_ylabel("samples")
+    axes.legend(fontsize=8)
+    save(fig, out, "trim_dispersion.png")
+
+
+def trim_scans(model, out):
+    fig, axes = figure()
     for key, style in (("before", "--"), ("after", "-")):
         path = model / f"trim_scan_{key}_tt.csv"
         if not path.is_file():
             raise SystemExit(f"missing model output: {path}")
         scan = scurve.read_scan(str(path))
         fit = scurve.fit_scan(scan, "rising")
-        line = scans.plot(scan.values, scan.hits / scan.injections, "o", markersize=3)[0]
+        line = axes.plot(scan.values, scan.hits / scan.injections, "o", markersize=3)[0]
         fine = np.linspace(scan.values[0], scan.values[-1], 200)
-        scans.plot(fine, scurve.probability(fine, fit.mean, fit.sigma, "rising"), style, color=line.get_color(),
-                   label=f"{key} trim: sigma {fit.sigma / ELECTRON_FC:.0f} e-")
-    scans.set_xlabel("charge (fC)")
-    scans.set_ylabel("hits over injections, 30 pixels")
-    scans.legend(fontsize=7)
-    save(fig, out, "trim_dispersion.png")
+        axes.plot(fine, scurve.probability(fine, fit.mean, fit.sigma, "rising"), style, color=line.get_color(),
+                  label=f"{key} trim: sigma {fit.sigma / ELECTRON_FC:.0f} e-")
+    axes.set_xlabel("charge (fC)")
+    axes.set_ylabel("hits over injections, 30 pixels")
+    axes.legend(fontsize=8)
+    save(fig, out, "trim_scans.png")
 
 
 def main():
@@ -212,7 +215,8 @@ def main():
     output_and_tot(runs, model, out)
     threshold_scan(model, out)
     trim_codes(runs, out)
-    trim_dispersion(runs, model, out)
+    trim_dispersion(runs, out)
+    trim_scans(model, out)
     noise_density(runs, out)
     supply_rejection(runs, out)
     wake(runs, out)
