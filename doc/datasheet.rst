@@ -227,7 +227,7 @@ through its own units. The units follow the bias, so the trim is off with it
 and adds nothing to the power-down current. Code 0, with either sign bit,
 leaves the trip where it is without the trim: the discriminator's delay at
 5 mV of overdrive at ss is 13.01 ns at code 0, against 13.0 ns before the
-trim, and 13.04 and 13.79 ns at codes -15 and +15 (extracted, run S).
+trim, and 13.04 and 13.79 ns at codes -15 and +15 (extracted, runs S and R).
 
 .. list-table::
    :header-rows: 1
@@ -238,25 +238,25 @@ trim, and 13.04 and 13.79 ns at codes -15 and +15 (extracted, run S).
      - ss
      - ff
    * - Step, raising and lowering side (mV at pre_out)
-     - 0.750, 0.740
-     - 0.678, 0.649
-     - 0.848, 0.856
+     - 0.790, 0.783
+     - 0.710, 0.687
+     - 0.904, 0.918
    * - Mean step (fC)
-     - 0.0138
-     - 0.0134
-     - 0.0145
+     - 0.0146
+     - 0.0141
+     - 0.0155
    * - Shift at codes +15 and -15 (fC)
-     - 0.209, 0.206
-     - 0.205, 0.196
-     - 0.217, 0.219
+     - 0.220, 0.218
+     - 0.214, 0.207
+     - 0.231, 0.234
    * - Largest and smallest step (mean steps)
-     - 1.055, 0.958
-     - 1.071, 0.923
-     - 1.130, 0.972
+     - 1.015, 0.974
+     - 1.026, 0.968
+     - 1.034, 0.972
    * - Added current at code -15 (uA)
-     - 1.26
-     - 0.98
-     - 1.60
+     - 1.34
+     - 1.04
+     - 1.75
 
 The trim is found pixel by pixel with threshold scans on hit. With every
 pixel at code 0, th_global is scanned with a test charge or on noise alone,
@@ -339,35 +339,35 @@ the worst corner.
      - O
    * - Threshold offset sigma before trim, 30 samples at tt (fC)
      - <= 0.06
-     - 0.0473
+     - 0.0547
      -
      -
-     - 21%
+     - 9%
      - extracted, mismatch
      - R
    * - Threshold offset sigma after trim, the same 30 samples (fC)
      - <= 0.008
-     - 0.0054
+     - 0.0041
      -
      -
-     - 32%
+     - 48%
      - extracted, mismatch
      - R
    * - Trim range, the smaller shift at codes +15 and -15 (fC)
      - >= 0.17
-     - 0.206
-     - 0.196
-     - 0.217
-     - 15%
-     - schematic trim
+     - 0.218
+     - 0.207
+     - 0.231
+     - 22%
+     - extracted
      - R
    * - Trim steps, largest and smallest, codes -15 to +15 (mean steps)
      - 0.5 to 1.5
-     - 1.055, 0.958
-     - 1.071, 0.923
-     - 1.130, 0.972
-     - 25%
-     - schematic trim
+     - 1.015, 0.974
+     - 1.026, 0.968
+     - 1.034, 0.972
+     - 31%
+     - extracted
      - R
    * - Wake-up, enable to settled baseline and armed (us)
      - <= 100

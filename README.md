@@ -6,31 +6,47 @@ The datasheet, doc/datasheet.rst, describes the ports and the operation and give
 
 ## Status
 
-Every part of the specification is built, and the work beyond it has given the baseline its hold: the sensor is biased by a diode-connected PMOS in place of the 1 Mohm resistor, the feedback current's cascode sits in the preamplifier, the replica senses its collector with an NMOS on a diode lift so that a vdda step no longer moves it, the nets between the blocks carry wire loads from a floorplan (spice/necpix_wires.sp), every bench feeds vddd from its corner, and four rows of the project's own guard the baseline (supply_step, overload, tot_linearity, baseline_drift). signoff/pending holds no row.
+Every part of the specification is built. The work beyond it has given the baseline its hold (a diode-connected PMOS sensor bias, the feedback current's cascode in the preamplifier, an NMOS level sense in the replica, wire loads from a floorplan, and rows of the project's own on the supply step, overload, time over threshold and baseline drift) and a per-pixel threshold trim. trim[4:0] drive necpix_trim, a 5-bit sign-magnitude current DAC from vbn into the discriminator's first stage, with one set of units for each sign and each group of units switched by the bit and the sign, decoded with kit cells at the pins. Three rows of the project's own guard it (trim_range, trim_step_largest, trim_step_smallest), and the offset bench trims each of its 30 mismatch samples to one common target (trimmed_offset).
 
-The main rows at their worst corner in run O, `bash .ci/run` on a clean clone of commit b2c2294 with an empty HOME, with the preamplifier and discriminator extracted from their layouts and the other blocks as schematics (the model row compares the model with those transistors). The datasheet gives every figure with its run.
+The main rows at their worst corner in run R, `bash .ci/run` on a clean clone with an empty HOME, with the preamplifier and discriminator extracted from their layouts and the other blocks as schematics (the model row compares the model with those transistors). The datasheet gives every figure with its run.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Charge gain at 1 fC, aout into 200 fF (mV/fC) | at least 35 | 43.0 | ss | extracted |
-| ENC, estimate from .noise (e-) | at most 200 (stretch 130) | 124 | ss | extracted |
-| Peak-amplitude INL, 0.2 to 2.5 fC (%) | at most 3 | 0.90 | ss | extracted |
-| Threshold offset sigma, 30 samples (fC) | at most 0.06 | 0.0463 | tt | extracted, mismatch |
-| Wake-up (us) | at most 100 | 16.1 | ss | extracted |
+| Charge gain at 1 fC, aout into 200 fF (mV/fC) | at least 35 | 42.5 | ss | extracted |
+| ENC, estimate from .noise (e-) | at most 200 (stretch 130) | 125 | ss | extracted |
+| Peak-amplitude INL, 0.2 to 2.5 fC (%) | at most 3 | 1.02 | ss | extracted |
+| Threshold offset sigma before trim, 30 samples (fC) | at most 0.06 | 0.0547 | tt | extracted, mismatch |
+| Threshold offset sigma after trim, the same samples (fC) | at most 0.008 | 0.0041 | tt | extracted, mismatch |
+| Trim range, smaller shift at codes +15 and -15 (fC) | at least 0.17 | 0.207 | ss | extracted |
+| Trim steps, largest (mean steps) | at most 1.5 | 1.034 | ff | extracted |
+| Trim steps, smallest (mean steps) | at least 0.5 | 0.968 | ss | extracted |
+| Wake-up (us) | at most 100 | 16.1 | tt | extracted |
 | Analog active power (uW) | at most 70 | 51.5 | tt | extracted |
 | Analog power-down current, vddd 1.14 V (nA) | at most 100 | 49.9 | ff | extracted |
 | Whole circuit, wrong or missing hits | 0 | 0 | tt | extracted |
 | Least loop phase margin (deg) | at least 45 | 77.5 | ff | extracted |
 | vdda steps of +-10 mV while armed, errors | 0 | 0 | tt | extracted |
 | 50 fC overload, errors | 0 | 0 | tt | extracted |
-| Time over threshold, 1 to 4 fC, departure from a line (%) | at most 5 | 1.39 | ff | extracted |
-| Baseline movement, arming to 1 ms (mV) | at most 0.5 | 0.33 | ff | extracted |
-| Model gain against the transistors (%) | at most 5 | 1.43 | ff | model |
-| Preamplifier alone, gain at pre_out (mV/fC) | at least 41 | 50.6 | ss | extracted |
-| Discriminator alone, delay at 5 mV (ns) | at most 14 | 13.0 | ss | extracted |
-| Sequencer bench failures, worst setup and hold slack (ns) | 0, at least 0 | 0, 1.59, 0.092 | slow, fast | RTL and routed netlist |
+| Time over threshold, 1 to 4 fC, departure from a line (%) | at most 5 | 1.35 | ff | extracted |
+| Baseline movement, arming to 1 ms (mV) | at most 0.5 | 0.324 | ff | extracted |
+| Model gain against the transistors (%) | at most 5 | 0.75 | ss | model |
+| Preamplifier alone, gain at pre_out (mV/fC) | at least 41 | not yet reached in run R | | extracted |
+| Discriminator alone, delay at 5 mV, trim codes -15, 0 and +15 (ns) | at most 14 | 13.79 | ss | extracted |
 
-Run O took 60.1 minutes of wall time and 382 minutes of CPU on eight cores (user 22793 s, system 109 s), with the datasheet's drawing (run Q's model sweeps and curves, three cores for about four minutes) sharing the machine near its end. All three configurations ended SIGNOFF PASS.
+Run R is `bash .ci/run` on a clean clone of commit 8fcc999, started with an empty HOME. Its first seven minutes shared the machine with a first start of the same run in a clone that had been removed, which ended at once, and three low-priority offset draws (run T) ran beside it. signoff/disc.toml ended SIGNOFF PASS and every row of signoff/necpix.toml passed (26 of 26 items, 1836 s for the spec group); its planted faults and signoff/preamp.toml were still running when these figures were taken, so their verdicts are not given here. The longest single runs, as the largest CPU time seen for each ngspice process, were the whole-circuit benches: function 865 s (ss), power 835 s (tt) and wake 765 s (ss); then start-up 313 to 335 s, noise 245 s, gain 232 s and the trim bench 200 to 260 s at each corner, and each offset sample well under a minute. The spec groups of signoff/disc.toml and signoff/necpix.toml took about 255 minutes of CPU in all.
+
+signoff/pending holds two items. The threshold offset before trim meets its row on CI's draw, and three other 30-sample draws at tt were run outside CI on the same circuits (run T, `signoff sim signoff/necpix.toml offset --samples 30 --seed N`):
+
+| Seed | Samples run | Before trim (fC) | After trim (fC) |
+|---|---|---|---|
+| CI's (run R) | 30 | 0.0547 | 0.0041 |
+| 101 | 27 of 30 | 0.0368 | 0.0045 |
+| 202 | 30 | 0.0421 | 0.0045 |
+| 303 | 29 of 30 | 0.0538 | 0.0046 |
+
+The three other draws pool to 0.0448 fC over the samples that ran; samples 28 to 30 of seed 101 were still running and sample 29 of seed 303 passed signoff's 30-minute limit as a low-priority job beside run R, so no draw of those two is whole.
+
+The item stays open until three such draws pool at 0.045 fC or less. The whole-circuit benches (function, wake and power) take more than the 8 minutes of one core aimed at for every run (run R: 765 to 865 s).
 
 ## Use
 
@@ -38,7 +54,7 @@ The main job runs the whole circuit at the typical corner, with the sequencer's 
 
     make function
 
-The tests build the sequencer, both layouts and the model, run the sequencer's Icarus bench and reset test and the tests of the erfc fit, of the flow's figure reader and of the model's measurement code (`make test`, under a minute), then run the sign-off whole on every configuration in signoff/ (necpix, preamp and disc) and print the open items:
+The tests build the sequencer, both layouts and the model, run the sequencer's Icarus bench and reset test and the tests of the erfc fit, of the flow's figure reader and of the model's measurement code (`make test`, under a minute), then run the sign-off whole on every configuration in signoff/ (disc, necpix and preamp) and print the open items:
 
     make check
 
@@ -60,7 +76,9 @@ The sweeps on the model run outside CI at one corner (tt, ss or ff) and write bu
 
     make model-sweeps MODEL_CORNER=tt
 
-After `make check`, the datasheet's runs outside CI (the supply rejection, the th_local weight and the model sweeps at every corner) and its curves in doc/ are made by:
+With MODEL_OFFSETS set to the spec/offset folder of an offset bench run (after `make check`, build/signoff/necpix/spec/offset), the sweeps at tt also run threshold scans of the sampled pixels as one matrix, before and after trim, through the erfc fit.
+
+After `make check`, the datasheet's runs outside CI (the supply rejection, the th_local weight, the model sweeps at every corner and the matrix scans at tt) and its curves in doc/ are made by:
 
     make datasheet
 
@@ -70,7 +88,7 @@ The sign-off command `signoff` must be on the PATH, with ngspice 45, Icarus Veri
 
 | Path | Contents |
 |---|---|
-| spice/ | One subcircuit a file: necpix_bias, necpix_replica, necpix_preamp, necpix_driver, necpix_disc, the wire loads between them from a floorplan (necpix_wires), and the levels above, necpix_analog and necpix |
+| spice/ | One subcircuit a file: necpix_bias, necpix_replica, necpix_preamp, necpix_driver, necpix_disc, necpix_trim, the wire loads between them from a floorplan (necpix_wires), and the levels above, necpix_analog and necpix |
 | rtl/ | The sequencer, necpix_seq.sv, and the wrapper that ngspice's d_cosim loads |
 | benches/ | ngspice decks, one for each bench of signoff/necpix.toml, with the shared fixtures |
 | layout/ | The klayout.db scripts of the drawn preamplifier and discriminator |
