@@ -770,6 +770,20 @@ model parameters stopped at tt and ff (see the Verification section).
    Threshold scan on the model with the threshold 0.2 fC above the baseline
    and noise sized from the ENC, with its erfc fit. Model, run N.
 
+.. figure:: trim_codes.png
+
+   Shift of the threshold against the trim code at tt, ss and ff, in fC at
+   pre_out over each corner's gain. Extracted discriminator, schematic trim,
+   run R. Drawn by scripts/datasheet_plots.py from run R's trim bench alone,
+   before `make datasheet` was run on it.
+
+.. figure:: trim_dispersion.png
+
+   Threshold offset of the 30 mismatch samples at tt before and after trim,
+   each about its mean. Extracted, mismatch, run R. Drawn as the figure
+   above. The matrix threshold scans on the model before and after trim
+   (trim_scans.png, `make datasheet`) have not been drawn yet.
+
 .. figure:: noise_density.png
 
    Noise density at aout. Extracted, run O.
