@@ -784,6 +784,24 @@ Whole-circuit run time
    solver gave 794 s of one core for the function bench at ss. They stay
    open (signoff/pending).
 
+Stability bench threshold
+   With the decoded trim in place, the stability bench at ss stopped after
+   its reset with the threshold 6 mV over the baseline: gmin and source
+   stepping and the transient operating point failed in the replica's
+   npn13G2, in 12 minutes of one core, and a nodeset holding disc_out low
+   did not help. At 10 and 20 mV over the baseline the operating point
+   solves at ss, and at 10 mV at tt and ff too (82.9, 79.3 and 77.5 deg at
+   ss, tt and ff, runs outside CI on commit 6a57340). The bench now sets
+   the threshold 10 mV over the baseline. Under the planted replica fault
+   in run R, the same operating point at tt stopped the same way, while the
+   fault's run at ss gave a replica margin of -44.7 deg; whether signoff
+   counts that fault as caught was not known when this note was written.
+
+Start-up bench at ff
+   At a 10 ns largest step the start-up bench at ff stopped at 1.68 us in
+   one of Q1's npn13G2 instances ('timestep too small'); at 2 ns it runs
+   (0.977 us at ff), at 313 to 335 s of one core at each corner in run R.
+
 Replica nodeset on lift
    ngspice prints 'Nodeset on non-existent node - xdut.xreplica.lift,
    ignored', because the .nodeset line in necpix_replica comes before the
