@@ -794,8 +794,13 @@ Stability bench threshold
    ss, tt and ff, runs outside CI on commit 6a57340). The bench now sets
    the threshold 10 mV over the baseline. Under the planted replica fault
    in run R, the same operating point at tt stopped the same way, while the
-   fault's run at ss gave a replica margin of -44.7 deg; whether signoff
-   counts that fault as caught was not known when this note was written.
+   fault's run at ss gave a replica margin of -44.7 deg. signoff did not
+   count the fault as caught, because the row had no value at tt. With the
+   threshold 20 mV over the baseline the clean bench solves at tt, ss and ff
+   (79.2, 82.9 and 77.4 deg) and the faulted one at tt and ff (-56.2 and
+   -58.7 deg), but the faulted run at ss had not solved after 2.5 minutes
+   of one core when this note was written; the bench stays at 10 mV and the
+   fault is pending.
 
 Start-up bench at ff
    At a 10 ns largest step the start-up bench at ff stopped at 1.68 us in
