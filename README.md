@@ -30,7 +30,7 @@ The main rows at their worst corner in run R, `bash .ci/run` on a clean clone wi
 | Time over threshold, 1 to 4 fC, departure from a line (%) | at most 5 | 1.35 | ff | extracted |
 | Baseline movement, arming to 1 ms (mV) | at most 0.5 | 0.324 | ff | extracted |
 | Model gain against the transistors (%) | at most 5 | 0.75 | ss | model |
-| Preamplifier alone, gain at pre_out (mV/fC) | at least 41 | see signoff/preamp.toml's run | | extracted |
+| Preamplifier alone, gain at pre_out (mV/fC) | at least 41 | 50.4 | ss | extracted |
 | Discriminator alone, delay at 5 mV, trim codes -15, 0 and +15 (ns) | at most 14 | 13.79 | ss | extracted |
 
 Run R is `bash .ci/run` on a clean clone of commit 8fcc999, started with an empty HOME. Its first seven minutes shared the machine with a first start of the same run in a clone that had been removed, which ended at once, and three low-priority offset draws (run T) ran beside it. signoff/disc.toml ended SIGNOFF PASS and every row of signoff/necpix.toml passed (26 of 26 items, 1836 s for the spec group); signoff/preamp.toml ended SIGNOFF PASS. signoff/necpix.toml ended SIGNOFF FAIL on one planted fault: the replica fault's stability run at tt found no operating point, so the fault was not counted as caught, while the other four were caught; that fault is now listed in signoff/pending. Run R took 58 minutes of wall time and 326 minutes of CPU on eight cores. The longest single runs, as the largest CPU time seen for each ngspice process, were the whole-circuit benches: function 865 s (ss), power 835 s (tt) and wake 765 s (ss); then start-up 313 to 335 s, noise 245 s, gain 232 s and the trim bench 200 to 260 s at each corner, and each offset sample well under a minute. The spec groups of signoff/disc.toml and signoff/necpix.toml took about 255 minutes of CPU in all.
