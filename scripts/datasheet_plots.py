@@ -130,19 +130,23 @@ def output_and_tot(runs, model, out):
     save(tot, out, "time_over_threshold.png")
 
 
+def scan_curve(axes, path, style, label):
+    """A threshold scan's points and its erfc fit, labelled from the fit."""
+    if not path.is_file():
+        raise SystemExit(f"missing model output: {path}")
+    scan = scurve.read_scan(str(path))
+    fit = scurve.fit_scan(scan, "rising")
+    line = axes.plot(scan.values, scan.hits / scan.injections, "o", markersize=3)[0]
+    fine = np.linspace(scan.values[0], scan.values[-1], 200)
+    axes.plot(fine, scurve.probability(fine, fit.mean, fit.sigma, "rising"), style, color=line.get_color(),
+              label=label(fit))
+
+
 def threshold_scan(model, out):
     fig, axes = figure()
     for corner in CORNERS:
-        path = model / f"threshold_scan_{corner}.csv"
-        if not path.is_file():
-            raise SystemExit(f"missing model output: {path}")
-        scan = scurve.read_scan(str(path))
-        fit = scurve.fit_scan(scan, "rising")
-        share = scan.hits / scan.injections
-        line = axes.plot(scan.values, share, "o", markersize=3)[0]
-        fine = np.linspace(scan.values[0], scan.values[-1], 200)
-        axes.plot(fine, scurve.probability(fine, fit.mean, fit.sigma, "rising"), STYLE[corner], color=line.get_color(),
-                  label=f"{corner}: {fit.mean:.3f} fC, sigma {fit.sigma / 1.602176634e-4:.0f} e-")
+        scan_curve(axes, model / f"threshold_scan_{corner}.csv", STYLE[corner],
+                   lambda fit: f"{corner}: {fit.mean:.3f} fC, sigma {fit.sigma / ELECTRON_FC:.0f} e-")
     axes.set_xlabel("charge (fC)")
     axes.set_ylabel("hits over injections")
     axes.legend(fontsize=8)
@@ -188,15 +192,8 @@ def trim_dispersion(runs, out):
 def trim_scans(model, out):
     fig, axes = figure()
     for key, style in (("before", "--"), ("after", "-")):
-        path = model / f"trim_scan_{key}_tt.csv"
-        if not path.is_file():
-            raise SystemExit(f"missing model output: {path}")
-        scan = scurve.read_scan(str(path))
-        fit = scurve.fit_scan(scan, "rising")
-        line = axes.plot(scan.values, scan.hits / scan.injections, "o", markersize=3)[0]
-        fine = np.linspace(scan.values[0], scan.values[-1], 200)
-        axes.plot(fine, scurve.probability(fine, fit.mean, fit.sigma, "rising"), style, color=line.get_color(),
-                  label=f"{key} trim: sigma {fit.sigma / ELECTRON_FC:.0f} e-")
+        scan_curve(axes, model / f"trim_scan_{key}_tt.csv", style,
+                   lambda fit: f"{key} trim: sigma {fit.sigma / ELECTRON_FC:.0f} e-")
     axes.set_xlabel("charge (fC)")
     axes.set_ylabel("hits over injections, 30 pixels")
     axes.legend(fontsize=8)
