@@ -683,11 +683,13 @@ Further figures
      - extracted, M
 
 The hit delay runs from the injection edge to disc_out at half the supply, in
-the linearity bench. A charge that arrives that long or longer before the
-arming clock edge has raised disc_out before armed rises, so the latch stays
-closed and the pulse gives no hit. Every charge from 0.2 fC up that arrives
-15.2 ns or more before arming gives no hit at any corner. A
-charge that arrives inside that window, or after arming, gives a whole hit.
+the linearity bench, with th_global 0.1 fC above the settled baseline as every
+bench sets it. A charge gives no hit when it arrives before the arming edge by
+at least its hit delay at the threshold in use: disc_out has then risen before
+armed rises, so the latch stays closed. A threshold placed by a scan sits
+higher than the benches' one, above the point where noise hits set in, and the
+delay is then longer than the table gives. A charge that arrives later, or
+after arming, gives a whole hit.
 An edge of disc_out within a few hundred picoseconds of the arming edge can
 leave the latch undecided for that pulse. The least safe wake_count is the
 count at which arming would meet the settled baseline, counted from bias_en,
