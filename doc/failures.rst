@@ -500,6 +500,13 @@ Latch-up distance in the load rows
    The far end of the load rows was more than 20 um from an nwell tap (LU.a).
    A second ntap1 sits at the right end of the rows.
 
+Substrate tie distance in the discriminator's second-stage row
+   The row had substrate ties only at its two ends, so the output inverter's
+   NMOS in the middle reached 20.5 um from the left tie and 27 um from the
+   right one, past the 20 um of LU.b. The kit's deck passed it, as it accepts
+   an active area of which any part is within reach. A ptap1 on vss now sits
+   between the sink and the inverter.
+
 Open load row
    The pre_out Metal2 line ended at the upper load row's source line, so that
    row's drains were left open. LVS found it, and the line now reaches the

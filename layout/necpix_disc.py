@@ -292,7 +292,8 @@ for part in placed_pmos:
 stack.y += 0.6
 
 # second stage next to its output: the four mirror fingers in a well of their own, the
-# sink, the output inverter and its vdda switches, then hysteresis and blanking
+# sink, a substrate tie that keeps the middle of the row within 20 um of a tie (LU.b),
+# the output inverter and its vdda switches, then hysteresis and blanking
 del placed_pmos[:]
 second = lambda: pmos(0.625, 0.7, "second", "first", "supply")
 stack.single([
@@ -302,6 +303,7 @@ stack.single([
     Upright(nmos(1, 2, "second", "vbn", "vss")),
     Upright(nmos(1, 2, "second", "vbn", "vss")),
     Upright(nmos(1, 2, "second", "vbn", "vss")),
+    ("ptap1", "vss"),
     nmos(0.15, 0.5, "second", "enb", "vss"),
     nmos(0.15, 0.5, "disc_out", "second", "vss"),
     None,
@@ -364,11 +366,13 @@ for net in order:
     ys = list(nets[net])
     low, high = min(ys) - 0.5, max(ys) + 0.5
     x = round(xs[len(xs) // 2] / 0.05) * 0.05
-    for step in (0, 1, -1, 2, -2, 3, -3, 4, -4, 5, -5, 6, -6, 7, -7, 8, -8, 9, -9, 10, -10):
+    for step in sorted(range(-12, 13), key=lambda step: (abs(step), -step)):
         candidate = x + step * RISER_PITCH
         if all(abs(candidate - other) >= clearance(net, name) or high < spans[name][0] or low > spans[name][1]
                for name, other in risers.items()):
             break
+    else:
+        raise SystemExit(f"necpix_disc: no free place for the {net} riser")
     risers[net] = candidate
     spans[net] = (low, high)
 
