@@ -1055,8 +1055,8 @@ extracted comes from their Magic extraction (capacitance only).
        diffusion left of Cc, beside the hold copy's forty fingers, and the
        ifb cascode sits under the reference strings.
    * - necpix_disc
-     - 5249
-     - 184
+     - 5400
+     - 182
      - The pre_out device against the th_global and th_local devices in a
        common centroid of four rows with dummies at the ends, and the mirror
        interdigitated
@@ -1067,8 +1067,10 @@ TopMetal1 top plate is on the base, so the level above must keep digital
 wires off TopMetal2 over it. ifb keeps 3.5 fF to vss and 0.2 fF to ina in the
 extraction, against the 60 fF Cref that makes Mfb's gate follow pre_out, and
 the sensor 2.5 fF to vdda, of which 1.35 fF is wiring. The areas are those
-that signoff prints in run J, and the wiring is the sum of the extracted
-capacitors.
+that signoff prints, for the preamplifier in run J and for the discriminator
+in run U (``signoff run signoff/disc.toml --only drc,lvs,pex`` on a clean
+clone of commit bc0e073), and the wiring is the sum of the extracted
+capacitors in the same runs.
 
 .. figure:: necpix_preamp_layout.png
 
