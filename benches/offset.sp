@@ -1,6 +1,12 @@
 necpix threshold offset before and after trim, one mismatch sample
 .include benches/frontend.sp
 
+* Q1's base and pre_out start near their levels at tt: from the replica's
+* nodeset alone, one mismatch sample of thirty found no operating point with
+* any stepping method, and with these it solves (Design failures, Operating
+* point of a sample after the discriminator's substrate tie)
+.nodeset v(xdut.xpreamp.base)=0.70 v(xdut.pre_out)=0.72
+
 * th_global, with th_local tied to it, is the first operating point's level
 * plus the move on vmove
 .param start=0.75

@@ -728,6 +728,17 @@ Operating point of mismatch samples
    then give a sigma of 0.0486 fC (runs of the offset bench alone on commit
    156a742, sample 23 rerun with the nodeset of commit e8d3a62).
 
+Operating point of a sample after the discriminator's substrate tie
+   With a substrate tie added in the middle of the discriminator's
+   second-stage row, the extracted netlist lists the discriminator's devices
+   in another order, and the mismatch draws follow that order. Sample 4 of
+   CI's draw then found no operating point at tt (an npn13G2's temperature
+   function received NaN, and every stepping method failed), with the
+   replica's nodeset alone. The offset bench now starts Q1's base and pre_out
+   near their levels at tt, and sample 4 gives 0.025 fC before trim and
+   0.006 fC after (the sample's deck from CI on commit 6a0f8d0 rerun alone
+   with the nodeset).
+
 Trip from a DC sweep
    A first fast offset deck swept th_global in DC through the trip. The
    sweep stopped at the hysteresis fold, where disc_out jumps: Newton found
@@ -807,7 +818,9 @@ Stability bench threshold
    (79.2, 82.9 and 77.4 deg) and the faulted one at tt and ff (-56.2 and
    -58.7 deg), but the faulted run at ss had not solved after 2.5 minutes
    of one core when this note was written; the bench stays at 10 mV and the
-   fault is pending.
+   fault is pending. In CI on commit 6a0f8d0, whose extracted discriminator
+   lists its devices in another order, the faulted run at 10 mV solved at tt
+   and ff (-56.2 and -58.7 deg) and found no operating point at ss.
 
 Start-up bench at ff
    At a 10 ns largest step the start-up bench at ff stopped at 1.68 us in
